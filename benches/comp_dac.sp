@@ -1,0 +1,161 @@
+FIR DAC compensating taps: weight ratios and direct capacitance
+
+.include spice/comp_dac.sp
+
+.param slot=1u
+
+Vdd vdd 0 {vdd}
+Vrefp vrefp 0 {vrefp} ac 0
+Vrefn vrefn 0 {vrefn} ac 0
+
+* second-integrator virtual grounds
+Voutp outp 0 {vcm}
+Voutn outn 0 {vcm}
+
+* slot 0 has q0 low and q1 to q10 high, slot k+1 flips q[k] alone
+Vq0 source_q0 0 PULSE(0 {vdd} {slot} 100p 100p {slot-100p} {20*slot})
+Vqn0 source_qn0 0 PULSE({vdd} 0 {slot} 100p 100p {slot-100p} {20*slot})
+Vq1 source_q1 0 PULSE({vdd} 0 {2*slot} 100p 100p {slot-100p} {20*slot})
+Vqn1 source_qn1 0 PULSE(0 {vdd} {2*slot} 100p 100p {slot-100p} {20*slot})
+Vq2 source_q2 0 PULSE({vdd} 0 {3*slot} 100p 100p {slot-100p} {20*slot})
+Vqn2 source_qn2 0 PULSE(0 {vdd} {3*slot} 100p 100p {slot-100p} {20*slot})
+Vq3 source_q3 0 PULSE({vdd} 0 {4*slot} 100p 100p {slot-100p} {20*slot})
+Vqn3 source_qn3 0 PULSE(0 {vdd} {4*slot} 100p 100p {slot-100p} {20*slot})
+Vq4 source_q4 0 PULSE({vdd} 0 {5*slot} 100p 100p {slot-100p} {20*slot})
+Vqn4 source_qn4 0 PULSE(0 {vdd} {5*slot} 100p 100p {slot-100p} {20*slot})
+Vq5 source_q5 0 PULSE({vdd} 0 {6*slot} 100p 100p {slot-100p} {20*slot})
+Vqn5 source_qn5 0 PULSE(0 {vdd} {6*slot} 100p 100p {slot-100p} {20*slot})
+Vq6 source_q6 0 PULSE({vdd} 0 {7*slot} 100p 100p {slot-100p} {20*slot})
+Vqn6 source_qn6 0 PULSE(0 {vdd} {7*slot} 100p 100p {slot-100p} {20*slot})
+Vq7 source_q7 0 PULSE({vdd} 0 {8*slot} 100p 100p {slot-100p} {20*slot})
+Vqn7 source_qn7 0 PULSE(0 {vdd} {8*slot} 100p 100p {slot-100p} {20*slot})
+Vq8 source_q8 0 PULSE({vdd} 0 {9*slot} 100p 100p {slot-100p} {20*slot})
+Vqn8 source_qn8 0 PULSE(0 {vdd} {9*slot} 100p 100p {slot-100p} {20*slot})
+Vq9 source_q9 0 PULSE({vdd} 0 {10*slot} 100p 100p {slot-100p} {20*slot})
+Vqn9 source_qn9 0 PULSE(0 {vdd} {10*slot} 100p 100p {slot-100p} {20*slot})
+Vq10 source_q10 0 PULSE({vdd} 0 {11*slot} 100p 100p {slot-100p} {20*slot})
+Vqn10 source_qn10 0 PULSE(0 {vdd} {11*slot} 100p 100p {slot-100p} {20*slot})
+Vq11 source_q11 0 0
+Vqn11 source_qn11 0 {vdd}
+
+* gate series resistance
+Rq0 source_q0 q0 100
+Rqn0 source_qn0 qn0 100
+Rq1 source_q1 q1 100
+Rqn1 source_qn1 qn1 100
+Rq2 source_q2 q2 100
+Rqn2 source_qn2 qn2 100
+Rq3 source_q3 q3 100
+Rqn3 source_qn3 qn3 100
+Rq4 source_q4 q4 100
+Rqn4 source_qn4 qn4 100
+Rq5 source_q5 q5 100
+Rqn5 source_qn5 qn5 100
+Rq6 source_q6 q6 100
+Rqn6 source_qn6 qn6 100
+Rq7 source_q7 q7 100
+Rqn7 source_qn7 qn7 100
+Rq8 source_q8 q8 100
+Rqn8 source_qn8 qn8 100
+Rq9 source_q9 q9 100
+Rqn9 source_qn9 qn9 100
+Rq10 source_q10 q10 100
+Rqn10 source_qn10 qn10 100
+Rq11 source_q11 q11 100
+Rqn11 source_qn11 qn11 100
+
+Xdut q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 qn0 qn1 qn2 qn3 qn4 qn5 qn6 qn7 qn8 qn9 qn10 qn11 outp outn vrefp vrefn vdd 0 comp_dac
+
+.option reltol=1e-6 abstol=1e-15 vntol=1e-9
+
+.control
+set num_threads=1
+set numdgt=12
+
+* per-side tap resistances of the loop design, tap 0 to 10
+compose resistance values 118.7e3 496.6e3 522.8e3 620.8e3 662.2e3 827.7e3 903.0e3 1.242e6 1.419e6 2.483e6 3.311e6
+
+tran 10n 12u 0 20n
+
+* settled values: average over the last 200 ns of each slot
+let slot = 1e-6
+let window = 0.2e-6
+let sel_ref = (time gt slot - window) * (time lt slot)
+let share_ref = mean(sel_ref)
+if share_ref = 0
+  echo "error: no time points in the reference window"
+  quit 1
+end
+let ip_ref = mean(i(voutp)*sel_ref)/share_ref
+let in_ref = mean(i(voutn)*sel_ref)/share_ref
+
+* the differential current into outp minus outn falls when a q rises,
+* and slot k+1 raises q0 but lowers q1 to q10
+let weights = vector(11)
+let missing = 0
+let reversed = 0
+let k = 0
+while k < 11
+  let t_end = (k + 2)*slot
+  let sel_tap = (time gt t_end - window) * (time lt t_end)
+  let share_tap = mean(sel_tap)
+  if share_tap = 0
+    let missing = missing + 1
+    let share_tap = 1
+  end
+  let ip_tap = mean(i(voutp)*sel_tap)/share_tap
+  let in_tap = mean(i(voutn)*sel_tap)/share_tap
+  let change = (ip_ref - in_ref) - (ip_tap - in_tap)
+  if k > 0
+    let change = -change
+  end
+  if change le 0
+    let reversed = reversed + 1
+  end
+  let weights[k] = change
+  let k = k + 1
+end
+if missing > 0
+  echo "error: $&missing tap windows hold no time points"
+  quit 1
+end
+if reversed > 0
+  echo "error: $&reversed taps have the wrong polarity"
+  quit 1
+end
+
+let worst = 0
+let k = 1
+while k < 11
+  let error_pct = 100*abs((weights[k]/weights[0])/(resistance[0]/resistance[k]) - 1)
+  let worst = max(worst, error_pct)
+  let k = k + 1
+end
+set weight_error_pct = $&worst
+
+* direct capacitance: in the slot 0 state only the tap 0 drivers follow
+* vrefp on outp and vrefn on outn, so the other strings carry no ac current
+op
+let vp_drive = v(xdut.drive_p0)
+let vn_drive = v(xdut.drive_n0)
+let vp_other = v(xdut.drive_p1)
+if vp_drive < v(vrefp) - 0.05 or vn_drive > v(vrefn) + 0.05 or vp_other > v(vrefn) + 0.05
+  echo "error: operating point is not the slot 0 state"
+  quit 1
+end
+let frequency = 1e6
+alter @vrefp[acmag] = 1
+ac lin 1 $&frequency $&frequency
+let cd_p = abs(imag(i(voutp)/v(xdut.drive_p0)))/(2*pi*frequency)
+set cd_p_farad = $&cd_p
+alter @vrefp[acmag] = 0
+alter @vrefn[acmag] = 1
+ac lin 1 $&frequency $&frequency
+let cd_n = abs(imag(i(voutn)/v(xdut.drive_n0)))/(2*pi*frequency)
+let cd_ff = 1e15*($cd_p_farad + cd_n)/2
+
+echo "comp_weight_ratio_max_err_pct = $weight_error_pct"
+echo "cd_ff = $&cd_ff"
+.endc
+
+.end

@@ -1,0 +1,46 @@
+First integrator offset, held in reset
+
+.include spice/ota.sp
+.include spice/int1.sp
+
+Vdd vdd 0 {vdd}
+Vcm vcm 0 {vcm}
+Iib vdd ib 10u
+Vrst rst 0 {vdd}
+
+* inputs at vcm through 100 Ohm
+Rsp vcm inp 100
+Rsn vcm inn 100
+
+Xint inp inn sump sumn y1p y1n vcm ib rst vdd 0 int1
+
+* main DAC at mid-scale
+XRdacp sump vcm 0 rppd w=2u l=94.9u b=3 $ 50 kOhm, twelve 600 kOhm taps in parallel
+XRdacn sumn vcm 0 rppd w=2u l=94.9u b=3 $ as XRdacp
+
+* second integrator input
+XR2p y1p vcm 0 rppd w=1u l=99.72u b=7 $ 207.3 kOhm
+XR2n y1n vcm 0 rppd w=1u l=99.72u b=7 $ as XR2p
+XCffp y1p vcm cap_cmim w=11.38u l=11.38u $ 0.196 pF
+XCffn y1n vcm cap_cmim w=11.38u l=11.38u $ as XCffp
+
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+tran 2n 3u
+let y1_diff = v(y1p)-v(y1n)
+let y1_cm = (v(y1p)+v(y1n))/2
+let offset_v = 1e9
+let cm_v = -1
+meas tran offset_v avg y1_diff from=2.5u to=3u
+meas tran cm_v avg y1_cm from=2.5u to=3u
+if cm_v < 0.4 or cm_v > 0.8 or offset_v > 1e8
+  echo "error: no valid operating point (output common mode $&cm_v V)"
+else
+  let offset_mv = abs(offset_v)*1e3
+  echo "offset_mv = $&offset_mv"
+end
+.endc
+
+.end

@@ -1,0 +1,44 @@
+* giebel-firdac modulator, 160 clocks from reset at DC input vin (FS)
+.include spice/firdac.sp
+
+.param vin=0.5
+.param tclk=162.7604n
+
+* supplies and references
+Vdd vdd 0 {vdd}
+Vrefp vrefp 0 {vrefp}
+Vrefn vrefn 0 {vrefn}
+Vcm vcm 0 {vcm}
+Ibias vdd ibias 10u
+
+* differential input on vcm, 0.8 V peak is full scale, 100 Ohm source each side
+Vinp srcp 0 {vcm + 0.4*vin}
+Vinn srcn 0 {vcm - 0.4*vin}
+Rsp srcp inp 100
+Rsn srcn inn 100
+
+* clock rises at n tclk; reset released 5 ns after the falling edge at 2.5 tclk
+Vclk clk_src 0 pulse(0 {vdd} {tclk} 100p 100p {tclk/2 - 100p} {tclk})
+Xclkbuf clk clk_src vdd 0 sg13g2_buf_4
+Vrst rst_src 0 pwl(0 0 {2.5*tclk + 5n} 0 {2.5*tclk + 5.1n} {vdd})
+Xrstbuf rst_n rst_src vdd 0 sg13g2_buf_1
+
+Xdut inp inn clk rst_n dout vrefp vrefn vcm ibias vdd 0 firdac
+Cdout dout 0 20f
+
+.save v(clk) v(rst_n) v(dout) v(vdd) v(vrefp) v(vrefn) v(srcp) v(srcn) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
+.save i(vdd) i(vrefp) i(vrefn)
+
+.control
+set num_threads=1
+* XSPICE devices cut trtol to 1, which put 340 time points in every clock;
+* xtrtol=7 restores the usual tolerance and the run takes a third of the time.
+option method=gear xtrtol=7
+shell ln -sf $ROOT/build/cosim/firdac_sr_cosim.vvp firdac_sr_cosim.vvp
+tran 1n 26.65u 0 8n
+set wr_singlescale
+set wr_vecnames
+wrdata modulator.dat v(clk) v(rst_n) v(dout) v(vdd) v(srcp) v(srcn) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) i(vdd) i(vrefp) i(vrefn) v(vrefp) v(vrefn)
+rusage totcputime tranpoints
+.endc
+.end

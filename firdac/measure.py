@@ -1,0 +1,122 @@
+"""Measurements on bitstreams and tap weights."""
+
+import math
+
+import numpy as np
+
+CLOCKS = 160
+WINDOW = 128
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+# bitstream mean
+
+def triangular_window(length=WINDOW):
+    index = np.arange(length)
+    weights = np.minimum(index + 1, length - index).astype(float)
+    return weights / weights.sum()
+
+
+def as_levels(bits):
+    """0/1 bits as -1/+1 levels; anything else is refused."""
+    bits = np.asarray(bits)
+    if bits.ndim != 1:
+        raise MeasurementError("bitstream must be one-dimensional")
+    if not np.all((bits == 0) | (bits == 1)):
+        raise MeasurementError("bitstream holds values other than 0 and 1")
+    return 2.0 * bits - 1.0
+
+
+def window_mean(bits, clocks=CLOCKS, window=WINDOW):
+    """Triangular-window mean, in FS, of the last `window` of exactly `clocks` bits."""
+    levels = as_levels(bits)
+    if len(levels) != clocks:
+        raise MeasurementError(f"bitstream has {len(levels)} clocks, expected {clocks}")
+    return float(np.dot(triangular_window(window), levels[clocks - window:]))
+
+
+def mean_error_fs(bits, vin_fs, clocks=CLOCKS, window=WINDOW):
+    """|windowed mean - input| in FS."""
+    return abs(window_mean(bits, clocks, window) - vin_fs)
+
+
+def check_toggles(bits):
+    """A modulator that never toggles is dead, whatever its mean says."""
+    levels = as_levels(bits)
+    if len(levels) < 2 or np.all(levels == levels[0]):
+        raise MeasurementError("bitstream never toggles")
+
+
+# spectrum
+
+def coherent_cycles(count, sample_rate, target_hz):
+    """Odd cycle count (so prime to a power-of-two record) nearest the target."""
+    cycles = int(round(target_hz * count / sample_rate))
+    if cycles % 2 == 0:
+        below, above = cycles - 1, cycles + 1
+        cycles = below if abs(below - target_hz * count / sample_rate) <= abs(above - target_hz * count / sample_rate) else above
+    return max(cycles, 1)
+
+
+def sndr_db(samples, cycles, osr, signal_bins=1, dc_bins=2):
+    """SNDR of a coherent tone at bin `cycles`, in the band up to count/(2 osr).
+    A Hann window keeps shaped out-of-band noise from leaking into the band."""
+    samples = np.asarray(samples, float)
+    count = len(samples)
+    if count < 64:
+        raise MeasurementError("record too short for a spectrum")
+    if not np.all(np.isfinite(samples)):
+        raise MeasurementError("record holds non-finite samples")
+    band = count // (2 * osr)
+    if not dc_bins < cycles - signal_bins and cycles + signal_bins < band:
+        raise MeasurementError("tone is not inside the band")
+    window = np.hanning(count)
+    spectrum = np.abs(np.fft.rfft((samples - samples.mean()) * window)) ** 2
+    signal_slice = slice(cycles - signal_bins, cycles + signal_bins + 1)
+    signal = spectrum[signal_slice].sum()
+    in_band = spectrum[dc_bins + 1:band + 1].sum()
+    noise = in_band - signal
+    if noise <= 0 or signal <= 0:
+        raise MeasurementError("no signal or no noise in the band")
+    return 10 * math.log10(signal / noise)
+
+
+# FIR attenuation
+
+def null_response_db(weights, taps=12, nulls=range(1, 7)):
+    """|H(k fs/taps)| / |H(0)| in dB for each k, from tap weights."""
+    weights = np.asarray(weights, float)
+    if weights.ndim != 1 or len(weights) != taps:
+        raise MeasurementError(f"expected {taps} tap weights, got shape {weights.shape}")
+    if not np.all(np.isfinite(weights)) or np.any(weights <= 0):
+        raise MeasurementError("tap weights must be finite and positive")
+    index = np.arange(taps)
+    dc = abs(weights.sum())
+    result = []
+    for k in nulls:
+        response = abs(np.sum(weights * np.exp(-2j * np.pi * k * index / taps)))
+        result.append(20 * math.log10(max(response, 1e-300) / dc))
+    return result
+
+
+def least_attenuation_db(responses_db):
+    """The worst null: the smallest attenuation, as a positive figure."""
+    responses_db = list(responses_db)
+    if not responses_db:
+        raise MeasurementError("no null responses")
+    return -max(responses_db)
+
+
+def fir_attenuation_db(weights, taps=12):
+    return least_attenuation_db(null_response_db(weights, taps))
+
+
+def largest(values):
+    """Worst case of a figure where larger is worse."""
+    values = list(values)
+    if not values:
+        raise MeasurementError("no values")
+    return max(values)

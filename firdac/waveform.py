@@ -1,0 +1,106 @@
+"""Reading transient traces written by ngspice and turning them into modulator figures."""
+
+from pathlib import Path
+
+import numpy as np
+
+from firdac.measure import CLOCKS, WINDOW, MeasurementError, check_toggles, mean_error_fs, window_mean
+
+FULL_SCALE_V = 0.8
+Y1_BAND_V = 0.15
+
+
+def read_wrdata(path, needed):
+    """Columns of a `wrdata` file written with wr_singlescale and wr_vecnames,
+    as a dict of arrays; every name in `needed` must be there."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such trace")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise MeasurementError(f"{path}: empty trace")
+    names = lines[0].split()
+    missing = [name for name in needed if name not in names]
+    if missing:
+        raise MeasurementError(f"{path}: columns {', '.join(missing)} missing")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: not a number") from None
+    if len(rows) < 2:
+        raise MeasurementError(f"{path}: fewer than two time points")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path}: non-finite values")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise MeasurementError(f"{path}: time does not increase")
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def rising_edges(time, signal, threshold):
+    """Times where the signal crosses the threshold upwards, interpolated."""
+    above = signal >= threshold
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    s0, s1 = signal[index], signal[index + 1]
+    return t0 + (threshold - s0) * (t1 - t0) / (s1 - s0)
+
+
+def falling_edges(time, signal, threshold):
+    return rising_edges(time, -signal, -threshold)
+
+
+def modulator_figures(trace, clocks=CLOCKS, window=WINDOW):
+    """Figures of one modulator run from reset.
+
+    Clock n (n = 1..clocks) is the n-th rising edge after the reset release;
+    its bit is dout just before the next rising edge, after the shift register
+    took it on the falling edge between."""
+    time = trace["time"]
+    vdd = float(np.median(trace["v(vdd)"]))
+    half = vdd / 2
+    rst_release = rising_edges(time, trace["v(rst_n)"], half)
+    if len(rst_release) != 1:
+        raise MeasurementError(f"expected one reset release, found {len(rst_release)}")
+    edges = rising_edges(time, trace["v(clk)"], half)
+    edges = edges[edges > rst_release[0]]
+    if len(edges) < clocks + 1:
+        raise MeasurementError(f"only {max(len(edges) - 1, 0)} complete clocks after reset, expected {clocks}")
+    period = float(np.median(np.diff(edges)))
+    sample_times = edges[1:clocks + 1] - 0.05 * period
+    dout = np.interp(sample_times, time, trace["v(dout)"])
+    bits = (dout > half).astype(int)
+    check_toggles(bits)
+
+    vin_fs = float(np.median(trace["v(srcp)"] - trace["v(srcn)"])) / FULL_SCALE_V
+    y1 = trace["v(xdut.y1p)"] - trace["v(xdut.y1n)"]
+    y2 = trace["v(xdut.y2p)"] - trace["v(xdut.y2n)"]
+    start = edges[clocks - window]
+    stop = edges[clocks]
+    inside = (time >= start) & (time <= stop)
+
+    # supply power delivered by vdd and both references over the window
+    power = -(trace["v(vdd)"] * trace["i(vdd)"] + trace["v(vrefp)"] * trace["i(vrefp)"]
+              + trace["v(vrefn)"] * trace["i(vrefn)"])
+    power_w = np.trapezoid(power[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+    # y1 at each decision against its steady band
+    y1_sampled = np.interp(edges[:clocks], time, y1)
+    outside = np.nonzero(np.abs(y1_sampled) > Y1_BAND_V)[0]
+    settle_clock = int(outside[-1] + 2) if len(outside) else 1
+
+    return {
+        "mean_error_fs": mean_error_fs(bits, vin_fs, clocks, window),
+        "mean_fs": window_mean(bits, clocks, window),
+        "power_uw": power_w * 1e6,
+        "y1_peak_v": float(np.max(np.abs(y1[inside]))),
+        "y2_peak_v": float(np.max(np.abs(y2[inside]))),
+        "y1_settle_clock": settle_clock,
+        "vin_fs": vin_fs,
+        "bits": bits,
+    }

@@ -1,0 +1,167 @@
+import math
+
+import numpy as np
+import pytest
+
+from firdac import measure
+
+
+# bitstream mean
+
+def test_dead_low_at_positive_half_scale():
+    assert measure.mean_error_fs(np.zeros(160, int), 0.5) == pytest.approx(1.5)
+
+
+def test_dead_high_at_negative_half_scale():
+    assert measure.mean_error_fs(np.ones(160, int), -0.5) == pytest.approx(1.5)
+
+
+def stream_with_mean(mean, clocks=160, seed=3):
+    """A first-order modulator holds its running mean within one step of the input."""
+    bits = np.empty(clocks, int)
+    state = 0.0
+    for n in range(clocks):
+        bits[n] = 1 if state >= 0 else 0
+        state += mean - (2 * bits[n] - 1)
+    return bits
+
+
+@pytest.mark.parametrize("offset", [0.02, -0.02])
+def test_offset_in_either_sign_gives_its_magnitude(offset):
+    bits = stream_with_mean(0.5)
+    mean = measure.window_mean(bits)
+    assert measure.mean_error_fs(bits, mean - offset) == pytest.approx(0.02)
+
+
+def test_tracking_stream_reads_its_input():
+    for target in (0.5, -0.5, 0.1):
+        assert measure.mean_error_fs(stream_with_mean(target), target) < 0.02
+
+
+def test_window_weights_only_the_last_128_clocks():
+    bits = np.zeros(160, int)
+    bits[:32] = 1
+    assert measure.window_mean(bits) == pytest.approx(-1.0)
+    bits = np.ones(160, int)
+    bits[32] = 0
+    edge = measure.window_mean(bits)
+    bits = np.ones(160, int)
+    bits[96] = 0
+    middle = measure.window_mean(bits)
+    assert 1 - edge < 1 - middle
+
+
+def test_triangular_window_is_symmetric_and_normalised():
+    window = measure.triangular_window()
+    assert window.sum() == pytest.approx(1.0)
+    assert np.allclose(window, window[::-1])
+    assert window[63] == window.max()
+
+
+def test_truncated_bitstream_fails():
+    with pytest.raises(measure.MeasurementError, match="159 clocks"):
+        measure.mean_error_fs(np.ones(159, int), 0.5)
+
+
+def test_garbled_bitstream_fails():
+    bits = np.ones(160)
+    bits[7] = 0.5
+    with pytest.raises(measure.MeasurementError):
+        measure.window_mean(bits)
+
+
+def test_never_toggling_stream_fails_the_check():
+    with pytest.raises(measure.MeasurementError, match="never toggles"):
+        measure.check_toggles(np.ones(160, int))
+    measure.check_toggles(stream_with_mean(0.5))
+
+
+# SNDR
+
+def test_sndr_of_tone_with_known_noise():
+    count, osr = 1 << 16, 128
+    cycles = measure.coherent_cycles(count, 6.144e6, 997.0)
+    n = np.arange(count)
+    amplitude = 0.5
+    signal = amplitude * np.sin(2 * np.pi * cycles * n / count)
+    expected_db = 60.0
+    band_share = (count // (2 * osr)) / (count / 2)
+    noise_power = (amplitude ** 2 / 2) / 10 ** (expected_db / 10) / band_share
+    noise = np.random.default_rng(11).normal(0.0, math.sqrt(noise_power), count)
+    result = measure.sndr_db(signal + noise, cycles, osr)
+    # a factor of 2 in noise power is 3 dB
+    assert result == pytest.approx(expected_db, abs=0.5)
+
+
+def test_sndr_counts_a_harmonic_as_distortion():
+    count, osr = 1 << 16, 128
+    cycles = measure.coherent_cycles(count, 6.144e6, 997.0)
+    n = np.arange(count)
+    signal = np.sin(2 * np.pi * cycles * n / count) + 1e-3 * np.sin(2 * np.pi * 3 * cycles * n / count)
+    assert measure.sndr_db(signal, cycles, osr) == pytest.approx(60.0, abs=0.2)
+
+
+def test_sndr_refuses_tone_outside_band():
+    with pytest.raises(measure.MeasurementError):
+        measure.sndr_db(np.ones(4096) + np.arange(4096) % 2, 100, 128)
+
+
+def test_sndr_refuses_short_or_broken_record():
+    with pytest.raises(measure.MeasurementError):
+        measure.sndr_db(np.ones(10), 1, 128)
+    record = np.sin(np.arange(1 << 16))
+    record[5] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        measure.sndr_db(record, 11, 128)
+
+
+def test_coherent_cycles_is_odd_and_near_target():
+    cycles = measure.coherent_cycles(1 << 16, 6.144e6, 997.0)
+    assert cycles % 2 == 1
+    assert abs(cycles * 6.144e6 / (1 << 16) - 997.0) < 6.144e6 / (1 << 16)
+
+
+# FIR attenuation
+
+def test_one_tap_ten_percent_high_gives_41_6_db_at_every_null():
+    weights = np.ones(12)
+    weights[4] = 1.1
+    responses = measure.null_response_db(weights)
+    assert len(responses) == 6
+    for value in responses:
+        assert value == pytest.approx(-41.6, abs=0.1)
+    assert measure.fir_attenuation_db(weights) == pytest.approx(41.6, abs=0.1)
+
+
+def test_equal_taps_null_deeply():
+    assert measure.fir_attenuation_db(np.ones(12)) > 200
+
+
+def test_four_units_short_string_misses_40_db():
+    # one string of a pair at 8 Ru instead of 12 Ru: the tap's differential weight rises 25%
+    weights = np.ones(12)
+    weights[3] = (12 / 8 + 1) / 2
+    assert measure.fir_attenuation_db(weights) == pytest.approx(33.8, abs=0.05)
+
+
+def test_worst_null_is_picked_in_either_order():
+    assert measure.least_attenuation_db([-50.0, -45.0]) == pytest.approx(45.0)
+    assert measure.least_attenuation_db([-45.0, -50.0]) == pytest.approx(45.0)
+
+
+def test_largest_in_either_order():
+    assert measure.largest([0.3, 0.9]) == 0.9
+    assert measure.largest([0.9, 0.3]) == 0.9
+
+
+@pytest.mark.parametrize("weights", [np.ones(11), np.ones(13), [1] * 11 + [float("nan")], [1] * 11 + [-1]])
+def test_bad_tap_sets_fail(weights):
+    with pytest.raises(measure.MeasurementError):
+        measure.fir_attenuation_db(weights)
+
+
+def test_empty_worst_fails():
+    with pytest.raises(measure.MeasurementError):
+        measure.least_attenuation_db([])
+    with pytest.raises(measure.MeasurementError):
+        measure.largest([])

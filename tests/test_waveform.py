@@ -1,0 +1,122 @@
+import numpy as np
+import pytest
+
+from firdac import measure, waveform
+
+PERIOD = 162.76e-9
+COLUMNS = ["time", "v(clk)", "v(rst_n)", "v(dout)", "v(vdd)", "v(vrefp)", "v(vrefn)", "v(srcp)", "v(srcn)",
+           "v(xdut.y1p)", "v(xdut.y1n)", "v(xdut.y2p)", "v(xdut.y2n)", "i(vdd)", "i(vrefp)", "i(vrefn)"]
+
+
+def synthetic_run(bits, vin_fs=0.5, vdd=1.2, vdd_current=-200e-6, steps=40):
+    """A clean trace: clock rising at n T, reset released after 2.5 T, each bit
+    placed on dout at the falling edge after its decision."""
+    clocks = len(bits)
+    time = np.arange(0, (clocks + 4) * PERIOD, PERIOD / steps)
+    phase = (time / PERIOD) % 1.0
+    clk = np.where((time >= PERIOD) & (phase < 0.5), vdd, 0.0)
+    rst_n = np.where(time > 2.5 * PERIOD + 5e-9, vdd, 0.0)
+    dout = np.zeros_like(time)
+    for n, bit in enumerate(bits, start=1):
+        decision = (2 + n) * PERIOD
+        dout[(time >= decision + 0.5 * PERIOD) & (time < decision + 1.5 * PERIOD)] = bit * vdd
+    trace = {
+        "time": time, "v(clk)": clk, "v(rst_n)": rst_n, "v(dout)": dout,
+        "v(vdd)": np.full_like(time, vdd), "v(vrefp)": np.full_like(time, 1.0), "v(vrefn)": np.full_like(time, 0.2),
+        "v(srcp)": np.full_like(time, 0.6 + 0.4 * vin_fs), "v(srcn)": np.full_like(time, 0.6 - 0.4 * vin_fs),
+        "v(xdut.y1p)": 0.6 + 0.05 * np.sin(time / PERIOD), "v(xdut.y1n)": np.full_like(time, 0.6),
+        "v(xdut.y2p)": np.full_like(time, 0.7), "v(xdut.y2n)": np.full_like(time, 0.5),
+        "i(vdd)": np.full_like(time, vdd_current), "i(vrefp)": np.full_like(time, -10e-6),
+        "i(vrefn)": np.full_like(time, 10e-6),
+    }
+    return trace
+
+
+def write(path, trace):
+    names = list(trace)
+    with open(path, "w") as out:
+        out.write(" ".join(names) + "\n")
+        for row in zip(*(trace[name] for name in names)):
+            out.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def pattern(clocks=160, ones_every=4):
+    return np.array([1 if n % ones_every else 0 for n in range(clocks)])
+
+
+def test_bits_mean_and_power_of_a_known_run(tmp_path):
+    bits = pattern()
+    path = tmp_path / "modulator.dat"
+    write(path, synthetic_run(bits))
+    figures = waveform.modulator_figures(waveform.read_wrdata(path, COLUMNS))
+    assert list(figures["bits"]) == list(bits)
+    assert figures["mean_fs"] == pytest.approx(measure.window_mean(bits))
+    assert figures["mean_error_fs"] == pytest.approx(abs(measure.window_mean(bits) - 0.5))
+    # 1.2 V x 200 uA + (1.0 V - 0.2 V) x 10 uA
+    assert figures["power_uw"] == pytest.approx(248.0, rel=1e-3)
+    assert figures["y1_peak_v"] == pytest.approx(0.05, rel=1e-2)
+    assert figures["y2_peak_v"] == pytest.approx(0.2)
+
+
+def test_settle_clock_is_the_first_clock_after_y1_leaves_its_band(tmp_path):
+    trace = synthetic_run(pattern())
+    time = trace["time"]
+    # y1 outside 0.15 V until 20.5 clocks after the first decision at 3 T
+    trace["v(xdut.y1p)"] = np.where(time < (3 + 19.5) * PERIOD, 0.9, 0.65)
+    path = tmp_path / "modulator.dat"
+    write(path, trace)
+    figures = waveform.modulator_figures(waveform.read_wrdata(path, COLUMNS))
+    assert figures["y1_settle_clock"] == 21
+
+
+def test_negative_input_is_read_with_its_sign(tmp_path):
+    bits = 1 - pattern()
+    path = tmp_path / "modulator.dat"
+    write(path, synthetic_run(bits, vin_fs=-0.5))
+    figures = waveform.modulator_figures(waveform.read_wrdata(path, COLUMNS))
+    assert figures["mean_error_fs"] == pytest.approx(0.0, abs=0.02)
+
+
+def test_dead_modulator_fails(tmp_path):
+    path = tmp_path / "modulator.dat"
+    write(path, synthetic_run(np.zeros(160, int)))
+    with pytest.raises(measure.MeasurementError, match="never toggles"):
+        waveform.modulator_figures(waveform.read_wrdata(path, COLUMNS))
+
+
+def test_short_run_fails(tmp_path):
+    path = tmp_path / "modulator.dat"
+    write(path, synthetic_run(pattern(150)))
+    with pytest.raises(measure.MeasurementError, match="complete clocks"):
+        waveform.modulator_figures(waveform.read_wrdata(path, COLUMNS))
+
+
+def test_missing_trace_fails(tmp_path):
+    with pytest.raises(measure.MeasurementError, match="no such trace"):
+        waveform.read_wrdata(tmp_path / "modulator.dat", COLUMNS)
+
+
+def test_missing_column_fails(tmp_path):
+    trace = synthetic_run(pattern())
+    del trace["i(vrefn)"]
+    path = tmp_path / "modulator.dat"
+    write(path, trace)
+    with pytest.raises(measure.MeasurementError, match="missing"):
+        waveform.read_wrdata(path, COLUMNS)
+
+
+def test_garbled_trace_fails(tmp_path):
+    path = tmp_path / "modulator.dat"
+    write(path, synthetic_run(pattern()))
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasurementError, match="not a number"):
+        waveform.read_wrdata(path, COLUMNS)
+
+
+def test_edges_are_found_in_the_right_direction():
+    time = np.linspace(0, 10, 1001)
+    signal = np.where((time > 2) & (time < 6), 1.0, 0.0)
+    assert waveform.rising_edges(time, signal, 0.5) == pytest.approx([2.005], abs=0.01)
+    assert waveform.falling_edges(time, signal, 0.5) == pytest.approx([5.995], abs=0.01)
