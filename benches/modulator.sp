@@ -39,6 +39,6 @@ tran 1n 26.65u 0 8n
 set wr_singlescale
 set wr_vecnames
 wrdata modulator.dat v(clk) v(rst_n) v(dout) v(vdd) v(srcp) v(srcn) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) i(vdd) i(vrefp) i(vrefn) v(vrefp) v(vrefn)
-rusage totcputime tranpoints
+rusage time elapsed tranpoints totiter
 .endc
 .end

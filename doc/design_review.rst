@@ -32,8 +32,12 @@ close a finding.
      - misses mean_pos
      - Reset switches across C1 and C2 on ``rst_n``, the shift register loads
        0101..., and the benches release reset just after a falling edge.
-     - The ``modulator`` bench prints ``y1_settle_clock``, held to 16 clocks
-       by the own row ``y1_settle``.
+     - The ``modulator`` bench prints ``y1_settle_clock``, the first clock
+       from which y1 stays within 0.15 V. The review expected 16 clocks, but
+       the ideal loop itself needs 27 at +0.5 FS, because the FIR DAC takes
+       12 clocks to follow a step from mid-scale (``make loop``). The own row
+       ``y1_settle`` holds it to 32, so y1 is settled when the mean window
+       opens at clock 33.
    * - DR3
      - A signed mean error with only a maximum passes a dead modulator.
      - a row that cannot fail
@@ -100,7 +104,8 @@ close a finding.
      - misses mean_pos unseen
      - The ``int1_offset`` bench measures OTA1 offset under 20 fixed-seed
        mismatch samples at every corner, held to 7.5 mV by the own row
-       ``ota1_offset``. The comparator offset must reach the model from its
-       own mismatch run.
-     - ``ota1_offset``; the comparator's sampled offset is pending with the
-       model.
+       ``ota1_offset``. The ``comparator_offset`` bench does the same for the
+       comparator, held to its 20 mV budget, and the model must take the
+       sampled comparator offset from it.
+     - ``ota1_offset`` and ``comparator_offset``; passing the comparator
+       offset to the model is pending with the model.

@@ -262,6 +262,13 @@ def report(out=sys.stdout, count=1 << 16):
     for index, (resistor, sign) in enumerate(zip(values["Rcomp"], values["comp_sign"])):
         print(f"  Rcomp{index:<4d} {resistor:.4g}  sign {sign:+d}", file=out)
 
+    for level in (0.5, -0.5):
+        _, y1, _ = simulate(loop, np.full(160, level))
+        outside = np.nonzero(np.abs(y1) * FULL_SCALE_V > 0.15)[0]
+        settle = int(outside[-1] + 2) if len(outside) else 1
+        print(f"from reset at {level:+.1f} FS: y1 peak {np.max(np.abs(y1)) * FULL_SCALE_V:.3f} V, "
+              f"within 0.15 V from clock {settle}", file=out)
+
     print("gain  pole_radius  sqnr_db  y1_peak_v(+0.5,-0.5,-3dB)  y2_peak_v(+0.5,-0.5,-3dB)", file=out)
     for gain in (0.81, 0.9, 1.0, 1.1, 1.25):
         scaled = loop.scaled(gain)

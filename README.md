@@ -32,7 +32,41 @@ the datasheet are not built yet; `signoff/pending` lists them.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the transistor schematic with estimated wire
+loads, none yet from an extracted layout or from the model. They were made by
+`signoff run signoff/firdac.toml`, which runs each bench at the three corners
+typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and
+fast_hot (ff, 1.32 V, 125 C, passives bcs). The worst value over the corners
+and mismatch samples is given, with the corner where it occurred.
+
+| Figure | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| bitstream mean error at +0.5 FS, from reset (FS) | ≤ 0.03 | 0.0014 | fast_hot | schematic |
+| bitstream mean error at -0.5 FS, from reset (FS) | ≤ 0.03 | 0.0010 | typ | schematic |
+| supply power incl. reference current (µW) | ≤ 600 | 328 | typ | schematic |
+| OTA1 DC gain with its integrator load (dB) | ≥ 60 | 73.1 | fast_hot | schematic |
+| INT1 phase margin, differential / common mode (deg) | ≥ 55 / ≥ 45 | 65.1 / 56.7 | fast_hot | schematic |
+| INT2 phase margin, differential / common mode (deg) | ≥ 55 / ≥ 45 | 68.5 / 51.2 | fast_hot | schematic |
+| FIR attenuation at k fs/12, 20 mismatch samples (dB) | ≥ 40 | 67.9 | fast_hot | schematic (the limit asks for the extracted array, pending) |
+| tap inverter on-resistance share (%) | ≤ 1 | 0.23 | typ | schematic |
+| in-band input noise, estimate from .noise (µVrms) | ≤ 15 (stretch) | 17.2, missed | fast_hot | schematic |
+| SNDR, jitter and NRZ rows, agreement | | not measured | | model, pending |
+| shift register bench, reset test, flow | | not measured | | pending |
+
+The project adds rows of its own, from the same run:
+
+| Figure | Limit | Worst | Where |
+|---|---|---|---|
+| OTA1 input offset, 20 mismatch samples (mV) | ≤ 7.5 | 0.78 | typ |
+| comparator delay at 1 mV overdrive (ns) | ≤ 10 | 1.65 | slow_cold |
+| y1 settled from reset at +0.5 FS (clock) | ≤ 32 | 26 | fast_hot |
+| bias output change over compliance (%) | ≤ 5 | 0.24 | fast_hot |
+| compensating weight ratio error (%) | ≤ 1 | 0.15 | slow_cold |
+| co-simulated shift register errors | 0 | 0 | typ |
+
+The OTA1 offset above was sampled at typ only. The configuration now
+samples OTA1 and the comparator offset at every corner, and the next CI run
+records those figures.
 
 ## Ports
 
@@ -101,7 +135,11 @@ stand in `signoff/pending`, the verdict is `SIGNOFF OPEN`.
 
 ## Run time
 
-RUN_TIME
+One 160-clock modulator run at typical (`make typ`, +0.5 FS) takes
+232 s of CPU time and 20,134 time points on one thread, with `maxstep` at
+8 ns and gear integration. The slow_cold and fast_hot runs take 268 s and
+286 s. `signoff run` runs the benches in parallel on 8 cores and took 5 min
+of wall time; the whole of `.ci/run` took CI_WALL on a clean clone.
 
 ## Layout of the repository
 
