@@ -67,7 +67,8 @@ close a finding.
        outside the locked corners.
      - misses the 1% requirement inside the range
      - Size the tap devices at that crossing.
-     - The ``taps`` bench run at the crossing; recorded with the corner work.
+     - The ``taps`` bench run by plain ngspice at ss, 1.08 V, 125 C with bcs
+       passives gave 0.30%. The crossed corners as a whole are still to run.
    * - DR7
      - A model whose integrators never clip stays wrong for hundreds of clocks
        after an overload.

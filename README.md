@@ -68,6 +68,19 @@ The OTA1 offset above was sampled at typ only. The configuration now
 samples OTA1 and the comparator offset at every corner, and the next CI run
 records those figures.
 
+## Open points
+
+- The y2 swing inside the mean window reaches 0.64 V at slow_cold, where
+  OTA2's linear range is 0.59 V. The mean is unaffected, but the model must
+  clip y2 there.
+- The kit's rppd model lumps each resistor's capacitance at its ends. The
+  longest compensating taps (2.5 and 3.3 MOhm) have a distributed RC delay of
+  one to two clock periods, which no simulation here shows. Their weights are
+  small, and the model should carry the delay.
+- The in-band noise estimate misses the 15 µVrms stretch goal at fast_hot.
+- A comparator offset is about 3.7 mV rms at typical, far below its 20 mV
+  budget, because both integrators shape it.
+
 ## Ports
 
 | Port | Direction | Level | Notes |
