@@ -57,16 +57,15 @@ The project adds rows of its own, from the same run:
 
 | Figure | Limit | Worst | Where |
 |---|---|---|---|
-| OTA1 input offset, 20 mismatch samples (mV) | ≤ 7.5 | 0.78 | typ |
+| OTA1 input offset, 20 mismatch samples a corner (mV) | ≤ 7.5 | 0.85 | slow_cold |
+| comparator offset, 20 mismatch samples a corner (mV) | ≤ 20 | 8.2 | fast_hot |
 | comparator delay at 1 mV overdrive (ns) | ≤ 10 | 1.65 | slow_cold |
 | y1 settled from reset at +0.5 FS (clock) | ≤ 32 | 26 | fast_hot |
 | bias output change over compliance (%) | ≤ 5 | 0.24 | fast_hot |
 | compensating weight ratio error (%) | ≤ 1 | 0.15 | slow_cold |
 | co-simulated shift register errors | 0 | 0 | typ |
+| rppd thermal noise present in .noise | 1 | 1 | every corner |
 
-The OTA1 offset above was sampled at typ only. The configuration now
-samples OTA1 and the comparator offset at every corner, and the next CI run
-records those figures.
 
 ## Open points
 
@@ -78,8 +77,6 @@ records those figures.
   one to two clock periods, which no simulation here shows. Their weights are
   small, and the model should carry the delay.
 - The in-band noise estimate misses the 15 µVrms stretch goal at fast_hot.
-- A comparator offset is about 3.7 mV rms at typical, far below its 20 mV
-  budget, because both integrators shape it.
 
 ## Ports
 
@@ -148,11 +145,13 @@ stand in `signoff/pending`, the verdict is `SIGNOFF OPEN`.
 
 ## Run time
 
-One 160-clock modulator run at typical (`make typ`, +0.5 FS) takes
-232 s of CPU time and 20,134 time points on one thread, with `maxstep` at
-8 ns and gear integration. The slow_cold and fast_hot runs take 268 s and
-286 s. `signoff run` runs the benches in parallel on 8 cores and took 5 min
-of wall time; the whole of `.ci/run` took CI_WALL on a clean clone.
+One 160-clock modulator run at typical (`benches/modulator.sp` at +0.5 FS,
+the deck of `make typ`, timed as a plain `ngspice -b` run) takes 232 s of CPU
+time and 20,134 time points on one thread, with `maxstep` at 8 ns and gear
+integration. The same deck takes 268 s at slow_cold and 286 s at fast_hot.
+`signoff run` runs the benches in parallel, and the whole of `.ci/run` took
+337 s of wall time on a clean clone on an 8-core machine. On 2 cores it will
+take about four times as long.
 
 ## Layout of the repository
 
