@@ -90,6 +90,8 @@ def main():
         ratio = largest(on_resistance_ratios(strings, on_resistances))
     except MeasurementError as error:
         fail(str(error))
+    for tap, weight in enumerate(weights):
+        print(f"weight{tap}_ua = {weight * 1e6:.6f}")
     print(f"attenuation_db = {attenuation:.2f}")
     print(f"ron_ratio_pct = {100 * ratio:.4f}")
     return 0

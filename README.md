@@ -150,8 +150,8 @@ the deck of `make typ`, timed as a plain `ngspice -b` run) takes 232 s of CPU
 time and 20,134 time points on one thread, with `maxstep` at 8 ns and gear
 integration. The same deck takes 268 s at slow_cold and 286 s at fast_hot.
 `signoff run` runs the benches in parallel, and the whole of `.ci/run` took
-337 s of wall time on a clean clone on an 8-core machine. On 2 cores it will
-take about four times as long.
+337 s of wall time on a clean clone on an 8-core machine, for 37 minutes of
+CPU time, so a 2-core machine needs about 20 minutes.
 
 ## Layout of the repository
 
