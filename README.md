@@ -66,7 +66,6 @@ The project adds rows of its own, from the same run:
 | co-simulated shift register errors | 0 | 0 | typ |
 | rppd thermal noise present in .noise | 1 | 1 | every corner |
 
-
 ## Open points
 
 - The y2 swing inside the mean window reaches 0.64 V at slow_cold, where
