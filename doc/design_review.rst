@@ -34,10 +34,10 @@ close a finding.
        0101..., and the benches release reset just after a falling edge.
      - The ``modulator`` bench prints ``y1_settle_clock``, the first clock
        from which y1 stays within 0.15 V. The review expected 16 clocks, but
-       the ideal loop itself needs 27 at +0.5 FS, because the FIR DAC takes
-       12 clocks to follow a step from mid-scale (``make loop``). The own row
-       ``y1_settle`` holds it to 32, so y1 is settled when the mean window
-       opens at clock 33.
+       the ideal loop started from the same reset word needs 24 at +0.5 FS
+       (15 at -0.5 FS), because the FIR DAC takes 12 clocks to follow a step
+       from mid-scale (``make loop``). The own row ``y1_settle`` holds it to
+       32, so y1 is settled when the mean window opens at clock 33.
    * - DR3
      - A signed mean error with only a maximum passes a dead modulator.
      - a row that cannot fail
@@ -82,7 +82,10 @@ close a finding.
      - degrades margin
      - The loop must be stable and within 3 dB of its nominal SQNR for
        integrator gains from 0.81 to 1.25.
-     - ``make loop`` prints pole radius and SQNR over that span.
+     - ``make loop`` prints pole radius and SQNR over that span: poles within
+       0.84, SQNR from 83.2 to 87.0 dB against 86.3 dB nominal. The low end
+       sits 3.1 dB below nominal, within the spread of a single 65,536-point
+       estimate, so the margin is not shown yet.
    * - DR9
      - Nobody had timed a 160-clock transistor run.
      - CI time

@@ -5,6 +5,7 @@ import sys
 from dataclasses import dataclass, replace
 
 import numpy as np
+from scipy.signal import lfilter
 
 from firdac import measure
 
@@ -48,7 +49,6 @@ def target_response(denominator, length):
     numerator[:3] -= [1.0, -2.0, 1.0]
     impulse = np.zeros(length)
     impulse[0] = 1.0
-    from scipy.signal import lfilter
     return lfilter(numerator, [1.0, -2.0, 1.0], impulse)
 
 
@@ -152,19 +152,34 @@ def loop_from_fit(coefficients, k1, y2_scale):
 
 def simulate(loop, u, start=None):
     """Exact state update over each clock; the input is held over the clock.
-    Returns bits, and y1 and y2 (FS units) sampled at every rising edge."""
+    Returns bits, and y1 and y2 (FS units) sampled at every rising edge.
+    The default start is the reset word, q[0] = 0, q[1] = 1 and so on,
+    released just after a falling edge as in the benches."""
     g = loop.gain
     k1, k2 = g * loop.k1, g * loop.k2
     comp = g * loop.comp
     rff = g * loop.rff
     cff, direct = loop.cff, loop.direct
     count = len(u)
-    history = np.array([1.0, -1.0] * (TAPS // 2)) if start is None else np.array(start, float)
+    history = np.array([-1.0, 1.0] * (TAPS // 2)) if start is None else np.array(start, float)
     y1 = 0.0
     y2 = 0.0
     bits = np.empty(count)
     y1_trace = np.empty(count)
     y2_trace = np.empty(count)
+
+    def half_clock(y1, y2, level):
+        slope1 = k1 * (level - history.mean())
+        half = 0.5
+        y2 += (k2 * (y1 * half + 0.5 * slope1 * half * half) + cff * slope1 * half
+               + (rff * level - np.dot(comp, history)) * half)
+        return y1 + slope1 * half, y2
+
+    # Reset clears C2 with tap 0 at its reset level, so Cd adds nothing until
+    # tap 0 first moves. Reset is released half a clock before the first decision.
+    y2 = direct * history[0]
+    y1, y2 = half_clock(y1, y2, u[0])
+
     for n in range(count):
         sample = y2 - direct * history[0]
         bit = 1.0 if sample >= 0 else -1.0
@@ -172,22 +187,11 @@ def simulate(loop, u, start=None):
         y1_trace[n] = y1
         y2_trace[n] = sample
 
-        # first half clock: taps still hold the previous word
-        main = history.mean()
-        fed = np.dot(comp, history)
-        slope1 = k1 * (u[n] - main)
-        half = 0.5
-        y2 += k2 * (y1 * half + 0.5 * slope1 * half * half) + cff * slope1 * half + (rff * u[n] - fed) * half
-        y1 += slope1 * half
-
-        # second half clock: the shift register has taken the new bit
+        # the taps hold the previous word until the falling edge
+        y1, y2 = half_clock(y1, y2, u[n])
         history = np.roll(history, 1)
         history[0] = bit
-        main = history.mean()
-        fed = np.dot(comp, history)
-        slope1 = k1 * (u[n] - main)
-        y2 += k2 * (y1 * half + 0.5 * slope1 * half * half) + cff * slope1 * half + (rff * u[n] - fed) * half
-        y1 += slope1 * half
+        y1, y2 = half_clock(y1, y2, u[n])
     return bits, y1_trace, y2_trace
 
 

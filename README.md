@@ -121,7 +121,9 @@ error.
 The ideal loop (`make loop`) keeps every pole within a radius of 0.84 for
 integrator gains from 0.81 to 1.25 of nominal, the span of RC over process
 and temperature. Its SQNR at -3 dBFS with a coherent tone nearest 997 Hz is
-85.2 dB at nominal and 82.3 dB at the low end of that span.
+86.3 dB at nominal and 83.2 dB at the low end of that span. Started from
+the reset word, it takes y1 into a 0.15 V band by clock 24 at +0.5 FS and by
+clock 15 at -0.5 FS, as the transistor runs do (24 and 16 at typical).
 
 ## Use
 
