@@ -51,3 +51,13 @@ points, about 340 a clock, almost all of them at the two clock edges. ngspice
 cuts the truncation tolerance to 1 whenever XSPICE devices are present, and
 the deck also set reltol to 1e-4. With ``xtrtol=7`` and the default reltol
 the run takes about 4.7 CPU minutes and 20,100 points.
+
+Loop script started from the wrong state
+----------------------------------------
+The loop script first started from the complement of the shift register's
+reset word, with y2 referenced as if Cd held no charge at reset, and without
+the half clock between the reset release and the first decision. Its start-up
+then disagreed with the transistor runs (settling by clock 15 at +0.5 FS
+against 24). Starting from the reset word 1010_1010_1010, with Cd's reset
+charge and the half clock, the script gives the same first 40 bits as the
+transistor run at +0.5 FS and settles by clock 24, as the transistors do.

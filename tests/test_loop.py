@@ -1,7 +1,11 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from firdac import loop
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def test_ntf_has_its_out_of_band_gain():
@@ -43,3 +47,16 @@ def test_component_values_follow_the_loop():
     assert values["Rff"] == pytest.approx(loop.RU, rel=1e-6)
     assert values["Rcomp"][0] < values["Rcomp"][1]
     assert values["comp_sign"][-1] == 0
+
+
+def test_default_start_is_the_reset_word_of_the_shift_register():
+    # rtl/firdac_sr.sv loads 1010_1010_1010, so q[0] = 0 and q[1] = 1
+    _, _, model, _ = loop.design()
+    level = np.full(40, 0.5)
+    default, _, _ = loop.simulate(model, level)
+    explicit, _, _ = loop.simulate(model, level, start=[-1.0, 1.0] * 6)
+    swapped, _, _ = loop.simulate(model, level, start=[1.0, -1.0] * 6)
+    assert np.array_equal(default, explicit)
+    assert not np.array_equal(default, swapped)
+    reset_word = (ROOT / "rtl" / "firdac_sr.sv").read_text()
+    assert "12'b1010_1010_1010" in reset_word
