@@ -268,8 +268,7 @@ def report(out=sys.stdout, count=1 << 16):
 
     for level in (0.5, -0.5):
         _, y1, _ = simulate(loop, np.full(160, level))
-        outside = np.nonzero(np.abs(y1) * FULL_SCALE_V > 0.15)[0]
-        settle = int(outside[-1] + 2) if len(outside) else 1
+        settle = measure.settle_clock(y1 * FULL_SCALE_V, 0.15)
         print(f"from reset at {level:+.1f} FS: y1 peak {np.max(np.abs(y1)) * FULL_SCALE_V:.3f} V, "
               f"within 0.15 V from clock {settle}", file=out)
 

@@ -50,6 +50,15 @@ def check_toggles(bits):
         raise MeasurementError("bitstream never toggles")
 
 
+def settle_clock(samples, band):
+    """First clock (counted from 1) from which |samples| stays within band."""
+    samples = np.asarray(samples, float)
+    if samples.ndim != 1 or len(samples) == 0:
+        raise MeasurementError("no samples to settle")
+    outside = np.nonzero(np.abs(samples) > band)[0]
+    return int(outside[-1] + 2) if len(outside) else 1
+
+
 # spectrum
 
 def coherent_cycles(count, sample_rate, target_hz):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from firdac.measure import CLOCKS, WINDOW, MeasurementError, check_toggles, mean_error_fs, window_mean
+from firdac.measure import CLOCKS, WINDOW, MeasurementError, check_toggles, mean_error_fs, settle_clock, window_mean
 
 FULL_SCALE_V = 0.8
 Y1_BAND_V = 0.15
@@ -91,8 +91,6 @@ def modulator_figures(trace, clocks=CLOCKS, window=WINDOW):
 
     # y1 at each decision against its steady band
     y1_sampled = np.interp(edges[:clocks], time, y1)
-    outside = np.nonzero(np.abs(y1_sampled) > Y1_BAND_V)[0]
-    settle_clock = int(outside[-1] + 2) if len(outside) else 1
 
     return {
         "mean_error_fs": mean_error_fs(bits, vin_fs, clocks, window),
@@ -100,7 +98,7 @@ def modulator_figures(trace, clocks=CLOCKS, window=WINDOW):
         "power_uw": power_w * 1e6,
         "y1_peak_v": float(np.max(np.abs(y1[inside]))),
         "y2_peak_v": float(np.max(np.abs(y2[inside]))),
-        "y1_settle_clock": settle_clock,
+        "y1_settle_clock": settle_clock(y1_sampled, Y1_BAND_V),
         "vin_fs": vin_fs,
         "bits": bits,
     }

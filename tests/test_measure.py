@@ -76,6 +76,17 @@ def test_never_toggling_stream_fails_the_check():
     measure.check_toggles(stream_with_mean(0.5))
 
 
+def test_settle_clock_counts_from_one_after_the_last_excursion():
+    assert measure.settle_clock([0.3, -0.2, 0.1, 0.05], 0.15) == 3
+    assert measure.settle_clock([-0.2, 0.3, 0.1, 0.05], 0.15) == 3
+    assert measure.settle_clock([0.1, 0.05], 0.15) == 1
+
+
+def test_settle_clock_fails_without_samples():
+    with pytest.raises(measure.MeasurementError):
+        measure.settle_clock([], 0.15)
+
+
 # SNDR
 
 def test_sndr_of_tone_with_known_noise():
