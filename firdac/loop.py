@@ -235,7 +235,7 @@ def components(loop, c1, c2):
 
 H_INF = 1.7
 C1 = 6.5e-12
-C2 = 4.0e-12
+C2 = 8.0e-12
 RFF = RU
 
 
