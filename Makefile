@@ -31,7 +31,11 @@ typ: cosim
 loop:
 	$(PYTHON) -m firdac.loop
 
-corners layout model jitter datasheet:
+# every corner, mismatch and the crossed corners, outside CI; writes doc/corners.rst
+corners: cosim
+	$(PYTHON) -m firdac.corners
+
+layout model jitter datasheet:
 	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1
 
 clean:
