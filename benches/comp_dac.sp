@@ -1,8 +1,11 @@
-FIR DAC compensating taps: weight ratios and direct capacitance
+FIR DAC compensating taps: weights, delays and direct capacitance
 
 .include spice/comp_dac.sp
 
-.param slot=1u
+* Tap 10 is a line of about 2 us RC at wcs passives, so each slot is 4 us to
+* let its current settle to well below 0.1% before the next tap steps.
+.param slot=4u
+.param edge=100p
 
 Vdd vdd 0 {vdd}
 Vrefp vrefp 0 {vrefp} ac 0
@@ -12,29 +15,29 @@ Vrefn vrefn 0 {vrefn} ac 0
 Voutp outp 0 {vcm}
 Voutn outn 0 {vcm}
 
-* slot 0 has q0 low and q1 to q10 high, slot k+1 flips q[k] alone
-Vq0 source_q0 0 PULSE(0 {vdd} {slot} 100p 100p {slot-100p} {20*slot})
-Vqn0 source_qn0 0 PULSE({vdd} 0 {slot} 100p 100p {slot-100p} {20*slot})
-Vq1 source_q1 0 PULSE({vdd} 0 {2*slot} 100p 100p {slot-100p} {20*slot})
-Vqn1 source_qn1 0 PULSE(0 {vdd} {2*slot} 100p 100p {slot-100p} {20*slot})
-Vq2 source_q2 0 PULSE({vdd} 0 {3*slot} 100p 100p {slot-100p} {20*slot})
-Vqn2 source_qn2 0 PULSE(0 {vdd} {3*slot} 100p 100p {slot-100p} {20*slot})
-Vq3 source_q3 0 PULSE({vdd} 0 {4*slot} 100p 100p {slot-100p} {20*slot})
-Vqn3 source_qn3 0 PULSE(0 {vdd} {4*slot} 100p 100p {slot-100p} {20*slot})
-Vq4 source_q4 0 PULSE({vdd} 0 {5*slot} 100p 100p {slot-100p} {20*slot})
-Vqn4 source_qn4 0 PULSE(0 {vdd} {5*slot} 100p 100p {slot-100p} {20*slot})
-Vq5 source_q5 0 PULSE({vdd} 0 {6*slot} 100p 100p {slot-100p} {20*slot})
-Vqn5 source_qn5 0 PULSE(0 {vdd} {6*slot} 100p 100p {slot-100p} {20*slot})
-Vq6 source_q6 0 PULSE({vdd} 0 {7*slot} 100p 100p {slot-100p} {20*slot})
-Vqn6 source_qn6 0 PULSE(0 {vdd} {7*slot} 100p 100p {slot-100p} {20*slot})
-Vq7 source_q7 0 PULSE({vdd} 0 {8*slot} 100p 100p {slot-100p} {20*slot})
-Vqn7 source_qn7 0 PULSE(0 {vdd} {8*slot} 100p 100p {slot-100p} {20*slot})
-Vq8 source_q8 0 PULSE({vdd} 0 {9*slot} 100p 100p {slot-100p} {20*slot})
-Vqn8 source_qn8 0 PULSE(0 {vdd} {9*slot} 100p 100p {slot-100p} {20*slot})
-Vq9 source_q9 0 PULSE({vdd} 0 {10*slot} 100p 100p {slot-100p} {20*slot})
-Vqn9 source_qn9 0 PULSE(0 {vdd} {10*slot} 100p 100p {slot-100p} {20*slot})
-Vq10 source_q10 0 PULSE({vdd} 0 {11*slot} 100p 100p {slot-100p} {20*slot})
-Vqn10 source_qn10 0 PULSE(0 {vdd} {11*slot} 100p 100p {slot-100p} {20*slot})
+* slot 0 has q0 low and q1 to q10 high, and slot k+1 flips q[k] for good
+Vq0 source_q0 0 PULSE(0 {vdd} {slot} {edge} {edge} {20*slot} {40*slot})
+Vqn0 source_qn0 0 PULSE({vdd} 0 {slot} {edge} {edge} {20*slot} {40*slot})
+Vq1 source_q1 0 PULSE({vdd} 0 {2*slot} {edge} {edge} {20*slot} {40*slot})
+Vqn1 source_qn1 0 PULSE(0 {vdd} {2*slot} {edge} {edge} {20*slot} {40*slot})
+Vq2 source_q2 0 PULSE({vdd} 0 {3*slot} {edge} {edge} {20*slot} {40*slot})
+Vqn2 source_qn2 0 PULSE(0 {vdd} {3*slot} {edge} {edge} {20*slot} {40*slot})
+Vq3 source_q3 0 PULSE({vdd} 0 {4*slot} {edge} {edge} {20*slot} {40*slot})
+Vqn3 source_qn3 0 PULSE(0 {vdd} {4*slot} {edge} {edge} {20*slot} {40*slot})
+Vq4 source_q4 0 PULSE({vdd} 0 {5*slot} {edge} {edge} {20*slot} {40*slot})
+Vqn4 source_qn4 0 PULSE(0 {vdd} {5*slot} {edge} {edge} {20*slot} {40*slot})
+Vq5 source_q5 0 PULSE({vdd} 0 {6*slot} {edge} {edge} {20*slot} {40*slot})
+Vqn5 source_qn5 0 PULSE(0 {vdd} {6*slot} {edge} {edge} {20*slot} {40*slot})
+Vq6 source_q6 0 PULSE({vdd} 0 {7*slot} {edge} {edge} {20*slot} {40*slot})
+Vqn6 source_qn6 0 PULSE(0 {vdd} {7*slot} {edge} {edge} {20*slot} {40*slot})
+Vq7 source_q7 0 PULSE({vdd} 0 {8*slot} {edge} {edge} {20*slot} {40*slot})
+Vqn7 source_qn7 0 PULSE(0 {vdd} {8*slot} {edge} {edge} {20*slot} {40*slot})
+Vq8 source_q8 0 PULSE({vdd} 0 {9*slot} {edge} {edge} {20*slot} {40*slot})
+Vqn8 source_qn8 0 PULSE(0 {vdd} {9*slot} {edge} {edge} {20*slot} {40*slot})
+Vq9 source_q9 0 PULSE({vdd} 0 {10*slot} {edge} {edge} {20*slot} {40*slot})
+Vqn9 source_qn9 0 PULSE(0 {vdd} {10*slot} {edge} {edge} {20*slot} {40*slot})
+Vq10 source_q10 0 PULSE({vdd} 0 {11*slot} {edge} {edge} {20*slot} {40*slot})
+Vqn10 source_qn10 0 PULSE(0 {vdd} {11*slot} {edge} {edge} {20*slot} {40*slot})
 Vq11 source_q11 0 0
 Vqn11 source_qn11 0 {vdd}
 
@@ -74,38 +77,46 @@ set numdgt=12
 
 * per-side tap resistances of the loop design, tap 0 to 10
 compose resistance values 118.7e3 496.6e3 522.8e3 620.8e3 662.2e3 827.7e3 903.0e3 1.242e6 1.419e6 2.483e6 3.311e6
+let slot_s = 4e-6
+let edge_s = 100e-12
 
-tran 10n 12u 0 20n
+tran 10n 48u 0 20n
+
+* trace for the charge integration of comp_dac_post.py
+set wr_singlescale
+set wr_vecnames
+wrdata comp_trace.dat i(voutp) i(voutn) v(xdut.drive_p0) v(xdut.drive_n0)
 
 * settled values: average over the last 200 ns of each slot
-let slot = 1e-6
 let window = 0.2e-6
-let sel_ref = (time gt slot - window) * (time lt slot)
-let share_ref = mean(sel_ref)
-if share_ref = 0
-  echo "error: no time points in the reference window"
+let ip_end = vector(12)
+let in_end = vector(12)
+let missing = 0
+let k = 0
+while k < 12
+  let t_end = (k + 1)*slot_s
+  let sel = (time gt t_end - window) * (time lt t_end)
+  let share = mean(sel)
+  if share = 0
+    let missing = missing + 1
+    let share = 1
+  end
+  let ip_end[k] = mean(i(voutp)*sel)/share
+  let in_end[k] = mean(i(voutn)*sel)/share
+  let k = k + 1
+end
+if missing > 0
+  echo "error: $&missing slot windows hold no time points"
   quit 1
 end
-let ip_ref = mean(i(voutp)*sel_ref)/share_ref
-let in_ref = mean(i(voutn)*sel_ref)/share_ref
 
 * the differential current into outp minus outn falls when a q rises,
 * and slot k+1 raises q0 but lowers q1 to q10
 let weights = vector(11)
-let missing = 0
 let reversed = 0
 let k = 0
 while k < 11
-  let t_end = (k + 2)*slot
-  let sel_tap = (time gt t_end - window) * (time lt t_end)
-  let share_tap = mean(sel_tap)
-  if share_tap = 0
-    let missing = missing + 1
-    let share_tap = 1
-  end
-  let ip_tap = mean(i(voutp)*sel_tap)/share_tap
-  let in_tap = mean(i(voutn)*sel_tap)/share_tap
-  let change = (ip_ref - in_ref) - (ip_tap - in_tap)
+  let change = (ip_end[k] - in_end[k]) - (ip_end[k + 1] - in_end[k + 1])
   if k > 0
     let change = -change
   end
@@ -114,10 +125,6 @@ while k < 11
   end
   let weights[k] = change
   let k = k + 1
-end
-if missing > 0
-  echo "error: $&missing tap windows hold no time points"
-  quit 1
 end
 if reversed > 0
   echo "error: $&reversed taps have the wrong polarity"
@@ -153,6 +160,15 @@ alter @vrefn[acmag] = 1
 ac lin 1 $&frequency $&frequency
 let cd_n = abs(imag(i(voutn)/v(xdut.drive_n0)))/(2*pi*frequency)
 let cd_ff = 1e15*($cd_p_farad + cd_n)/2
+
+* slot timing and direct capacitance for comp_dac_post.py
+let cd_p_ff = 1e15*$cd_p_farad
+let cd_n_ff = 1e15*real(cd_n)
+echo "* comp_dac bench values" > comp_values.txt
+print slot_s >> comp_values.txt
+print edge_s >> comp_values.txt
+print cd_p_ff >> comp_values.txt
+print cd_n_ff >> comp_values.txt
 
 echo "comp_weight_ratio_max_err_pct = $weight_error_pct"
 echo "cd_ff = $&cd_ff"

@@ -1,4 +1,4 @@
-"""FIR attenuation and inverter on-resistance from the values written by benches/taps.sp."""
+"""Tap weights and delays, FIR attenuation and inverter on-resistance from benches/taps.sp."""
 
 import math
 import os
@@ -9,12 +9,15 @@ from pathlib import Path
 # repository root, so the import also works when started from another folder
 sys.path.insert(1, str(Path(__file__).resolve().parent.parent))
 
-from firdac.measure import MeasurementError, fir_attenuation_db, largest  # noqa: E402
+from firdac.measure import MeasurementError, fir_attenuation_db, largest, step_weight_and_delay  # noqa: E402
+from firdac.waveform import read_wrdata  # noqa: E402
 
 VALUES_FILE = "taps_values.txt"
+TRACE_FILE = "taps_trace.dat"
+COLUMNS = ["time", "i(voutp)", "i(voutn)"]
 TAPS = 12
 LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-WEIGHT = re.compile(r"^weight_(\d+)$")
+TIMING = ("slot_s", "edge_s")
 STRING = re.compile(r"^string_([pn])(\d+)$")
 RON = re.compile(r"^ron_(pmos|nmos)_([pn])(\d+)$")
 
@@ -48,12 +51,12 @@ def read_values(path):
 
 
 def split_values(values):
-    weights = {}
+    timing = {}
     strings = {}
     on_resistances = {}
     for name, value in values.items():
-        if match := WEIGHT.match(name):
-            weights[int(match.group(1))] = value
+        if name in TIMING:
+            timing[name] = value
         elif match := STRING.match(name):
             strings[(match.group(1), int(match.group(2)))] = value
         elif match := RON.match(name):
@@ -61,11 +64,12 @@ def split_values(values):
         else:
             fail(f"unexpected value {name}")
 
-    if sorted(weights) != list(range(TAPS)):
-        fail(f"expected weights of taps 0 to {TAPS - 1}, found {len(weights)}: {sorted(weights)}")
+    missing = [name for name in TIMING if name not in timing]
+    if missing:
+        fail(f"no {', '.join(missing)} in the values")
     if not 2 * TAPS <= len(on_resistances) <= 4 * TAPS:
         fail(f"expected {2 * TAPS} to {4 * TAPS} on-resistances, found {len(on_resistances)}")
-    return [weights[k] for k in range(TAPS)], strings, on_resistances
+    return timing, strings, on_resistances
 
 
 def on_resistance_ratios(strings, on_resistances):
@@ -80,18 +84,35 @@ def on_resistance_ratios(strings, on_resistances):
     return ratios
 
 
+def tap_steps(trace, timing):
+    """Weight and delay of each tap; q[k] rises at the start of slot k+1 and
+    lowers the current into outp against outn by the tap's weight."""
+    slot, edge = timing["slot_s"], timing["edge_s"]
+    difference = trace["i(voutn)"] - trace["i(voutp)"]
+    weights, delays = [], []
+    for tap in range(TAPS):
+        start = (tap + 1) * slot
+        weight, delay = step_weight_and_delay(trace["time"], difference, start, start + slot, 0.2 * slot)
+        weights.append(weight)
+        delays.append(delay - 0.5 * edge)
+    return weights, delays
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         fail("SIGNOFF_DIR is not set")
-    weights, strings, on_resistances = split_values(read_values(Path(folder) / VALUES_FILE))
+    folder = Path(folder)
+    timing, strings, on_resistances = split_values(read_values(folder / VALUES_FILE))
     try:
+        weights, delays = tap_steps(read_wrdata(folder / TRACE_FILE, COLUMNS), timing)
         attenuation = fir_attenuation_db(weights)
         ratio = largest(on_resistance_ratios(strings, on_resistances))
     except MeasurementError as error:
         fail(str(error))
-    for tap, weight in enumerate(weights):
+    for tap, (weight, delay) in enumerate(zip(weights, delays)):
         print(f"weight{tap}_ua = {weight * 1e6:.6f}")
+        print(f"delay{tap}_ns = {delay * 1e9:.4f}")
     print(f"attenuation_db = {attenuation:.2f}")
     print(f"ron_ratio_pct = {100 * ratio:.4f}")
     return 0

@@ -129,3 +129,58 @@ def largest(values):
     if not values:
         raise MeasurementError("no values")
     return max(values)
+
+
+# tap weight and delay
+
+SETTLED = 1e-3
+
+
+def window_average(time, signal, start, stop):
+    """Time average of a piecewise-linear trace over [start, stop]."""
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(points, time, signal)
+    return float(np.trapezoid(values, points) / (stop - start))
+
+
+def step_weight_and_delay(time, current, start, stop, window):
+    """Weight and delay of a current step at `start`, by charge integration.
+
+    The weight is the settled change of current. The delay is the integral of
+    1 - (i - i_before) / weight from `start` to `stop`, so a distributed RC
+    line reads RC/6 and a single RC pole reads its time constant. The current
+    must be flat to SETTLED of the weight over `window` before the step and
+    before `stop`, or the slot is too short for the tap."""
+    time = np.asarray(time, float)
+    current = np.asarray(current, float)
+    if time.ndim != 1 or current.shape != time.shape or len(time) < 4:
+        raise MeasurementError("trace must be two equal one-dimensional arrays")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise MeasurementError("trace holds non-finite values")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("trace time does not increase")
+    if not 0 < window < stop - start:
+        raise MeasurementError("settling window must be shorter than the slot")
+    span = 1e-9 * (time[-1] - time[0])
+    if start - window < time[0] - span or stop > time[-1] + span:
+        raise MeasurementError(f"trace covers {time[0]:.4g} to {time[-1]:.4g} s, "
+                               f"the step needs {start - window:.4g} to {stop:.4g} s")
+
+    before = window_average(time, current, start - window, start)
+    after = window_average(time, current, stop - window, stop)
+    weight = after - before
+    if weight == 0:
+        raise MeasurementError(f"no step at {start:.4g} s")
+
+    # both levels must be flat, or the tail left outside the slot is unknown
+    for level, low, high in ((before, start - window, start), (after, stop - window, stop)):
+        inside = (time >= low) & (time <= high)
+        points = np.concatenate([np.interp([low, high], time, current), current[inside]])
+        if np.max(np.abs(points - level)) > SETTLED * abs(weight):
+            raise MeasurementError(f"current not settled between {low:.4g} and {high:.4g} s")
+
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    shortfall = 1.0 - (np.interp(points, time, current) - before) / weight
+    return weight, float(np.trapezoid(shortfall, points))

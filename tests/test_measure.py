@@ -176,3 +176,65 @@ def test_empty_worst_fails():
         measure.least_attenuation_db([])
     with pytest.raises(measure.MeasurementError):
         measure.largest([])
+
+
+# tap weight and delay
+
+def line_current(time, start, before, weight, rc, terms=400):
+    """Closed-form step response of a distributed RC line into a short."""
+    age = np.maximum(time - start, 0.0)
+    n = np.arange(1, terms + 1)[:, None]
+    share = 1 + 2 * np.sum((-1.0) ** n * np.exp(-(n * np.pi) ** 2 * age[None, :] / rc), axis=0)
+    share = np.where(age > 0.005 * rc, share, 0.0)
+    return before + weight * share
+
+
+def simulator_grid(start, stop, finest):
+    """Time points as a simulator places them: fine after the step, coarse later."""
+    after = start + np.geomspace(finest, stop - start, 400)
+    return np.unique(np.concatenate([np.linspace(0.0, start, 50), [start], after]))
+
+
+@pytest.mark.parametrize("weight", [2.66e-6, -0.35e-6])
+def test_distributed_line_reads_its_weight_and_rc_over_six(weight):
+    rc = 2.0e-6
+    start, stop = 1.0e-6, 6.0e-6
+    time = simulator_grid(start, stop, 1e-10)
+    current = line_current(time, start, 0.4e-6, weight, rc)
+    measured, delay = measure.step_weight_and_delay(time, current, start, stop, 0.4e-6)
+    assert measured == pytest.approx(weight, rel=1e-3)
+    assert delay == pytest.approx(rc / 6, rel=2e-3)
+
+
+def test_lumped_pole_reads_its_time_constant():
+    tau = 15e-9
+    start, stop = 1e-6, 2e-6
+    time = simulator_grid(start, stop, 1e-11)
+    current = 1e-6 + 2e-6 * np.where(time > start, 1 - np.exp(-(time - start) / tau), 0.0)
+    weight, delay = measure.step_weight_and_delay(time, current, start, stop, 0.2e-6)
+    assert weight == pytest.approx(2e-6, rel=1e-4)
+    assert delay == pytest.approx(tau, rel=1e-3)
+
+
+def test_slot_too_short_for_the_line_fails():
+    rc = 2.0e-6
+    start, stop = 1.0e-6, 2.0e-6
+    time = simulator_grid(start, stop, 1e-10)
+    current = line_current(time, start, 0.0, 1e-6, rc)
+    with pytest.raises(measure.MeasurementError, match="not settled"):
+        measure.step_weight_and_delay(time, current, start, stop, 0.2e-6)
+
+
+def test_truncated_or_garbled_trace_fails():
+    start, stop = 1e-6, 2e-6
+    time = simulator_grid(start, stop, 1e-11)
+    current = np.where(time > start, 1e-6, 0.0)
+    keep = time < 1.5e-6
+    with pytest.raises(measure.MeasurementError, match="covers"):
+        measure.step_weight_and_delay(time[keep], current[keep], start, stop, 0.2e-6)
+    broken = current.copy()
+    broken[300] = np.nan
+    with pytest.raises(measure.MeasurementError, match="non-finite"):
+        measure.step_weight_and_delay(time, broken, start, stop, 0.2e-6)
+    with pytest.raises(measure.MeasurementError, match="no step"):
+        measure.step_weight_and_delay(time, np.zeros_like(time), start, stop, 0.2e-6)

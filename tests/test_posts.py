@@ -3,6 +3,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,8 +15,12 @@ def run_post(script, folder):
                           capture_output=True, text=True)
 
 
-def tap_values(weights, ron=1350.0, string=600e3):
-    lines = [f"weight_{k} = {w:.9e}" for k, w in enumerate(weights)]
+SLOT = 1e-6
+EDGE = 100e-12
+
+
+def tap_values(ron=1350.0, string=600e3):
+    lines = ["* bench values", f"slot_s = {SLOT:.6e}", f"edge_s = {EDGE:.6e}"]
     for k in range(12):
         for side in "pn":
             lines.append(f"string_{side}{k} = {string:.6e}")
@@ -24,41 +29,186 @@ def tap_values(weights, ron=1350.0, string=600e3):
     return "\n".join(lines) + "\n"
 
 
+def write_trace(path, columns):
+    names = list(columns)
+    with open(path, "w") as out:
+        out.write(" ".join(names) + "\n")
+        for row in zip(*(columns[name] for name in names)):
+            out.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def step_grid(steps, slot):
+    """Simulator-like time points: dense after each step, sparse between."""
+    points = [np.linspace(0.0, slot, 20)]
+    for start in steps:
+        points.append(start + np.geomspace(1e-12, slot, 600))
+    return np.unique(np.concatenate(points))
+
+
+def tap_trace(weights, taus, slot=SLOT):
+    """Taps stepping in turn at the start of slots 1 to 12, each settling as a
+    single pole, so that its delay is its time constant."""
+    starts = [(k + 1) * slot for k in range(len(weights))]
+    time = step_grid(starts, slot)
+    current = np.full_like(time, 3e-6)
+    for start, weight, tau in zip(starts, weights, taus):
+        age = np.maximum(time - start, 0.0)
+        current = current - weight * (1 - np.exp(-age / tau)) * (time > start)
+    return {"time": time, "i(voutp)": current, "i(voutn)": -current}
+
+
+def write_taps(folder, weights, taus=None, ron=1350.0):
+    taus = [10e-9] * 12 if taus is None else taus
+    (folder / "taps_values.txt").write_text(tap_values(ron=ron))
+    write_trace(folder / "taps_trace.dat", tap_trace(weights, taus))
+
+
 def figures(output):
     return {name.strip(): float(value) for name, value in
             (line.split("=") for line in output.splitlines() if "=" in line)}
 
 
 def test_taps_post_reads_a_known_set(tmp_path):
-    weights = [1.0] * 12
-    weights[2] = 1.1
-    (tmp_path / "taps_values.txt").write_text(tap_values(weights, ron=3000.0))
+    weights = [1.3e-6] * 12
+    weights[2] = 1.43e-6
+    taus = [10e-9 + 1e-9 * k for k in range(12)]
+    write_taps(tmp_path, weights, taus, ron=3000.0)
     result = run_post("taps_post.py", tmp_path)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
+    # each side falls by the weight, so the differential weight is twice it
+    assert values["weight2_ua"] == pytest.approx(2.86, rel=1e-4)
+    assert values["weight0_ua"] == pytest.approx(2.6, rel=1e-4)
     assert values["attenuation_db"] == pytest.approx(41.66, abs=0.02)
     assert values["ron_ratio_pct"] == pytest.approx(0.5, rel=1e-3)
+    # delay from the middle of the gate edge
+    assert values["delay0_ns"] == pytest.approx(10.0 - 0.05, abs=0.01)
+    assert values["delay11_ns"] == pytest.approx(21.0 - 0.05, abs=0.01)
+
+
+def test_taps_post_prints_the_short_string_fault(tmp_path):
+    # one string at 8 Ru instead of 12 Ru raises its side's current by half
+    weights = [1.3e-6] * 12
+    weights[3] = 1.3e-6 * 1.25
+    write_taps(tmp_path, weights)
+    result = run_post("taps_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["attenuation_db"] == pytest.approx(33.8, abs=0.05)
 
 
 def test_taps_post_picks_the_largest_on_resistance(tmp_path):
-    text = tap_values([1.0] * 12).replace("ron_nmos_n7 = 1.350000e+03", "ron_nmos_n7 = 6.000000e+03")
+    write_taps(tmp_path, [1.3e-6] * 12)
+    text = tap_values().replace("ron_nmos_n7 = 1.350000e+03", "ron_nmos_n7 = 6.000000e+03")
     (tmp_path / "taps_values.txt").write_text(text)
     result = run_post("taps_post.py", tmp_path)
     assert figures(result.stdout)["ron_ratio_pct"] == pytest.approx(1.0, rel=1e-3)
 
 
-def test_taps_post_fails_without_its_file(tmp_path):
+def test_taps_post_fails_without_its_files(tmp_path):
     result = run_post("taps_post.py", tmp_path)
     assert result.returncode != 0
     assert "missing" in result.stderr
+    (tmp_path / "taps_values.txt").write_text(tap_values())
+    result = run_post("taps_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "no such trace" in result.stderr
 
 
-def test_taps_post_fails_on_garbled_or_short_file(tmp_path):
-    (tmp_path / "taps_values.txt").write_text(tap_values([1.0] * 12).replace("weight_3 = ", "weight_3 = x"))
+def test_taps_post_fails_on_garbled_or_short_files(tmp_path):
+    write_taps(tmp_path, [1.3e-6] * 12)
+    (tmp_path / "taps_values.txt").write_text(tap_values().replace("ron_pmos_p3 = ", "ron_pmos_p3 = x"))
     assert run_post("taps_post.py", tmp_path).returncode != 0
-    lines = tap_values([1.0] * 12).splitlines()
-    (tmp_path / "taps_values.txt").write_text("\n".join(lines[1:]) + "\n")
+    (tmp_path / "taps_values.txt").write_text(tap_values().replace("slot_s", "slot"))
     assert run_post("taps_post.py", tmp_path).returncode != 0
+
+    (tmp_path / "taps_values.txt").write_text(tap_values())
+    lines = (tmp_path / "taps_trace.dat").read_text().splitlines()
+    (tmp_path / "taps_trace.dat").write_text("\n".join(lines[:len(lines) // 2]) + "\n")
+    result = run_post("taps_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "covers" in result.stderr
+
+
+def test_taps_post_fails_on_a_reversed_tap(tmp_path):
+    weights = [1.3e-6] * 12
+    weights[6] = -1.3e-6
+    write_taps(tmp_path, weights)
+    result = run_post("taps_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "positive" in result.stderr
+
+
+# compensating taps
+
+COMP_SLOT = 4e-6
+CD = 497e-15
+
+
+def comp_values(cd_ff=497.0):
+    return (f"* comp_dac bench values\nslot_s = {COMP_SLOT:.6e}\nedge_s = {EDGE:.6e}\n"
+            f"cd_p_ff = {cd_ff:.6e}\ncd_n_ff = {cd_ff:.6e}\n")
+
+
+def comp_trace(weights, taus, cd=CD, swing=0.8, flip=1):
+    """Tap 0 rises and the other taps fall, each settling as a single pole;
+    tap 0's Cd adds its charge on each side within about a nanosecond."""
+    starts = [(k + 1) * COMP_SLOT for k in range(len(weights))]
+    time = step_grid(starts, COMP_SLOT)
+    outp = np.full_like(time, 1e-6)
+    drive_p = np.full_like(time, 0.6 + swing / 2)
+    for tap, (start, weight, tau) in enumerate(zip(starts, weights, taus)):
+        age = np.maximum(time - start, 0.0)
+        sign = -flip if tap == 0 else flip
+        outp = outp + sign * 0.5 * weight * (1 - np.exp(-age / tau)) * (time > start)
+    first = starts[0]
+    age = np.maximum(time - first, 0.0)
+    spike = (np.exp(-age / 0.3e-9) - np.exp(-age / 0.03e-9)) / 0.27e-9
+    outp = outp - cd * swing * spike
+    drive_p = np.where(time > first, 0.6 - swing / 2, drive_p)
+    return {"time": time, "i(voutp)": outp, "i(voutn)": 2e-6 - outp,
+            "v(xdut.drive_p0)": drive_p, "v(xdut.drive_n0)": 1.2 - drive_p}
+
+
+def write_comp(folder, weights, taus, **options):
+    (folder / "comp_values.txt").write_text(comp_values())
+    write_trace(folder / "comp_trace.dat", comp_trace(weights, taus, **options))
+
+
+def test_comp_post_reads_weights_and_delays(tmp_path):
+    weights = [13.5e-6] + [3.2e-6 / k for k in range(1, 11)]
+    taus = [1e-9] + [3e-9 * k * k for k in range(1, 11)]
+    write_comp(tmp_path, weights, taus)
+    result = run_post("comp_dac_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["comp_weight0_ua"] == pytest.approx(13.5, rel=1e-4)
+    assert values["comp_weight10_ua"] == pytest.approx(0.32, rel=1e-4)
+    assert values["comp_delay10_ns"] == pytest.approx(300.0 - 0.05, abs=0.05)
+    # Cd's 0.8 pC would read as -59 ns on tap 0 if it were left in
+    assert values["comp_delay0_ns"] == pytest.approx(1.0 - 0.05, abs=0.05)
+
+
+def test_comp_post_fails_on_reversed_taps(tmp_path):
+    write_comp(tmp_path, [13.5e-6] + [1e-6] * 10, [1e-9] * 11, flip=-1)
+    result = run_post("comp_dac_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "polarity" in result.stderr
+
+
+def test_comp_post_fails_without_or_with_garbled_files(tmp_path):
+    assert run_post("comp_dac_post.py", tmp_path).returncode != 0
+    write_comp(tmp_path, [13.5e-6] + [1e-6] * 10, [1e-9] * 11)
+    (tmp_path / "comp_values.txt").write_text(comp_values().replace("cd_n_ff", "cd_ff"))
+    result = run_post("comp_dac_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "cd_n_ff" in result.stderr
+    (tmp_path / "comp_values.txt").write_text(comp_values())
+    lines = (tmp_path / "comp_trace.dat").read_text().splitlines()
+    lines[40] = lines[40].replace("e", "q", 1)
+    (tmp_path / "comp_trace.dat").write_text("\n".join(lines) + "\n")
+    result = run_post("comp_dac_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "not a number" in result.stderr
 
 
 def test_modulator_post_fails_without_its_trace(tmp_path):

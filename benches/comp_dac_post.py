@@ -1,0 +1,100 @@
+"""Weight and delay of each compensating tap from the trace written by benches/comp_dac.sp."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(1, str(Path(__file__).resolve().parent.parent))
+
+from firdac.measure import MeasurementError, step_weight_and_delay, window_average  # noqa: E402
+from firdac.waveform import read_wrdata  # noqa: E402
+
+VALUES_FILE = "comp_values.txt"
+TRACE_FILE = "comp_trace.dat"
+TAPS = 11
+NEEDED = ("slot_s", "edge_s", "cd_p_ff", "cd_n_ff")
+COLUMNS = ["time", "i(voutp)", "i(voutn)", "v(xdut.drive_p0)", "v(xdut.drive_n0)"]
+LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def fail(message):
+    print(f"comp_dac_post: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def read_values(path):
+    if not path.is_file():
+        fail(f"{path} is missing, so the comp_dac bench did not finish")
+    values = {}
+    for number, text in enumerate(path.read_text().splitlines(), start=1):
+        if not text.strip() or text.lstrip().startswith("*"):
+            continue
+        match = LINE.match(text)
+        if not match:
+            fail(f"{path}:{number} is not of the form 'name = value': {text.strip()!r}")
+        name, field = match.groups()
+        try:
+            value = float(field)
+        except ValueError:
+            fail(f"{path}:{number} holds a non-numeric value for {name}: {field!r}")
+        if not math.isfinite(value):
+            fail(f"{path}:{number} holds a non-finite value for {name}")
+        values[name] = value
+    missing = [name for name in NEEDED if name not in values]
+    if missing:
+        fail(f"{path} lacks {', '.join(missing)}")
+    return values
+
+
+def tap_steps(trace, values):
+    """Weight and delay of each tap; slot k+1 flips tap k for good.
+
+    Tap 0's step also carries Cd's charge, which lands within the inverter
+    edge. We take that charge out, from Cd and the swing of the tap 0
+    drivers, so tap 0's delay is its line's alone."""
+    slot, edge = values["slot_s"], values["edge_s"]
+    time = trace["time"]
+    difference = trace["i(voutp)"] - trace["i(voutn)"]
+    window = 0.1 * slot
+    weights, delays = [], []
+    for tap in range(TAPS):
+        start = (tap + 1) * slot
+        stop = start + slot
+        weight, delay = step_weight_and_delay(time, difference, start, stop, window)
+        if tap == 0:
+            charge = 0.0
+            for side, capacitance in (("p", values["cd_p_ff"]), ("n", values["cd_n_ff"])):
+                drive = trace[f"v(xdut.drive_{side}0)"]
+                swing = (window_average(time, drive, stop - window, stop)
+                         - window_average(time, drive, start - window, start))
+                charge += (1 if side == "p" else -1) * capacitance * 1e-15 * swing
+            delay += charge / weight
+        # q0 rises and the other taps fall, so a working tap 0 lowers the
+        # difference and the others raise it
+        if (weight > 0) == (tap == 0):
+            fail(f"tap {tap} has the wrong polarity")
+        weights.append(abs(weight))
+        delays.append(delay - 0.5 * edge)
+    return weights, delays
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        fail("SIGNOFF_DIR is not set")
+    folder = Path(folder)
+    values = read_values(folder / VALUES_FILE)
+    try:
+        weights, delays = tap_steps(read_wrdata(folder / TRACE_FILE, COLUMNS), values)
+    except MeasurementError as error:
+        fail(str(error))
+    for tap, (weight, delay) in enumerate(zip(weights, delays)):
+        print(f"comp_weight{tap}_ua = {weight * 1e6:.6f}")
+        print(f"comp_delay{tap}_ns = {delay * 1e9:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
