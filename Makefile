@@ -28,8 +28,15 @@ signoff: cosim
 typ: cosim
 	$(SIGNOFF) sim $(CONFIG) modulator --corner typ --at vin=0.5,-0.5
 
+# tap weights and line delays at typical, then the loop with those delays
+LOOP_RUNS := build/loop
+
 loop:
-	$(PYTHON) -m firdac.loop
+	$(SIGNOFF) sim $(CONFIG) taps --corner typ --samples 0 --out $(LOOP_RUNS)/taps -j 2
+	$(SIGNOFF) sim $(CONFIG) comp_dac --corner typ --out $(LOOP_RUNS)/comp_dac -j 2
+	SIGNOFF_DIR=$(LOOP_RUNS)/taps/spec/taps/typ $(PYTHON) benches/taps_post.py > $(LOOP_RUNS)/taps.txt
+	SIGNOFF_DIR=$(LOOP_RUNS)/comp_dac/spec/comp_dac/typ $(PYTHON) benches/comp_dac_post.py > $(LOOP_RUNS)/comp_dac.txt
+	$(PYTHON) -m firdac.loop --figures $(LOOP_RUNS)/taps.txt $(LOOP_RUNS)/comp_dac.txt
 
 corners layout model jitter datasheet:
 	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1
