@@ -55,6 +55,19 @@ def falling_edges(time, signal, threshold):
     return rising_edges(time, -signal, -threshold)
 
 
+def supply_power(trace, inside):
+    """Power of vdd, vrefp and vrefn over the samples in `inside`, each counted
+    as a positive figure. vrefn sinks the tap current, and the buffer behind
+    it burns that power instead of giving it back. The bench draws its bias
+    current from vdd, so vdd's figure carries it."""
+    time = trace["time"][inside]
+    total = 0.0
+    for source in ("vdd", "vrefp", "vrefn"):
+        delivered = -trace[f"v({source})"][inside] * trace[f"i({source})"][inside]
+        total += abs(np.trapezoid(delivered, time) / (time[-1] - time[0]))
+    return total
+
+
 def modulator_figures(trace, clocks=CLOCKS, window=WINDOW):
     """Figures of one modulator run from reset.
 
@@ -84,10 +97,7 @@ def modulator_figures(trace, clocks=CLOCKS, window=WINDOW):
     stop = edges[clocks]
     inside = (time >= start) & (time <= stop)
 
-    # supply power delivered by vdd and both references over the window
-    power = -(trace["v(vdd)"] * trace["i(vdd)"] + trace["v(vrefp)"] * trace["i(vrefp)"]
-              + trace["v(vrefn)"] * trace["i(vrefn)"])
-    power_w = np.trapezoid(power[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+    power_w = supply_power(trace, inside)
 
     # y1 at each decision against its steady band
     y1_sampled = np.interp(edges[:clocks], time, y1)

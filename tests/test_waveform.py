@@ -52,10 +52,33 @@ def test_bits_mean_and_power_of_a_known_run(tmp_path):
     assert list(figures["bits"]) == list(bits)
     assert figures["mean_fs"] == pytest.approx(measure.window_mean(bits))
     assert figures["mean_error_fs"] == pytest.approx(abs(measure.window_mean(bits) - 0.5))
-    # 1.2 V x 200 uA + (1.0 V - 0.2 V) x 10 uA
-    assert figures["power_uw"] == pytest.approx(248.0, rel=1e-3)
+    # 1.2 V x 200 uA + 1.0 V x 10 uA + 0.2 V x 10 uA, the current that vrefn sinks included
+    assert figures["power_uw"] == pytest.approx(252.0, rel=1e-3)
     assert figures["y1_peak_v"] == pytest.approx(0.05, rel=1e-2)
     assert figures["y2_peak_v"] == pytest.approx(0.2)
+
+
+def test_current_sunk_by_vrefn_raises_the_power(tmp_path):
+    trace = synthetic_run(pattern())
+    figures = []
+    for sunk in (10e-6, 30e-6):
+        trace["i(vrefn)"] = np.full_like(trace["time"], sunk)
+        path = tmp_path / "modulator.dat"
+        write(path, trace)
+        figures.append(waveform.modulator_figures(waveform.read_wrdata(path, COLUMNS))["power_uw"])
+    assert figures[1] - figures[0] == pytest.approx(0.2 * 20.0, rel=1e-3)
+
+
+def test_every_source_counts_its_own_power_whatever_its_sign():
+    time = np.linspace(0.0, 1e-6, 11)
+    trace = {"time": time}
+    for source, volts, amperes in (("vdd", 1.2, -100e-6), ("vrefp", 1.0, 20e-6), ("vrefn", 0.2, 30e-6)):
+        trace[f"v({source})"] = np.full_like(time, volts)
+        trace[f"i({source})"] = np.full_like(time, amperes)
+    inside = np.ones_like(time, bool)
+    assert waveform.supply_power(trace, inside) == pytest.approx(120e-6 + 20e-6 + 6e-6)
+    trace["i(vdd)"] = -trace["i(vdd)"]
+    assert waveform.supply_power(trace, inside) == pytest.approx(120e-6 + 20e-6 + 6e-6)
 
 
 def test_settle_clock_is_the_first_clock_after_y1_leaves_its_band(tmp_path):
