@@ -150,16 +150,38 @@ if vp_drive < v(vrefp) - 0.05 or vn_drive > v(vrefn) + 0.05 or vp_other > v(vref
   echo "error: operating point is not the slot 0 state"
   quit 1
 end
-let frequency = 1e6
+* Cd sits behind its series resistor Rd, beside tap 0's string, so the
+* admittance seen from the tap 0 drivers is G0 + jwC/(1 + jw tau). At 10 kHz
+* it gives G0 and C, and the real part added by 5 MHz gives tau.
 alter @vrefp[acmag] = 1
-ac lin 1 $&frequency $&frequency
-let cd_p = abs(imag(i(voutp)/v(xdut.drive_p0)))/(2*pi*frequency)
+ac lin 1 10k 10k
+let y_low = i(voutp)/v(xdut.drive_p0)
+let cd_p = abs(imag(y_low))/(2*pi*10e3)
+let g_p = real(y_low)
 set cd_p_farad = $&cd_p
+set g_p_siemens = $&g_p
+ac lin 1 5meg 5meg
+let y_high = i(voutp)/v(xdut.drive_p0)
+let tau_p = (real(y_high) - $g_p_siemens)/(2*pi*5e6*imag(y_high))
+set tau_p_s = $&tau_p
 alter @vrefp[acmag] = 0
 alter @vrefn[acmag] = 1
-ac lin 1 $&frequency $&frequency
-let cd_n = abs(imag(i(voutn)/v(xdut.drive_n0)))/(2*pi*frequency)
+ac lin 1 10k 10k
+let y_low = i(voutn)/v(xdut.drive_n0)
+let cd_n = abs(imag(y_low))/(2*pi*10e3)
+let g_n = real(y_low)
+set cd_n_farad = $&cd_n
+set g_n_siemens = $&g_n
+ac lin 1 5meg 5meg
+let y_high = i(voutn)/v(xdut.drive_n0)
+let tau_n = (real(y_high) - $g_n_siemens)/(2*pi*5e6*imag(y_high))
+let cd_n = $cd_n_farad
 let cd_ff = 1e15*($cd_p_farad + cd_n)/2
+let cd_delay_ns = 1e9*($tau_p_s + tau_n)/2
+if cd_delay_ns le 0
+  echo "error: Cd's path shows no lag"
+  quit 1
+end
 
 * slot timing and direct capacitance for comp_dac_post.py
 let cd_p_ff = 1e15*$cd_p_farad
@@ -169,6 +191,7 @@ print slot_s >> comp_values.txt
 print edge_s >> comp_values.txt
 print cd_p_ff >> comp_values.txt
 print cd_n_ff >> comp_values.txt
+print cd_delay_ns >> comp_values.txt
 
 echo "comp_weight_ratio_max_err_pct = $weight_error_pct"
 echo "cd_ff = $&cd_ff"

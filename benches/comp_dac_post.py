@@ -14,7 +14,7 @@ from firdac.waveform import read_wrdata  # noqa: E402
 VALUES_FILE = "comp_values.txt"
 TRACE_FILE = "comp_trace.dat"
 TAPS = 11
-NEEDED = ("slot_s", "edge_s", "cd_p_ff", "cd_n_ff")
+NEEDED = ("slot_s", "edge_s", "cd_p_ff", "cd_n_ff", "cd_delay_ns")
 COLUMNS = ["time", "i(voutp)", "i(voutn)", "v(xdut.drive_p0)", "v(xdut.drive_n0)"]
 LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
@@ -93,6 +93,7 @@ def main():
     for tap, (weight, delay) in enumerate(zip(weights, delays)):
         print(f"comp_weight{tap}_ua = {weight * 1e6:.6f}")
         print(f"comp_delay{tap}_ns = {delay * 1e9:.4f}")
+    print(f"cd_delay_ns = {values['cd_delay_ns']:.4f}")
     return 0
 
 

@@ -101,6 +101,15 @@ def line_charge2(x, delay):
     return np.where(age < LINE_EARLY, 0.0, charge)
 
 
+def lumped_charge(x, lag):
+    """Charge through a lumped RC into a virtual ground, x clocks after a
+    unit step of its drive, per unit of final charge."""
+    x = np.asarray(x, float)
+    if lag <= 0:
+        return (x >= 0).astype(float)
+    return np.where(x > 0, -np.expm1(-np.maximum(x, 0.0) / lag), 0.0)
+
+
 def pulse_charge(t, delay):
     """Charge of a one-clock pulse starting at t = 0 through a line."""
     if delay <= 0:
@@ -116,23 +125,26 @@ def pulse_charge2(t, delay):
 
 @dataclass
 class Delays:
-    """Line delays in clocks: one for every main tap, one each compensating tap."""
+    """Line delays in clocks: one for every main tap, one each compensating
+    tap, and the time constant of Cd's series resistor."""
     main: float = 0.0
     comp: np.ndarray = None
+    direct: float = 0.0
 
     def __post_init__(self):
         comp = np.zeros(TAPS) if self.comp is None else np.asarray(self.comp, float)
-        if comp.shape != (TAPS,) or np.any(comp < 0) or self.main < 0:
+        if comp.shape != (TAPS,) or np.any(comp < 0) or self.main < 0 or self.direct < 0:
             raise ValueError("delays must be non-negative, one a compensating tap")
         self.comp = comp
 
     def any(self):
-        return self.main > 0 or bool(np.any(self.comp > 0))
+        return self.main > 0 or self.direct > 0 or bool(np.any(self.comp > 0))
 
     def slowest_mode(self):
-        """Decay of the slowest line mode over one clock."""
+        """Decay of the slowest line or Cd mode over one clock."""
         longest = max(self.main, float(np.max(self.comp)))
-        return math.exp(-np.pi ** 2 / (6 * longest)) if longest > 0 else 0.0
+        line = math.exp(-np.pi ** 2 / (6 * longest)) if longest > 0 else 0.0
+        return max(line, math.exp(-1.0 / self.direct) if self.direct > 0 else 0.0)
 
 
 NO_DELAYS = Delays()
@@ -155,7 +167,7 @@ def path_matrix(length, taps=TAPS, delays=NO_DELAYS):
     double = pulse_charge2(delayed, delays.main).mean(axis=1)
     single = pulse_charge(delayed, delays.main).mean(axis=1)
     compensating = np.column_stack([pulse_charge(delayed[:, tap], delays.comp[tap]) for tap in range(taps)])
-    direct = ((n[:, 0] - 0.5 >= 0) & (n[:, 0] - 0.5 < 1)).astype(float)
+    direct = lumped_charge(n[:, 0] - 0.5, delays.direct) - lumped_charge(n[:, 0] - 1.5, delays.direct)
     return np.column_stack([double, single, compensating, direct])
 
 
@@ -209,6 +221,8 @@ def line_modes(delays, floor=1e-12):
         while rc > 0 and math.exp(-(n * np.pi) ** 2 / rc) > floor:
             modes.append(math.exp(-(n * np.pi) ** 2 / rc))
             n += 1
+    if delays.direct > 0 and math.exp(-1.0 / delays.direct) > floor:
+        modes.append(math.exp(-1.0 / delays.direct))
     return modes
 
 
@@ -300,7 +314,8 @@ def reset_responses(loop, history, first_level, length):
 
     y1 = k1 * (0.5 * first_level - main)
     y2 = (k1 * g * loop.k2 * ((0.125 + 0.5 * n) * first_level - main2) + loop.cff * y1
-          + g * (0.5 * loop.rff * first_level - comp) + loop.direct * history[0] * (n >= 1))
+          + g * (0.5 * loop.rff * first_level - comp)
+          + loop.direct * history[0] * lumped_charge(n - 0.5, loop.delays.direct))
     return y1, y2
 
 
@@ -355,17 +370,25 @@ def simulate(loop, u, start=None):
     return bits[taps:], y1_trace, y2_trace
 
 
-def tone(amplitude_db, count, target_hz=997.0):
+def tone(amplitude_db, count, target_hz=997.0, phase=0.0):
     cycles = measure.coherent_cycles(count, FS_HZ, target_hz)
     n = np.arange(count)
     amplitude = 10 ** (amplitude_db / 20)
-    return amplitude * np.sin(2 * np.pi * cycles * (n + 0.5) / count), cycles
+    return amplitude * np.sin(2 * np.pi * cycles * (n + 0.5) / count + phase), cycles
 
 
-def sqnr(loop, count=1 << 16, amplitude_db=-3.0, settle=2048):
-    u_record, cycles = tone(amplitude_db, count)
+def record_sqnr(loop, phase=0.0, count=1 << 16, amplitude_db=-3.0, settle=2048):
+    u_record, cycles = tone(amplitude_db, count, phase=phase)
     bits, _, _ = simulate(loop, np.concatenate([u_record[-settle:], u_record]))
     return measure.sndr_db(bits[settle:], cycles, OSR)
+
+
+def sqnr(loop, count=1 << 16, amplitude_db=-3.0, settle=2048, phases=1):
+    """SQNR of one record, or the power mean over records whose tone starts
+    at evenly spread phases. One record scatters by about 1 dB with the phase."""
+    noise = [10 ** (-record_sqnr(loop, phase, count, amplitude_db, settle) / 10)
+             for phase in np.arange(phases) * 2 * np.pi / phases]
+    return float(-10 * np.log10(np.mean(noise)))
 
 
 def peaks(loop, u, skip=200):
@@ -439,9 +462,8 @@ def read_figures(paths):
 
 
 def measured_delays(figures):
-    """Main delay as the mean of the twelve main taps, and each compensating
-    tap's own, in clocks. Cd needs none: its charge lands within the
-    inverter edge, which tap 0's delay already carries."""
+    """Main delay as the mean of the twelve main taps, each compensating
+    tap's own, and the time constant of Cd's path, in clocks."""
     def needed(names):
         missing = [name for name in names if name not in figures]
         if missing:
@@ -453,7 +475,11 @@ def measured_delays(figures):
 
     main = needed([f"delay{tap}_ns" for tap in range(TAPS)])
     comp = needed([f"comp_delay{tap}_ns" for tap in range(TAPS - 1)])
-    return Delays(main=float(np.mean(main)), comp=np.append(comp, 0.0))
+    direct = needed(["cd_delay_ns"])
+    return Delays(main=float(np.mean(main)), comp=np.append(comp, 0.0), direct=float(direct[0]))
+
+
+PHASES = 8
 
 
 def report_table(fit, loop, count, out):
@@ -464,17 +490,17 @@ def report_table(fit, loop, count, out):
         print(f"from reset at {level:+.1f} FS: y1 peak {np.max(np.abs(y1)) * FULL_SCALE_V:.3f} V, "
               f"within 0.15 V from clock {settle}", file=out)
 
-    print("gain  pole_radius  sqnr_db  y1_peak_v(+0.5,-0.5,-3dB)  y2_peak_v(+0.5,-0.5,-3dB)", file=out)
+    print(f"gain  pole_radius  sqnr_db({PHASES} phases)  y1_peak_v(+0.5,-0.5,-3dB)  y2_peak_v(+0.5,-0.5,-3dB)", file=out)
     for gain in (0.81, 0.9, 1.0, 1.1, 1.25):
         scaled = loop.scaled(gain)
         radius = largest_pole(fit, gain, delays)
-        snr = sqnr(scaled, count)
+        snr = sqnr(scaled, count, phases=PHASES)
         u_tone, _ = tone(-3.0, 4096)
         swings = [peaks(scaled, np.full(2048, level)) for level in (0.5, -0.5)]
         swings.append(peaks(scaled, u_tone))
         y1 = ", ".join(f"{s[0] * FULL_SCALE_V:.3f}" for s in swings)
         y2 = ", ".join(f"{s[1] * FULL_SCALE_V:.3f}" for s in swings)
-        print(f"{gain:4.2f}  {radius:11.4f}  {snr:7.2f}  {y1:26s}  {y2}", file=out)
+        print(f"{gain:4.2f}  {radius:11.4f}  {snr:17.2f}  {y1:26s}  {y2}", file=out)
 
 
 def report(out=sys.stdout, count=1 << 16, delays=None):
@@ -495,7 +521,7 @@ def report(out=sys.stdout, count=1 << 16, delays=None):
     print("ideal lines:", file=out)
     report_table(fit, loop, count, out)
     if delays is not None:
-        print(f"measured lines, delays in clocks: main {delays.main:.4f}, compensating "
+        print(f"measured lines, delays in clocks: main {delays.main:.4f}, Cd {delays.direct:.4f}, compensating "
               + " ".join(f"{delay:.4f}" for delay in delays.comp[:TAPS - 1]), file=out)
         report_table(fit, loop.delayed(delays), count, out)
 

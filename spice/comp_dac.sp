@@ -92,9 +92,14 @@ XMnn10 drive_n10 qn10 vrefn vss sg13_lv_nmos w=1.5u l=0.13u ; as tap 0
 XRp10 drive_p10 outp vss comp_line8 length=814.49u ; as tap 0, split in 8 less 7 more heads
 XRn10 drive_n10 outn vss comp_line8 length=814.49u ; as XRp10
 
-* direct term, 0.497 pF per side
-XCdp drive_p0 outp cap_cmim w=18.15u l=18.15u ; 494.1 fF area and 2.9 fF edge
-XCdn drive_n0 outn cap_cmim w=18.15u l=18.15u ; as XCdp
+* Direct term, 0.497 pF per side. A bare Cd hands its charge to INT2 within
+* the inverter edge, faster than OTA2 can follow, and y2 kicked 0.6 V the wrong
+* way after every tap 0 transition. Rd spreads the charge over 25 ns (0.15 T),
+* which the loop barely sees.
+XRdp drive_p0 cdp vss rppd w=1u l=194.3u b=0 ; 50 kOhm
+XRdn drive_n0 cdn vss rppd w=1u l=194.3u b=0 ; as XRdp
+XCdp cdp outp cap_cmim w=18.15u l=18.15u ; 494.1 fF area and 2.9 fF edge
+XCdn cdn outn cap_cmim w=18.15u l=18.15u ; as XCdp
 
 * wire estimate
 Cwire_p outp vss 50f ; summing-node route, not extracted

@@ -110,6 +110,16 @@ def test_zero_delays_keep_the_nominal_sqnr():
     assert loop.sqnr(model) == pytest.approx(86.29, abs=0.005)
 
 
+def test_sqnr_over_phases_is_the_power_mean_of_its_records():
+    _, _, model, _ = loop.design()
+    first = loop.record_sqnr(model, 0.0)
+    second = loop.record_sqnr(model, np.pi)
+    assert first != pytest.approx(second, abs=0.01)
+    mean = -10 * np.log10((10 ** (-first / 10) + 10 ** (-second / 10)) / 2)
+    assert loop.sqnr(model, phases=2) == pytest.approx(mean, abs=1e-9)
+    assert min(first, second) < loop.sqnr(model, phases=2) < max(first, second)
+
+
 def test_line_charge_against_the_short_time_solution():
     from scipy.special import erfc
     delay = 2.0
@@ -173,9 +183,40 @@ def test_multiplied_out_modes_keep_the_largest_pole():
     assert loop.largest_pole(fit, 1.0, delays) > loop.largest_pole(fit, 1.0)
 
 
-def write_figures(path, main_ns, comp_ns):
+def test_cd_lag_keeps_its_charge_and_decays_as_its_pole():
+    lag = 0.15
+    length = 40
+    ideal = loop.path_matrix(length)
+    lagged = loop.path_matrix(length, delays=loop.Delays(direct=lag))
+    assert np.array_equal(ideal[:, :-1], lagged[:, :-1])
+    assert np.sum(lagged[:, -1]) == pytest.approx(1.0, abs=1e-12)
+    assert lagged[1, -1] == pytest.approx(1 - np.exp(-0.5 / lag), rel=1e-12)
+    assert lagged[3, -1] / lagged[2, -1] == pytest.approx(np.exp(-1 / lag), rel=1e-9)
+    assert np.array_equal(ideal[:, -1], [0.0, 1.0] + [0.0] * (length - 2))
+
+
+def test_cd_lag_in_the_simulation_and_the_poles():
+    _, fit, model, _ = loop.design()
+    delays = loop.Delays(direct=0.15)
+    lagged = model.delayed(delays)
+    count = 100
+    u = np.full(count, 0.3)
+    bits, _, y2 = loop.simulate(lagged, u)
+    bit1, bit2 = loop.bit_responses(lagged, count)
+    step1, step2 = loop.input_responses(lagged, count)
+    reset1, reset2 = loop.reset_responses(lagged, np.array([-1.0, 1.0] * 6), u[0], count)
+    for n in range(count):
+        earlier = np.arange(n)
+        expected2 = reset2[n] + np.dot(u[:n], step2[n - earlier]) - np.dot(bits[:n], bit2[n - earlier])
+        assert y2[n] == pytest.approx(expected2, abs=1e-9)
+    assert loop.largest_pole(fit, 1.0, delays) != loop.largest_pole(fit, 1.0)
+    assert loop.largest_pole(fit, 1.0, delays) < 0.7
+
+
+def write_figures(path, main_ns, comp_ns, cd_ns=25.0):
     lines = [f"delay{tap}_ns = {main_ns[tap]}" for tap in range(12)]
     lines += [f"comp_delay{tap}_ns = {comp_ns[tap]}" for tap in range(11)]
+    lines += [f"cd_delay_ns = {cd_ns}"]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -187,6 +228,7 @@ def test_measured_delays_are_read_in_clocks(tmp_path):
     assert delays.main == pytest.approx(11.5e-9 * loop.FS_HZ)
     assert delays.comp[10] == pytest.approx(301e-9 * loop.FS_HZ)
     assert delays.comp[11] == 0.0
+    assert delays.direct == pytest.approx(25e-9 * loop.FS_HZ)
 
 
 def test_missing_or_garbled_delays_fail(tmp_path):
@@ -201,6 +243,10 @@ def test_missing_or_garbled_delays_fail(tmp_path):
         loop.read_figures([path])
     write_figures(path, [11.0] * 12, [-5.0] + [5.0] * 10)
     with pytest.raises(ValueError, match="not negative"):
+        loop.measured_delays(loop.read_figures([path]))
+    write_figures(path, [11.0] * 12, [5.0] * 11)
+    path.write_text(path.read_text().replace("cd_delay_ns = 25.0\n", ""))
+    with pytest.raises(ValueError, match="cd_delay_ns"):
         loop.measured_delays(loop.read_figures([path]))
     with pytest.raises(ValueError, match="no such file"):
         loop.read_figures([tmp_path / "absent.txt"])

@@ -146,7 +146,7 @@ CD = 497e-15
 
 def comp_values(cd_ff=497.0):
     return (f"* comp_dac bench values\nslot_s = {COMP_SLOT:.6e}\nedge_s = {EDGE:.6e}\n"
-            f"cd_p_ff = {cd_ff:.6e}\ncd_n_ff = {cd_ff:.6e}\n")
+            f"cd_p_ff = {cd_ff:.6e}\ncd_n_ff = {cd_ff:.6e}\ncd_delay_ns = 25.5\n")
 
 
 def comp_trace(weights, taus, cd=CD, swing=0.8, flip=1):
@@ -186,6 +186,7 @@ def test_comp_post_reads_weights_and_delays(tmp_path):
     assert values["comp_delay10_ns"] == pytest.approx(300.0 - 0.05, abs=0.05)
     # Cd's 0.8 pC would read as -59 ns on tap 0 if it were left in
     assert values["comp_delay0_ns"] == pytest.approx(1.0 - 0.05, abs=0.05)
+    assert values["cd_delay_ns"] == 25.5
 
 
 def test_comp_post_fails_on_reversed_taps(tmp_path):
@@ -202,6 +203,10 @@ def test_comp_post_fails_without_or_with_garbled_files(tmp_path):
     result = run_post("comp_dac_post.py", tmp_path)
     assert result.returncode != 0
     assert "cd_n_ff" in result.stderr
+    (tmp_path / "comp_values.txt").write_text(comp_values().replace("cd_delay_ns = 25.5\n", ""))
+    result = run_post("comp_dac_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "cd_delay_ns" in result.stderr
     (tmp_path / "comp_values.txt").write_text(comp_values())
     lines = (tmp_path / "comp_trace.dat").read_text().splitlines()
     lines[40] = lines[40].replace("e", "q", 1)
