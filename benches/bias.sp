@@ -2,14 +2,14 @@ Cascode bias mirror, output currents and compliance
 
 .include spice/bias.sp
 
-* nominal load, an NMOS diode on each output like the receiving OTA's
+* nominal load, the receiving OTA's input diode on each output
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 10u
 Xbias ibias ib1 ib2 vdd 0 bias
 Vsense1 ib1 load1 0
 Vsense2 ib2 load2 0
-XMload1 load1 load1 0 0 sg13_lv_nmos w=4u l=2u
-XMload2 load2 load2 0 0 sg13_lv_nmos w=4u l=2u
+XMload1 load1 load1 0 0 sg13_lv_nmos w=16u l=4u ng=4
+XMload2 load2 load2 0 0 sg13_lv_nmos w=16u l=4u ng=4
 
 * compliance copy, both outputs ramped from 0.3 V to vdd - 0.35 V
 * The ramp takes 1 ms, so displacement currents in the output nodes are negligible.
@@ -23,6 +23,35 @@ Vout2 out2 0 PWL(0 0.3 20u 0.3 1.02m {vdd-0.35})
 
 .control
 set num_threads=1
+
+* Saturation margin, vds - vdsat from the PSP operating point, of every mirror
+* device that is not diode-connected. The sentinels are negative, so a device
+* that cannot be read leaves the figure unprinted.
+op
+let vds = vector(7)*0 - 1
+let vdsat = vector(7)*0 - 1
+let vds[0] = abs(@n.xbias.xmn_1.nsg13_lv_nmos[vds])
+let vdsat[0] = abs(@n.xbias.xmn_1.nsg13_lv_nmos[vdss])
+let vds[1] = abs(@n.xbias.xmnc_1.nsg13_lv_nmos[vds])
+let vdsat[1] = abs(@n.xbias.xmnc_1.nsg13_lv_nmos[vdss])
+let vds[2] = abs(@n.xbias.xmn_2.nsg13_lv_nmos[vds])
+let vdsat[2] = abs(@n.xbias.xmn_2.nsg13_lv_nmos[vdss])
+let vds[3] = abs(@n.xbias.xmp_1.nsg13_lv_pmos[vds])
+let vdsat[3] = abs(@n.xbias.xmp_1.nsg13_lv_pmos[vdss])
+let vds[4] = abs(@n.xbias.xmpc_1.nsg13_lv_pmos[vds])
+let vdsat[4] = abs(@n.xbias.xmpc_1.nsg13_lv_pmos[vdss])
+let vds[5] = abs(@n.xbias.xmp_2.nsg13_lv_pmos[vds])
+let vdsat[5] = abs(@n.xbias.xmp_2.nsg13_lv_pmos[vdss])
+let vds[6] = abs(@n.xbias.xmpc_2.nsg13_lv_pmos[vds])
+let vdsat[6] = abs(@n.xbias.xmpc_2.nsg13_lv_pmos[vdss])
+let read_failed = 0
+if vecmin(vds) <= 0 or vecmin(vdsat) <= 0
+  let read_failed = 1
+end
+let margin_mv = vecmin(vds - vdsat)*1e3
+set read_failed = $&read_failed
+set margin_mv = $&margin_mv
+
 run
 let ib1_avg = -1
 let ib2_avg = -1
@@ -56,6 +85,11 @@ else
   echo "ib2_ua = $&ib2_ua"
   echo "ib_spread_pct = $&ib_spread_pct"
   echo "idd_ua = $&idd_ua"
+end
+if $read_failed = 0
+  echo "cascode_margin_mv = $margin_mv"
+else
+  echo "error: a saturation margin was not read"
 end
 .endc
 

@@ -22,8 +22,14 @@ XRdacp sump vcm 0 rppd w=2u l=94.9u b=3 $ 50 kOhm, twelve 600 kOhm taps in paral
 XRdacn sumn vcm 0 rppd w=2u l=94.9u b=3 $ as XRdacp
 
 * second integrator input, R2 and Cff into a virtual ground
-XR2p yp vcm 0 rppd w=1u l=99.72u b=7 $ 207.3 kOhm
-XR2n yn vcm 0 rppd w=1u l=99.72u b=7 $ as XR2p
+XR2p1 yp r2p1 0 rppd w=1u l=100.09u b=1 $ 207.3 kOhm in four segments, as in int2
+XR2p2 r2p1 r2p2 0 rppd w=1u l=100.09u b=1 $ as XR2p1
+XR2p3 r2p2 r2p3 0 rppd w=1u l=100.09u b=1 $ as XR2p1
+XR2p4 r2p3 vcm 0 rppd w=1u l=100.09u b=1 $ as XR2p1
+XR2n1 yn r2n1 0 rppd w=1u l=100.09u b=1 $ as XR2p1
+XR2n2 r2n1 r2n2 0 rppd w=1u l=100.09u b=1 $ as XR2p1
+XR2n3 r2n2 r2n3 0 rppd w=1u l=100.09u b=1 $ as XR2p1
+XR2n4 r2n3 vcm 0 rppd w=1u l=100.09u b=1 $ as XR2p1
 XCffp yp vcm cap_cmim w=11.38u l=11.38u $ 0.196 pF
 XCffn yn vcm cap_cmim w=11.38u l=11.38u $ as XCffp
 
@@ -119,6 +125,14 @@ if ugb_hz < 0 or phase_diff < -999
   set failed = 1
 end
 let pm_diff_deg = 180 + phase_diff
+
+* The phase is unwrapped from 1 kHz up. Wherever the loop gain is above one it
+* must stay within 180 degrees, or the crossing's margin means nothing.
+let above_one = loop_diff_mag >= 1
+if vecmin(loop_diff_phase*above_one) <= -180 or vecmax(loop_diff_phase*above_one) >= 180
+  echo "error: differential loop phase passes 180 degrees where its gain is above one"
+  set failed = 1
+end
 let ugb_mhz = ugb_hz/1e6
 set pm_diff_deg = $&pm_diff_deg
 set ugb_mhz = $&ugb_mhz
@@ -148,6 +162,11 @@ if ugb_cm_hz < 0 or phase_cm < -999
   set failed = 1
 end
 let pm_cm_deg = 180 + phase_cm
+let above_one = loop_cm_mag >= 1
+if vecmin(loop_cm_phase*above_one) <= -180 or vecmax(loop_cm_phase*above_one) >= 180
+  echo "error: common-mode loop phase passes 180 degrees where its gain is above one"
+  set failed = 1
+end
 let ugb_cm_mhz = ugb_cm_hz/1e6
 set pm_cm_deg = $&pm_cm_deg
 set ugb_cm_mhz = $&ugb_cm_mhz

@@ -19,8 +19,14 @@ XRdacp sump vcm 0 rppd w=2u l=94.9u b=3 $ 50 kOhm, twelve 600 kOhm taps in paral
 XRdacn sumn vcm 0 rppd w=2u l=94.9u b=3 $ as XRdacp
 
 * second integrator input
-XR2p y1p vcm 0 rppd w=1u l=99.72u b=7 $ 207.3 kOhm
-XR2n y1n vcm 0 rppd w=1u l=99.72u b=7 $ as XR2p
+XR2p1 y1p r2p1 0 rppd w=1u l=100.09u b=1 $ 207.3 kOhm in four segments, as in int2
+XR2p2 r2p1 r2p2 0 rppd w=1u l=100.09u b=1 $ as XR2p1
+XR2p3 r2p2 r2p3 0 rppd w=1u l=100.09u b=1 $ as XR2p1
+XR2p4 r2p3 vcm 0 rppd w=1u l=100.09u b=1 $ as XR2p1
+XR2n1 y1n r2n1 0 rppd w=1u l=100.09u b=1 $ as XR2p1
+XR2n2 r2n1 r2n2 0 rppd w=1u l=100.09u b=1 $ as XR2p1
+XR2n3 r2n2 r2n3 0 rppd w=1u l=100.09u b=1 $ as XR2p1
+XR2n4 r2n3 vcm 0 rppd w=1u l=100.09u b=1 $ as XR2p1
 XCffp y1p vcm cap_cmim w=11.38u l=11.38u $ 0.196 pF
 XCffn y1n vcm cap_cmim w=11.38u l=11.38u $ as XCffp
 

@@ -123,6 +123,14 @@ if ugb_hz < 0 or phase_diff < -999
   set failed = 1
 end
 let pm_diff_deg = 180 + phase_diff
+
+* The phase is unwrapped from 1 kHz up. Wherever the loop gain is above one it
+* must stay within 180 degrees, or the crossing's margin means nothing.
+let above_one = loop_diff_mag >= 1
+if vecmin(loop_diff_phase*above_one) <= -180 or vecmax(loop_diff_phase*above_one) >= 180
+  echo "error: differential loop phase passes 180 degrees where its gain is above one"
+  set failed = 1
+end
 let ugb_mhz = ugb_hz/1e6
 set pm_diff_deg = $&pm_diff_deg
 set ugb_mhz = $&ugb_mhz
@@ -152,6 +160,11 @@ if ugb_cm_hz < 0 or phase_cm < -999
   set failed = 1
 end
 let pm_cm_deg = 180 + phase_cm
+let above_one = loop_cm_mag >= 1
+if vecmin(loop_cm_phase*above_one) <= -180 or vecmax(loop_cm_phase*above_one) >= 180
+  echo "error: common-mode loop phase passes 180 degrees where its gain is above one"
+  set failed = 1
+end
 let ugb_cm_mhz = ugb_cm_hz/1e6
 set pm_cm_deg = $&pm_cm_deg
 set ugb_cm_mhz = $&ugb_cm_mhz
