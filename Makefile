@@ -3,11 +3,13 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/firdac.toml
 VPI_DIR ?= /usr/local/lib/ngspice
+KLAYOUT ?= klayout
+JOBS ?= 2
 
 COSIM := build/cosim/firdac_sr_cosim.vvp
 RTL := rtl/firdac_sr.sv rtl/firdac_sr_cosim.sv
 
-.PHONY: all cosim test signoff typ loop corners layout model jitter datasheet clean
+.PHONY: all cosim test signoff typ loop corners gds layout model jitter datasheet clean
 
 all: cosim
 
@@ -21,8 +23,11 @@ cosim: $(COSIM)
 test: cosim
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
-	$(SIGNOFF) run $(CONFIG)
+# every configuration in signoff/, each run whole even when another fails
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: cosim gds
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # whole modulator on transistors at typical, +0.5 FS and -0.5 FS
 typ: cosim
@@ -42,7 +47,15 @@ loop:
 corners: cosim
 	$(PYTHON) -m firdac.corners
 
-layout model jitter datasheet:
+# tap array: draw only, or draw and sign off
+gds:
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/tap_array.py -rd output=build/layout/tap_array.gds
+
+layout: gds
+	$(SIGNOFF) run signoff/tap_array.toml -j $(JOBS)
+
+model jitter datasheet:
 	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1
 
 clean:

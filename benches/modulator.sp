@@ -29,6 +29,10 @@ Cdout dout 0 20f
 .save v(clk) v(rst_n) v(dout) v(vdd) v(vrefp) v(vrefn) v(srcp) v(srcn) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
 .save i(vdd) i(vrefp) i(vrefn)
 
+* KLU, because the extracted tap array's coupling capacitors to its floating
+* rppd body nodes make the default sparse solver about 30 times slower
+.option klu
+
 .control
 set num_threads=1
 * XSPICE devices cut trtol to 1, which put 340 time points in every clock;

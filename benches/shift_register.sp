@@ -44,6 +44,9 @@ Vmain_outn main_outn 0 {vcm}
 Vcomp_outp comp_outp 0 {vcm}
 Vcomp_outn comp_outn 0 {vcm}
 
+* KLU, because the extracted tap array's coupling capacitors to its floating
+* rppd body nodes make the default sparse solver about 30 times slower
+.option klu
 .tran 10p {21*period} 0 500p
 
 .control

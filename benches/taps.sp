@@ -69,6 +69,10 @@ Xdut q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 qn0 qn1 qn2 qn3 qn4 qn5 qn6 qn7 qn8 q
 
 * mismatch moves the weights in the fourth digit, so tight tolerances
 .option reltol=1e-6 abstol=1e-15 vntol=1e-9
+
+* KLU, because on the extracted array the coupling capacitors to the floating
+* rppd body nodes make the default sparse solver about 30 times slower
+.option klu
 .tran 10n {13*slot} 0 20n
 
 .control

@@ -6,6 +6,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 # repository root, so the import also works when started from another folder
 sys.path.insert(1, str(Path(__file__).resolve().parent.parent))
 
@@ -16,6 +18,7 @@ VALUES_FILE = "taps_values.txt"
 TRACE_FILE = "taps_trace.dat"
 COLUMNS = ["time", "i(voutp)", "i(voutn)"]
 TAPS = 12
+CLOCK_PERIOD = 1 / 6.144e6
 LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 TIMING = ("slot_s", "edge_s")
 STRING = re.compile(r"^string_([pn])(\d+)$")
@@ -107,6 +110,7 @@ def main():
     try:
         weights, delays = tap_steps(read_wrdata(folder / TRACE_FILE, COLUMNS), timing)
         attenuation = fir_attenuation_db(weights)
+        timed_attenuation = fir_attenuation_db(weights, delays=np.array(delays) / CLOCK_PERIOD)
         ratio = largest(on_resistance_ratios(strings, on_resistances))
     except MeasurementError as error:
         fail(str(error))
@@ -114,6 +118,7 @@ def main():
         print(f"weight{tap}_ua = {weight * 1e6:.6f}")
         print(f"delay{tap}_ns = {delay * 1e9:.4f}")
     print(f"attenuation_db = {attenuation:.2f}")
+    print(f"timed_attenuation_db = {timed_attenuation:.2f}")
     print(f"ron_ratio_pct = {100 * ratio:.4f}")
     return 0
 

@@ -95,18 +95,22 @@ def sndr_db(samples, cycles, osr, signal_bins=1, dc_bins=2):
 
 # FIR attenuation
 
-def null_response_db(weights, taps=12, nulls=range(1, 7)):
-    """|H(k fs/taps)| / |H(0)| in dB for each k, from tap weights."""
+def null_response_db(weights, taps=12, nulls=range(1, 7), delays=None):
+    """|H(k fs/taps)| / |H(0)| in dB for each k, from tap weights and, if
+    given, each tap's delay in clocks."""
     weights = np.asarray(weights, float)
     if weights.ndim != 1 or len(weights) != taps:
         raise MeasurementError(f"expected {taps} tap weights, got shape {weights.shape}")
     if not np.all(np.isfinite(weights)) or np.any(weights <= 0):
         raise MeasurementError("tap weights must be finite and positive")
-    index = np.arange(taps)
+    delays = np.zeros(taps) if delays is None else np.asarray(delays, float)
+    if delays.shape != (taps,) or not np.all(np.isfinite(delays)):
+        raise MeasurementError(f"expected {taps} finite tap delays, got shape {delays.shape}")
+    time = np.arange(taps) + delays
     dc = abs(weights.sum())
     result = []
     for k in nulls:
-        response = abs(np.sum(weights * np.exp(-2j * np.pi * k * index / taps)))
+        response = abs(np.sum(weights * np.exp(-2j * np.pi * k * time / taps)))
         result.append(20 * math.log10(max(response, 1e-300) / dc))
     return result
 
@@ -119,8 +123,8 @@ def least_attenuation_db(responses_db):
     return -max(responses_db)
 
 
-def fir_attenuation_db(weights, taps=12):
-    return least_attenuation_db(null_response_db(weights, taps))
+def fir_attenuation_db(weights, taps=12, delays=None):
+    return least_attenuation_db(null_response_db(weights, taps, delays=delays))
 
 
 def largest(values):

@@ -155,6 +155,36 @@ def test_four_units_short_string_misses_40_db():
     assert measure.fir_attenuation_db(weights) == pytest.approx(33.8, abs=0.05)
 
 
+def test_tap_delays_fill_the_nulls():
+    # one tap late by 0.05 clock: |exp(-j 2 pi k 0.05 / 12) - 1| / 12 at null k
+    delays = np.zeros(12)
+    delays[7] = 0.05
+    responses = measure.null_response_db(np.ones(12), delays=delays)
+    for k, value in zip(range(1, 7), responses):
+        assert value == pytest.approx(20 * np.log10(2 * np.sin(np.pi * k * 0.05 / 12) / 12), abs=1e-6)
+    assert measure.fir_attenuation_db(np.ones(12), delays=delays) == pytest.approx(-max(responses), abs=1e-9)
+
+    # equal delays are a pure delay and leave the nulls alone
+    assert measure.fir_attenuation_db(np.ones(12), delays=np.full(12, 0.2)) > 200
+
+
+def test_tap_delays_against_a_direct_sum_and_their_sign():
+    weights = np.linspace(1.0, 1.05, 12)
+    delays = np.linspace(0.0, 0.1, 12) ** 2
+    k = 2
+    direct = abs(sum(w * np.exp(-2j * np.pi * k * (n + d) / 12) for n, (w, d) in enumerate(zip(weights, delays))))
+    expected = 20 * np.log10(direct / weights.sum())
+    assert measure.null_response_db(weights, delays=delays)[k - 1] == pytest.approx(expected, abs=1e-9)
+    # an advance instead of a delay gives another answer, so a swapped sign shows
+    assert measure.null_response_db(weights, delays=-delays)[k - 1] != pytest.approx(expected, abs=0.1)
+
+
+@pytest.mark.parametrize("delays", [np.zeros(11), [0.0] * 11 + [float("nan")]])
+def test_bad_delay_sets_fail(delays):
+    with pytest.raises(measure.MeasurementError):
+        measure.fir_attenuation_db(np.ones(12), delays=delays)
+
+
 def test_worst_null_is_picked_in_either_order():
     assert measure.least_attenuation_db([-50.0, -45.0]) == pytest.approx(45.0)
     assert measure.least_attenuation_db([-45.0, -50.0]) == pytest.approx(45.0)

@@ -84,6 +84,11 @@ def test_taps_post_reads_a_known_set(tmp_path):
     # delay from the middle of the gate edge
     assert values["delay0_ns"] == pytest.approx(10.0 - 0.05, abs=0.01)
     assert values["delay11_ns"] == pytest.approx(21.0 - 0.05, abs=0.01)
+    # the same set with its delays, from a direct sum at each null
+    clocks = (np.array(taus) - 0.05e-9) * 6.144e6
+    nulls = [abs(sum(w * np.exp(-2j * np.pi * k * (n + d) / 12) for n, (w, d) in enumerate(zip(weights, clocks))))
+             for k in range(1, 7)]
+    assert values["timed_attenuation_db"] == pytest.approx(-20 * np.log10(max(nulls) / sum(weights)), abs=0.02)
 
 
 def test_taps_post_prints_the_short_string_fault(tmp_path):
