@@ -44,7 +44,7 @@ loop:
 	$(PYTHON) -m firdac.loop --figures $(LOOP_RUNS)/taps.txt $(LOOP_RUNS)/comp_dac.txt
 
 # every corner, mismatch and the crossed corners, outside CI; writes doc/corners.rst
-corners: cosim
+corners: cosim gds
 	$(PYTHON) -m firdac.corners
 
 # tap array: draw only, or draw and sign off

@@ -67,8 +67,8 @@ close a finding.
        outside the locked corners.
      - misses the 1% requirement inside the range
      - Size the tap devices at that crossing.
-     - The ``taps`` bench run by plain ngspice at ss, 1.08 V, 125 C with bcs
-       passives gave 0.30%. The crossed corners as a whole are still to run.
+     - The ``taps`` bench at the crossing ``ss_low_hot_bcs`` in ``make corners``
+       (``doc/corners.rst``).
    * - DR7
      - A model whose integrators never clip stays wrong for hundreds of clocks
        after an overload.
@@ -82,14 +82,16 @@ close a finding.
      - degrades margin
      - The loop must be stable and within 3 dB of its nominal SQNR for
        integrator gains from 0.81 to 1.25.
-     - ``make loop`` prints pole radius and SQNR over that span: poles within
-       0.84, SQNR from 83.2 to 87.0 dB against 86.3 dB nominal. The low end
-       sits 3.1 dB below nominal, within the spread of a single 65,536-point
-       estimate, so the margin is not shown yet.
+     - ``make loop`` prints pole radius and SQNR over that span, the SQNR as
+       the power mean of eight records with the tone at spread phases. The
+       ideal loop gives 82.3 dB at gain 0.81 against 85.9 dB nominal, so the
+       3 dB aim is missed by 0.6 dB at the low end. The binding figure is the
+       model's SNDR, which is pending with the model.
    * - DR9
      - Nobody had timed a 160-clock transistor run.
      - CI time
-     - One rppd instance a string, only the measured nodes saved.
+     - Only the measured nodes saved, and KLU once the extracted tap array is
+       in the deck.
      - The README records the CPU time and step count of a typical run and
        the wall time of CI.
    * - R1
@@ -100,7 +102,10 @@ close a finding.
      - The drawn tap array gets its own configuration of kind analog with
        DRC, LVS and the ``taps`` bench on the extracted netlist at every
        corner with 20 mismatch samples, held to 40 dB.
-     - pending: the tap array is not drawn yet.
+     - ``signoff/tap_array.toml``: DRC, LVS, extraction and the ``taps``
+       bench on the extracted array, 20 samples at every corner (the own row
+       ``fir_attenuation_corners``, because the locked row samples at typ
+       alone). ``signoff/firdac.toml`` simulates the same extracted array.
    * - R2
      - No bench applied mismatch to the amplifiers, so an untrimmed OTA1
        offset (doubled at the input by 1 + Rin/Rdac) could break the 0.03 FS
@@ -113,3 +118,85 @@ close a finding.
        sampled comparator offset from it.
      - ``ota1_offset`` and ``comparator_offset``; passing the comparator
        offset to the model is pending with the model.
+
+Second round
+------------
+
+After the first transistor cut landed, its netlists and waveforms were read
+against the remaining plan. Every finding was checked by a run before the
+plan was fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR10
+     - At ss, 1.08 V, 125 C OTA1's common-mode loop ran out of range and its
+       loaded gain fell to 51.7 dB, with output ranges of 0.37 V (OTA1) and
+       0.43 V (OTA2). At ff, 1.08 V, 125 C OTA1 kept 61.5 dB.
+     - misses ota1_gain inside the range
+     - OTA1's CMFB steers a share of the tail current, its loads are fixed,
+       and its second stage is wider and shorter. OTA2's CMFB devices are
+       short and its Miller capacitor larger. OTA1 now keeps 71.1 dB there.
+     - Own rows ``ota1_gain_crossed``, ``int1_pm_diff_crossed``,
+       ``int1_pm_cm_crossed``, ``int1_range_crossed``, ``int2_gain_crossed``,
+       ``int2_pm_diff_crossed``, ``int2_pm_cm_crossed`` and
+       ``int2_range_crossed`` run slow_cold and fast_hot at 1.08 V and 125 C
+       in CI. ``make corners`` runs the five crossings of the plan.
+   * - DR11
+     - y2 peaked at 0.64 to 0.72 V in the mean window, above OTA2's range.
+     - degrades margin
+     - C2 is 8 pF, which halves y2 with every other INT2 component unchanged.
+       That left a 0.6 V kick after each tap 0 transition, because Cd handed
+       its charge to INT2 within the inverter edge. A 50 kOhm resistor in
+       series with Cd spreads it over 25 ns, and the peak fell to 0.31 V.
+     - Own rows ``int2_range`` and ``int2_range_crossed`` (at least 0.45 V)
+       and ``y2_peak`` (at most 0.36 V, at every corner).
+   * - DR12
+     - The kit's rppd model shows no line delay, so the loop's tap delays
+       were never simulated.
+     - the loop's delay is not simulated
+     - Main strings are twelve drawn units, R2 four segments, the
+       compensating taps four or eight segments, the CMFB sense resistors
+       four. The benches measure each tap's delay, and ``make loop`` takes
+       them, with Cd's lag, into the loop.
+     - ``taps`` and ``comp_dac`` print every delay. On the schematic the
+       delays cost 0.5 dB of SQNR at nominal and the largest pole is 0.86,
+       inside the 1 dB and 0.9 bounds, so the loop was not reshaped.
+   * - DR13
+     - 1 us slots read the 3.3 MOhm tap 3% low once it is segmented.
+     - CI fails; the model reads a wrong weight
+     - 4 us slots, and weight and delay by charge integration.
+     - ``tests/test_measure.py``: a distributed RC line gives its DC weight
+       to 1e-10 and its delay RC/6; ``comp_weights`` and
+       ``comp_weights_crossed``.
+   * - DR14
+     - Under a layout fault only labelled nets can be probed.
+     - a check that cannot show its figure
+     - Every port and every inverter output is labelled on metal in the top
+       cell.
+     - The layout fault ``short_string`` fails lvs; run by hand at typ, its
+       ``taps`` bench printed 33.83 dB.
+   * - DR15
+     - A DC mean cannot see the loop's dynamics.
+     - the agreement check cannot fail for errors the SNDR rows depend on
+     - Own rows from the agreement runs: first differing clock and RMS
+       difference of y2.
+     - pending with the model.
+   * - DR16
+     - Jitter drawn independently for each tap misses two locked rows.
+     - misses sndr_jitter_1ns and nrz_penalty through an unfair model
+     - One draw per falling edge shared by every tap and Cd, one per rising
+       edge at the comparator.
+     - pending with the model.
+   * - DR17
+     - The power figure took credit for the current that vrefn sinks.
+     - understates power
+     - Each source's delivered power counts as positive.
+     - ``tests/test_waveform.py``: 20 uA more into vrefn raises the figure by
+       4 uW; ``power`` in CI.

@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the first transistor cut, with
-its cause and the fix that went in.
+Each entry is a failure met while building the modulator, with its cause and
+the fix that went in. The first group comes from the first transistor cut,
+the second from closing the corners and drawing the tap array.
 
 OTA first stage without cascodes
 --------------------------------
@@ -61,3 +62,164 @@ then disagreed with the transistor runs (settling by clock 15 at +0.5 FS
 against 24). Starting from the reset word 1010_1010_1010, with Cd's reset
 charge and the half clock, the script gives the same first 40 bits as the
 transistor run at +0.5 FS and settles by clock 24, as the transistors do.
+
+OTA1 common-mode loop out of range at ss, 1.08 V, 125 C
+--------------------------------------------------------
+The error amplifier's diode load needed 0.67 V of source-gate voltage, which
+pulled vcmfb to 0.41 V and put its input device in triode. The high output
+common mode came back to the inputs through the DC feedback and squeezed the
+cascodes, and the loaded gain fell to 51.7 dB. The CMFB now steers a share of
+the tail current through short devices, and a wider, shorter second stage
+sits the first-stage outputs higher. The gain there is 71.1 dB.
+
+Short CMFB load devices added flicker noise
+-------------------------------------------
+With 2 um CMFB devices in OTA1's loads, the noise estimate rose to 17.7 uVrms
+at typ and 21.2 uVrms at fast_hot. Steering the CMFB current into the tail
+puts its noise in the common mode, where it cancels.
+
+Tail-injected CMFB rang at cold
+-------------------------------
+C1 carries the output common mode back to the inputs and so to the tail, and
+the tail devices close an inner loop. With twice today's CMFB share the loop
+gain had a 30 kHz resonance at slow_cold, its phase passed 180 degrees, and
+the loop bench printed 431 degrees as a pass. The share is now about 4 uA,
+and both loop benches refuse to print a phase margin when the loop phase
+passes 180 degrees anywhere the gain is above one.
+
+Wider OTA1 second stage cost phase margin at cold
+-------------------------------------------------
+More second-stage gm moved the fixed nulling-resistor zero below the
+crossing, and the differential margin fell to 50 degrees. XM5 is 64 um by
+0.35 um with a 45 uA stage, and Rz and Cc stay as they were.
+
+OTA2 common-mode loop through 8 pF
+----------------------------------
+With C2 at 8 pF the common-mode loop phase fell to -165 degrees at 200 kHz at
+slow_cold. A 0.65 pF Miller capacitor fixed it.
+
+Bias mirror short of saturation at ff, hot
+------------------------------------------
+In the wide-swing input, the PMOS source-gate voltage of about 0.25 V had to
+cover both devices' saturation voltages, and the stacked NMOS diode gave the
+copy only its own gate voltage. The input is now a plain PMOS diode with a
+denser NMOS cascode diode. The least margin is 77 mV at ff, 1.08 V, 125 C.
+
+Saturation margin read 0 for a missing device
+---------------------------------------------
+The first version of the bias bench's margin started from a zero vector, so a
+device it could not read gave a margin of 0 rather than no figure. It now
+prints an error and no figure when any device is not read.
+
+y2 kicked 0.6 V after every tap 0 transition
+--------------------------------------------
+Doubling C2 halved y2 at the decisions but left a 0.6 V peak right after
+each tap 0 edge. Cd handed its charge to INT2's summing node within the
+inverter edge, far faster than OTA2 can follow, so the output first moved
+the wrong way through C2. A 50 kOhm resistor in series with Cd spreads the
+charge over 25 ns (0.16 T). The peak fell to 0.31 V at typ, and the loop
+script, which models the lag, loses no measurable SQNR to it.
+
+Weight window past the end of the trace
+---------------------------------------
+The last slot's end, summed in floating point, landed just past the final
+time point, so the taps post refused a good run. The coverage check allows
+1e-9 of the trace span.
+
+Cd written as a complex number
+------------------------------
+Vectors in ngspice's ac plot stay complex, so the values file held
+"497.02,0" and the post refused it. The deck takes the real part before it
+prints.
+
+Vectors defined before an analysis
+----------------------------------
+A vector made with ``let`` before an ``ac`` analysis was not visible in the
+new plot, and the Cd measure failed with "equals what?". The frequencies are
+now written as numbers in the expressions after each analysis.
+
+Loop script reset response
+--------------------------
+The first version with delays let each tap hold its own reset level until
+the first bit arrived. The reset word in fact shifts through the register,
+so y1 was off by k1/12 from clock 1. Each tap now takes the shifted word, and
+a test holds the result bit for bit to the half-clock loop.
+
+Extracted tap array slow to simulate
+------------------------------------
+Magic gives every rppd body a floating node of its own, and with the
+coupling capacitors on those nodes ngspice's default sparse solver took
+312 s for one taps run against 7.5 s on the schematic, and 22 minutes for
+the shift register bench. Every deck that includes the array selects KLU
+(11 s and 92 s).
+
+Link tracks of unequal length
+-----------------------------
+Each string's two halves are joined by a Metal3 track whose capacitance sits
+at the middle of the string and delays the tap by about 150 kOhm times that
+capacitance. With each track at its own length the extracted tap delays ran
+from 13 to 31 ns, which fills the FIR nulls to about -40 dB. Every track now
+runs the full width, and the delays are equal to 0.4 ns except at the two
+outermost tracks.
+
+Links coupled into the output rails
+-----------------------------------
+The lowest link track sat next to the outn rail and the highest had no
+neighbour, and those taps ran 4 to 7 ns early. A shield on outp made it
+worse, because capacitance from a link to an output rail carries current
+straight to the summing node. Guard tracks on vss now run below the lowest
+and above the highest link, and the outer taps are within 2.8 ns of the
+others. With the extracted delays the nulls sit at 51 dB or deeper at typ.
+
+Tap array mismatch at typ alone
+-------------------------------
+The tap array's limits draw the 20 mismatch samples of fir_attenuation at
+the typical corner only, because that row lists no corners. The own row
+fir_attenuation_corners repeats it at every corner.
+
+In-band noise attempts
+----------------------
+The noise estimate (int1_noise, 1 Hz to 24 kHz, from .noise) was 14.7 uVrms at
+typ and 17.2 uVrms at fast_hot in the first cut, against the 15 uVrms stretch
+goal. The attempts, with typ and fast_hot figures from ``signoff sim
+signoff/firdac.toml int1_noise``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change to OTA1
+     - typ (uVrms)
+     - fast_hot (uVrms)
+     - Cost
+   * - CMFB moved to the tail, fixed loads 92.8 um by 8 um
+     - 13.8
+     - 15.9
+     -
+   * - and loads at L = 12 um
+     - 13.45
+     - 15.4
+     - least pm_diff 62.6 degrees
+   * - input pair 126 um by 4.2 um, loads at 8 um
+     - 12.5
+     - 14.5
+     - pm_diff 52 degrees at ff_high_cold_wcs
+   * - input pair 180 um by 3 um
+     - 12.1
+     - 13.9
+     - gain 64.5 dB at ss_low_hot_bcs, pm_diff 52.8 degrees
+   * - input pair 90 um by 6 um
+     - 13.1
+     - 15.3
+     - pm_diff 47 to 53 degrees
+   * - input pair 108 um by 3.6 um, loads at 12 um
+     - 12.6
+     - 14.5
+     - pm_diff 56.8 degrees at ff, cold
+   * - input pair 99 um by 3.3 um, loads at 12 um, XM7 68 um (kept)
+     - 13.0
+     - 14.9
+     - none
+
+The kept design meets the stretch goal at the three corners but not at four
+crossings (15.0 to 16.1 uVrms, the worst at ss, 1.08 V, 125 C). A larger
+input pair needs Rz and Cc retuned to keep the phase margin.
