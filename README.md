@@ -10,11 +10,13 @@ jittery clock no longer sets the noise floor. A compensating FIR DAC into the
 second integrator, a direct capacitor Cd and the input feedforward Rff restore
 the loop that the FIR delay would otherwise break (a CIFF-B loop).
 
-This is the first cut on transistors. Every block exists as a hand-written
-SPICE subcircuit and the whole modulator runs in ngspice, with the shift
-register's SystemVerilog co-simulated through `d_cosim` and Icarus. The
-real-number model, the drawn tap array, the logic's own bench and flow, and
-the datasheet are not built yet; `signoff/pending` lists them.
+Every block exists as a hand-written SPICE subcircuit and the whole modulator
+runs in ngspice, with the shift register's SystemVerilog co-simulated through
+`d_cosim` and Icarus. The FIR DAC tap array is drawn, and every simulation of
+the modulator uses its extracted netlist. The corners, the mismatch runs and
+the crossings of the supply and temperature ranges are closed on transistors.
+The real-number model, the logic's own bench and flow, and the datasheet are
+not built yet; `signoff/pending` lists them.
 
 ## Block diagram
 
@@ -32,50 +34,80 @@ the datasheet are not built yet; `signoff/pending` lists them.
 
 ## Results
 
-Every figure below comes from the transistor schematic with estimated wire
-loads, none yet from an extracted layout or from the model. They were made by
-`signoff run signoff/firdac.toml`, which runs each bench at the three corners
-typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and
-fast_hot (ff, 1.32 V, 125 C, passives bcs). The worst value over the corners
-and mismatch samples is given, with the corner where it occurred.
+Every figure below comes from `signoff run signoff/firdac.toml` and
+`signoff run signoff/tap_array.toml` as `.ci/run` calls them, which run each
+bench at the three corners typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V,
+-40 C, passives wcs) and fast_hot (ff, 1.32 V, 125 C, passives bcs). The
+worst value over the corners and mismatch samples is given, with the corner
+where it occurred. The tap array is extracted from its layout; every other
+block is its schematic with estimated wire loads.
 
 | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| bitstream mean error at +0.5 FS, from reset (FS) | ≤ 0.03 | 0.0014 | fast_hot | schematic |
-| bitstream mean error at -0.5 FS, from reset (FS) | ≤ 0.03 | 0.0010 | typ | schematic |
-| supply power incl. reference current (µW) | ≤ 600 | 328 | typ | schematic |
-| OTA1 DC gain with its integrator load (dB) | ≥ 60 | 73.1 | fast_hot | schematic |
-| INT1 phase margin, differential / common mode (deg) | ≥ 55 / ≥ 45 | 65.1 / 56.7 | fast_hot | schematic |
-| INT2 phase margin, differential / common mode (deg) | ≥ 55 / ≥ 45 | 68.5 / 51.2 | fast_hot | schematic |
-| FIR attenuation at k fs/12, 20 mismatch samples (dB) | ≥ 40 | 67.9 | fast_hot | schematic (the limit asks for the extracted array, pending) |
-| tap inverter on-resistance share (%) | ≤ 1 | 0.23 | typ | schematic |
-| in-band input noise, estimate from .noise (µVrms) | ≤ 15 (stretch) | 17.2, missed | fast_hot | schematic |
+| bitstream mean error at +0.5 FS, from reset (FS) | ≤ 0.03 | 0.00096 | fast_hot | schematic, extracted tap array |
+| bitstream mean error at -0.5 FS, from reset (FS) | ≤ 0.03 | 0.00048 | typ | schematic, extracted tap array |
+| supply power, every source counted positive (µW) | ≤ 600 | 333.6 | typ | schematic, extracted tap array |
+| OTA1 DC gain with its integrator load (dB) | ≥ 60 | 76.3 | fast_hot | schematic |
+| INT1 phase margin, differential / common mode (deg) | ≥ 55 / ≥ 45 | 63.0 / 58.5 | fast_hot | schematic |
+| INT2 phase margin, differential / common mode (deg) | ≥ 55 / ≥ 45 | 77.9 / 69.6 | fast_hot | schematic |
+| FIR attenuation at k fs/12, 20 mismatch samples (dB) | ≥ 40 | 67.9 | fast_hot | extracted |
+| tap inverter on-resistance share (%) | ≤ 1 | 0.23 | typ | extracted |
+| in-band input noise, estimate from .noise (µVrms) | ≤ 15 (stretch) | 14.9 | fast_hot | schematic |
 | SNDR, jitter and NRZ rows, agreement | | not measured | | model, pending |
 | shift register bench, reset test, flow | | not measured | | pending |
 
-The project adds rows of its own, from the same run:
+The tap array's own configuration also shows DRC clean in the kit's KLayout
+deck, LVS matched (336 devices, 30 ports), 57,198 µm² of area, and the
+planted short string caught by LVS.
+
+The project adds rows of its own, from the same runs. Those marked crossed
+run slow_cold and fast_hot at 1.08 V and 125 C (ss and ff at low supply and
+high temperature), which lie inside the specified ranges and which no
+sign-off corner covers.
 
 | Figure | Limit | Worst | Where |
 |---|---|---|---|
-| OTA1 input offset, 20 mismatch samples a corner (mV) | ≤ 7.5 | 0.85 | slow_cold |
+| OTA1 DC gain, crossed (dB) | ≥ 60 | 71.1 | ss, 1.08 V, 125 C |
+| INT1 phase margin, crossed, differential / common mode (deg) | ≥ 55 / ≥ 45 | 63.8 / 58.4 | ff, 1.08 V, 125 C |
+| INT2 DC gain, corners / crossed (dB) | ≥ 60 | 71.0 / 69.0 | fast_hot / ff, 1.08 V, 125 C |
+| INT2 phase margin, crossed, differential / common mode (deg) | ≥ 55 / ≥ 45 | 78.2 / 69.2 | ff, 1.08 V, 125 C |
+| OTA1 output range, corners / crossed (V) | ≥ 0.45 | 0.65 / 0.53 | slow_cold / ss, 1.08 V, 125 C |
+| OTA2 output range, corners / crossed (V) | ≥ 0.45 | 0.62 / 0.53 | slow_cold / ss, 1.08 V, 125 C |
+| y2 peak in the mean window at +0.5 FS (V) | ≤ 0.36 | 0.34 | fast_hot |
+| y1 settled from reset at +0.5 FS (clock) | ≤ 32 | 27 | fast_hot |
+| OTA1 input offset, 20 mismatch samples a corner (mV) | ≤ 7.5 | 0.74 | slow_cold |
 | comparator offset, 20 mismatch samples a corner (mV) | ≤ 20 | 8.2 | fast_hot |
 | comparator delay at 1 mV overdrive (ns) | ≤ 10 | 1.65 | slow_cold |
-| y1 settled from reset at +0.5 FS (clock) | ≤ 32 | 26 | fast_hot |
-| bias output change over compliance (%) | ≤ 5 | 0.24 | fast_hot |
-| compensating weight ratio error (%) | ≤ 1 | 0.15 | slow_cold |
+| bias output change over compliance (%) | ≤ 5 | 0.13 | fast_hot |
+| bias mirror saturation margin, corners / crossed (mV) | ≥ 50 | 84 / 77 | fast_hot / ff, 1.08 V, 125 C |
+| compensating weight ratio error, corners / crossed (%) | ≤ 1 | 0.15 / 0.19 | slow_cold / ss, 1.08 V, 125 C |
+| FIR attenuation of the drawn array, 20 samples at every corner (dB) | ≥ 40 | 67.9 | fast_hot |
 | co-simulated shift register errors | 0 | 0 | typ |
 | rppd thermal noise present in .noise | 1 | 1 | every corner |
 
+`make corners` runs every block bench at the three corners (20 mismatch
+samples where matching matters), the whole modulator at +0.5 FS under three
+mismatch seeds at typical (worst mean error 0.0019 FS), and the short
+benches at five more crossings: ss at 1.08 V and 125 C with bcs passives,
+ff at 1.08 V and 125 C with bcs passives, ff at 1.32 V and -40 C with wcs
+passives, sf at 1.08 V and -40 C, and fs at 1.32 V and 125 C. Its record is
+`doc/corners.rst`. Every row holds there except the noise stretch goal,
+which reaches 15.4 µVrms at ss, 1.08 V, 125 C with bcs passives and at fs,
+1.32 V, 125 C. The largest tap on-resistance share, 0.30 %, is at the first
+of those crossings.
+
 ## Open points
 
-- The y2 swing inside the mean window reaches 0.64 V at slow_cold, where
-  OTA2's linear range is 0.59 V. The mean is unaffected, but the model must
-  clip y2 there.
-- The kit's rppd model lumps each resistor's capacitance at its ends. The
-  longest compensating taps (2.5 and 3.3 MOhm) have a distributed RC delay of
-  one to two clock periods, which no simulation here shows. Their weights are
-  small, and the model should carry the delay.
-- The in-band noise estimate misses the 15 µVrms stretch goal at fast_hot.
+- The noise estimate meets the 15 µVrms stretch goal at the three corners
+  but not at four crossings (15.0 to 16.1 µVrms). A larger OTA1 input pair
+  needs its compensation retuned first (`doc/failures.rst`).
+- The extracted tap delays are 31 to 33 ns at typ, and the two outermost
+  taps lead the others by up to 2.8 ns. Counting those delays, the FIR nulls
+  sit at 49.7 dB or deeper over the mismatch samples (`timed_attenuation_db`
+  of the `taps` bench), against 67.9 dB from the DC weights alone.
+- The loop script's ideal SQNR at the low end of the RC span (gain 0.81) is
+  3.6 dB below nominal, so the aim of staying within 3 dB is missed by
+  0.6 dB. The model's SNDR row will show what that costs.
 
 ## Ports
 
@@ -95,8 +127,10 @@ clock edge. A 1 (dout high) means the input was above the feedback.
 
 ## Loop
 
-`make loop` fits the loop and prints its component values. The prototype NTF
-is (1 - z^-1)^2 / D(z) with an out-of-band gain of 1.7, which gives
+`make loop` measures the tap weights and delays at typical, fits the loop and
+prints its component values, and then the pole radius and SQNR over the span
+of RC, for ideal lines and for the measured ones. The prototype NTF is
+(1 - z^-1)^2 / D(z) with an out-of-band gain of 1.7, which gives
 D(z) = 1 - 1.0136 z^-1 + 0.3394 z^-2. The comparator decides on the rising
 edge and the shift register takes the bit on the falling edge, so tap k
 drives from (n + 1/2 + k) T. The sampled loop is then matched exactly by the
@@ -110,58 +144,104 @@ error.
 | Element (per side) | Value |
 |---|---|
 | Rin, Rff | 50 kΩ |
-| main tap | 600 kΩ (12 Ru) |
+| main tap | 600 kΩ (12 units of Ru) |
 | C1 | 6.5 pF |
-| R2 | 207.3 kΩ |
-| C2 | 4.0 pF |
+| R2 | 207.3 kΩ (4 segments) |
+| C2 | 8.0 pF |
 | Cff | 0.196 pF |
-| Cd | 0.497 pF |
+| Cd, behind Rd | 0.497 pF, 50 kΩ |
 | compensating taps 0 to 10 | 118.7k, 496.6k, 522.8k, 620.8k, 662.2k, 827.7k, 903.0k, 1.242M, 1.419M, 2.483M, 3.311M |
 
-The ideal loop (`make loop`) keeps every pole within a radius of 0.84 for
-integrator gains from 0.81 to 1.25 of nominal, the span of RC over process
-and temperature. Its SQNR at -3 dBFS with a coherent tone nearest 997 Hz is
-86.3 dB at nominal and 83.2 dB at the low end of that span. Started from
-the reset word, it takes y1 into a 0.15 V band by clock 24 at +0.5 FS and by
-clock 15 at -0.5 FS, as the transistor runs do (24 and 16 at typical).
+With Rff held at Ru, C2 only scales y2, so 8 pF halves it with every other
+component unchanged. Cd sits behind a 50 kΩ resistor so that its charge
+reaches INT2 over 25 ns, which OTA2 can follow. The kit's rppd model puts a
+resistor's capacitance at its two ends, so every resistor above 200 kΩ is
+simulated as a chain of segments (four, or eight for the two longest
+compensating taps) and the main strings as their twelve drawn units. The
+`taps` and `comp_dac` benches measure each tap's weight and line delay by
+charge integration.
+
+| Delay at typ (T = 162.8 ns) | Value |
+|---|---|
+| main taps, extracted | 31.0 to 33.4 ns (0.20 T) |
+| compensating taps 0 to 10 | 0.6 ns to 337 ns (0.004 T to 2.07 T) |
+| Cd behind Rd | 25.5 ns (0.16 T) |
+
+`make loop` at typ gives these figures, with the SQNR at -3 dBFS and a
+coherent tone nearest 997 Hz taken as the power mean of eight records whose
+tone starts at spread phases (a single record scatters by about 1 dB):
+
+| Integrator gain | Pole radius, ideal / measured | SQNR, ideal / measured (dB) |
+|---|---|---|
+| 0.81 | 0.836 / 0.842 | 82.3 / 82.6 |
+| 1.00 | 0.583 / 0.837 | 85.9 / 85.3 |
+| 1.25 | 0.826 / 0.864 | 87.5 / 87.6 |
+
+The measured delays cost 0.6 dB at nominal and keep every pole within 0.87,
+so the loop was not reshaped. Started from the reset word, the loop with the
+measured delays takes y1 into a 0.15 V band by clock 25 at +0.5 FS and by
+clock 15 at -0.5 FS, as the transistor runs do.
+
+## Tap array layout
+
+![tap array layout](doc/tap_array.png)
+
+`make gds` draws the array with one klayout.db script (`layout/tap_array.py`)
+from the kit's PCells, and `make layout` signs it off with
+`signoff/tap_array.toml`. The 290 rppd units stand in one row at a 1.4 µm
+pitch. The left half holds six units of every string, tap 0 outermost and the
+p and n strings side by side, and the right half is its mirror image, so a
+linear gradient of sheet resistance cancels between taps. A dummy unit on vss
+closes each end. The 24 inverters sit under the left half, each below the
+first unit of its string, between the vrefp and vrefn rails. The outp and
+outn rails run along the top on Metal3, and above them each string's halves
+are joined by a Metal3 track. Every track runs the full width between two
+vss guard tracks, so each string carries the same capacitance at its middle
+and every tap the same delay. Every port and every inverter output
+(drive_p0 to drive_n11) is labelled on metal in the top cell, so that a
+bench can probe them on a faulty layout too.
 
 ## Use
 
-Two commands set up and run everything:
-
 ```
-make typ     # whole modulator on transistors at typical, +0.5 FS and -0.5 FS
-make test    # unit tests of the measurement and loop code
+make typ      # whole modulator on transistors at typical, +0.5 FS and -0.5 FS
+make test     # unit tests of the measurement, loop and bench code
+make loop     # tap weights and delays, loop fit and SQNR over the RC span
+make gds      # draw the tap array into build/layout/tap_array.gds
+make layout   # draw and sign off the tap array
+make corners  # corners, mismatch and crossings, written to doc/corners.rst
+make signoff  # every configuration in signoff/, whole
 ```
 
 `.ci/run` installs the Python packages of `requirements.txt`, builds the
-co-simulated shift register, runs `make test` and then `signoff run
-signoff/firdac.toml` whole, and prints `signoff/pending`.
+co-simulated shift register, runs `make test`, draws the tap array and runs
+`signoff run` whole on `signoff/firdac.toml` and `signoff/tap_array.toml`,
+and prints `signoff/pending`.
 
 The project needs these tools on the machine: `signoff`, the project's
-sign-off command, ngspice 45 with XSPICE, `d_cosim` and its Icarus bridge
-(`ivlng`), Icarus Verilog, GNU Make, Python 3 and the IHP SG13G2 PDK under
-`$PDK_ROOT`. Only a run that ends in `SIGNOFF PASS` is signed off. While rows
-stand in `signoff/pending`, the verdict is `SIGNOFF OPEN`.
+sign-off command, ngspice 45 with XSPICE, KLU, `d_cosim` and its Icarus bridge
+(`ivlng`), Icarus Verilog, KLayout, GNU Make, Python 3 and the IHP SG13G2 PDK
+under `$PDK_ROOT`. Only a run that ends in `SIGNOFF PASS` is signed off.
+While rows stand in `signoff/pending`, the verdict is `SIGNOFF OPEN`.
 
 ## Run time
 
-One 160-clock modulator run at typical (`benches/modulator.sp` at +0.5 FS,
-the deck of `make typ`, timed as a plain `ngspice -b` run) takes 232 s of CPU
-time and 20,134 time points on one thread, with `maxstep` at 8 ns and gear
-integration. The same deck takes 268 s at slow_cold and 286 s at fast_hot.
-`signoff run` runs the benches in parallel, and the whole of `.ci/run` took
-337 s of wall time on a clean clone on an 8-core machine, for 37 minutes of
-CPU time, so a 2-core machine needs about 20 minutes.
+One 160-clock modulator run at typical with the extracted tap array
+(`signoff sim signoff/firdac.toml modulator --corner typ --at vin=0.5`) takes
+315 s of CPU time and 18,890 time points on one thread, with `maxstep` at
+8 ns, gear integration and KLU. KLU is needed: the extracted array's
+coupling capacitors on the floating rppd body nodes make the default sparse
+solver about 30 times slower.
 
 ## Layout of the repository
 
 | Path | Content |
 |---|---|
 | `spice/` | one block a file: `ota`, `ota2`, `int1`, `int2`, `comparator`, `bias`, `tap_array`, `comp_dac`, `shift_register`, and the top level `firdac` |
+| `layout/` | the tap array's klayout.db script and the script that renders `doc/tap_array.png` |
 | `rtl/` | the shift register `firdac_sr` and its co-simulation wrapper |
-| `benches/` | one ngspice deck a bench, with post scripts |
-| `firdac/` | loop fit (`loop.py`), measurements (`measure.py`, `waveform.py`) |
-| `tests/` | unit tests of the Python code |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table and the design failures met so far |
+| `benches/` | one ngspice deck a bench, with post scripts, and the crossed corners for `make corners` |
+| `firdac/` | loop fit (`loop.py`), measurements (`measure.py`, `waveform.py`), corner runs (`corners.py`) |
+| `tests/` | unit tests of the Python code and the bench measurements, and the planted faults |
+| `signoff/` | the two sign-off configurations, the locked limits and the pending list |
+| `doc/` | the design review table, the design failures, the corner record and the layout picture |
