@@ -1,51 +1,24 @@
 """Weight and delay of each compensating tap from the trace written by benches/comp_dac.sp."""
 
-import math
 import os
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(1, str(Path(__file__).resolve().parent.parent))
 
 from firdac.measure import MeasurementError, step_weight_and_delay, window_average  # noqa: E402
-from firdac.waveform import read_wrdata  # noqa: E402
+from firdac.waveform import read_values, read_wrdata  # noqa: E402
 
 VALUES_FILE = "comp_values.txt"
 TRACE_FILE = "comp_trace.dat"
 TAPS = 11
 NEEDED = ("slot_s", "edge_s", "cd_p_ff", "cd_n_ff", "cd_delay_ns")
 COLUMNS = ["time", "i(voutp)", "i(voutn)", "v(xdut.drive_p0)", "v(xdut.drive_n0)"]
-LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
 def fail(message):
     print(f"comp_dac_post: {message}", file=sys.stderr)
     sys.exit(1)
-
-
-def read_values(path):
-    if not path.is_file():
-        fail(f"{path} is missing, so the comp_dac bench did not finish")
-    values = {}
-    for number, text in enumerate(path.read_text().splitlines(), start=1):
-        if not text.strip() or text.lstrip().startswith("*"):
-            continue
-        match = LINE.match(text)
-        if not match:
-            fail(f"{path}:{number} is not of the form 'name = value': {text.strip()!r}")
-        name, field = match.groups()
-        try:
-            value = float(field)
-        except ValueError:
-            fail(f"{path}:{number} holds a non-numeric value for {name}: {field!r}")
-        if not math.isfinite(value):
-            fail(f"{path}:{number} holds a non-finite value for {name}")
-        values[name] = value
-    missing = [name for name in NEEDED if name not in values]
-    if missing:
-        fail(f"{path} lacks {', '.join(missing)}")
-    return values
 
 
 def tap_steps(trace, values):
@@ -85,8 +58,8 @@ def main():
     if not folder:
         fail("SIGNOFF_DIR is not set")
     folder = Path(folder)
-    values = read_values(folder / VALUES_FILE)
     try:
+        values = read_values(folder / VALUES_FILE, NEEDED)
         weights, delays = tap_steps(read_wrdata(folder / TRACE_FILE, COLUMNS), values)
     except MeasurementError as error:
         fail(str(error))

@@ -1,6 +1,5 @@
 """Tap weights and delays, FIR attenuation and inverter on-resistance from benches/taps.sp."""
 
-import math
 import os
 import re
 import sys
@@ -12,14 +11,13 @@ import numpy as np
 sys.path.insert(1, str(Path(__file__).resolve().parent.parent))
 
 from firdac.measure import MeasurementError, fir_attenuation_db, largest, step_weight_and_delay  # noqa: E402
-from firdac.waveform import read_wrdata  # noqa: E402
+from firdac.waveform import read_values, read_wrdata  # noqa: E402
 
 VALUES_FILE = "taps_values.txt"
 TRACE_FILE = "taps_trace.dat"
 COLUMNS = ["time", "i(voutp)", "i(voutn)"]
 TAPS = 12
 CLOCK_PERIOD = 1 / 6.144e6
-LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 TIMING = ("slot_s", "edge_s")
 STRING = re.compile(r"^string_([pn])(\d+)$")
 RON = re.compile(r"^ron_(pmos|nmos)_([pn])(\d+)$")
@@ -28,29 +26,6 @@ RON = re.compile(r"^ron_(pmos|nmos)_([pn])(\d+)$")
 def fail(message):
     print(f"taps_post: {message}", file=sys.stderr)
     sys.exit(1)
-
-
-def read_values(path):
-    if not path.is_file():
-        fail(f"{path} is missing, so the taps bench did not finish")
-    values = {}
-    for number, text in enumerate(path.read_text().splitlines(), start=1):
-        if not text.strip() or text.lstrip().startswith("*"):
-            continue
-        match = LINE.match(text)
-        if not match:
-            fail(f"{path}:{number} is not of the form 'name = value': {text.strip()!r}")
-        name, field = match.groups()
-        try:
-            value = float(field)
-        except ValueError:
-            fail(f"{path}:{number} holds a non-numeric value for {name}: {field!r}")
-        if not math.isfinite(value):
-            fail(f"{path}:{number} holds a non-finite value for {name}")
-        if name in values:
-            fail(f"{path}:{number} repeats {name}")
-        values[name] = value
-    return values
 
 
 def split_values(values):
@@ -106,8 +81,8 @@ def main():
     if not folder:
         fail("SIGNOFF_DIR is not set")
     folder = Path(folder)
-    timing, strings, on_resistances = split_values(read_values(folder / VALUES_FILE))
     try:
+        timing, strings, on_resistances = split_values(read_values(folder / VALUES_FILE))
         weights, delays = tap_steps(read_wrdata(folder / TRACE_FILE, COLUMNS), timing)
         attenuation = fir_attenuation_db(weights)
         timed_attenuation = fir_attenuation_db(weights, delays=np.array(delays) / CLOCK_PERIOD)

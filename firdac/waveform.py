@@ -2,6 +2,9 @@
 
 from pathlib import Path
 
+import math
+import re
+
 import numpy as np
 
 from firdac.measure import CLOCKS, WINDOW, MeasurementError, check_toggles, mean_error_fs, settle_clock, window_mean
@@ -40,6 +43,39 @@ def read_wrdata(path, needed):
     if np.any(np.diff(table[:, 0]) <= 0):
         raise MeasurementError(f"{path}: time does not increase")
     return {name: table[:, index] for index, name in enumerate(names)}
+
+
+VALUE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def read_values(path, needed=()):
+    """The 'name = value' lines that a bench prints into its values file, as a
+    dict; lines starting with '*' are comments, and every name in `needed`
+    must be there."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing, so its bench did not finish")
+    values = {}
+    for number, text in enumerate(path.read_text().splitlines(), start=1):
+        if not text.strip() or text.lstrip().startswith("*"):
+            continue
+        match = VALUE_LINE.match(text)
+        if not match:
+            raise MeasurementError(f"{path}:{number} is not of the form 'name = value': {text.strip()!r}")
+        name, field = match.groups()
+        try:
+            value = float(field)
+        except ValueError:
+            raise MeasurementError(f"{path}:{number} holds a non-numeric value for {name}: {field!r}") from None
+        if not math.isfinite(value):
+            raise MeasurementError(f"{path}:{number} holds a non-finite value for {name}")
+        if name in values:
+            raise MeasurementError(f"{path}:{number} repeats {name}")
+        values[name] = value
+    missing = [name for name in needed if name not in values]
+    if missing:
+        raise MeasurementError(f"{path} lacks {', '.join(missing)}")
+    return values
 
 
 def rising_edges(time, signal, threshold):

@@ -143,3 +143,18 @@ def test_edges_are_found_in_the_right_direction():
     signal = np.where((time > 2) & (time < 6), 1.0, 0.0)
     assert waveform.rising_edges(time, signal, 0.5) == pytest.approx([2.005], abs=0.01)
     assert waveform.falling_edges(time, signal, 0.5) == pytest.approx([5.995], abs=0.01)
+
+
+def test_values_file_is_read_and_checked(tmp_path):
+    path = tmp_path / "values.txt"
+    path.write_text("* bench values\nslot_s = 4e-06\n\ncd_ff = 497.0\n")
+    assert waveform.read_values(path, ("slot_s",)) == {"slot_s": 4e-6, "cd_ff": 497.0}
+    with pytest.raises(measure.MeasurementError, match="lacks edge_s"):
+        waveform.read_values(path, ("slot_s", "edge_s"))
+    for text, message in (("slot_s 4e-06\n", "not of the form"), ("slot_s = 4x\n", "non-numeric"),
+                          ("slot_s = nan\n", "non-finite"), ("slot_s = 1\nslot_s = 2\n", "repeats")):
+        path.write_text(text)
+        with pytest.raises(measure.MeasurementError, match=message):
+            waveform.read_values(path)
+    with pytest.raises(measure.MeasurementError, match="missing"):
+        waveform.read_values(tmp_path / "absent.txt")
