@@ -57,7 +57,8 @@ block is its schematic with estimated wire loads.
 | shift register bench, reset test, flow | | not measured | | pending |
 
 The tap array's own configuration also shows DRC clean in the kit's KLayout
-deck, LVS matched (336 devices, 30 ports), 57,198 µm² of area, and the
+deck, LVS matched (336 devices, 30 ports), 57,847 µm² of area, 4.8 pF of
+extracted wiring capacitance, and the
 planted short string caught by LVS.
 
 The project adds rows of its own, from the same runs. Those marked crossed
@@ -231,7 +232,9 @@ One 160-clock modulator run at typical with the extracted tap array
 315 s of CPU time and 18,890 time points on one thread, with `maxstep` at
 8 ns, gear integration and KLU. KLU is needed: the extracted array's
 coupling capacitors on the floating rppd body nodes make the default sparse
-solver about 30 times slower.
+solver about 30 times slower. The whole of `.ci/run` took 818 s of wall time
+on a clean clone on an 8-core machine, of which the sign-off of the
+modulator took 10 minutes and that of the tap array 3.5 minutes.
 
 ## Layout of the repository
 
