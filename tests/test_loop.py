@@ -151,6 +151,21 @@ def test_a_delayed_tap_keeps_its_charge_and_lags_by_its_delay():
     assert ideal[-1, 0] - delayed[-1, 0] == pytest.approx(0.3, abs=1e-9)
 
 
+def summed_responses(model, u, bits):
+    """y1 and y2 as direct sums over every earlier bit and input, without the running sums."""
+    count = len(u)
+    bit1, bit2 = loop.bit_responses(model, count)
+    step1, step2 = loop.input_responses(model, count)
+    reset1, reset2 = loop.reset_responses(model, np.array([-1.0, 1.0] * 6), u[0], count)
+    expected1 = np.empty(count)
+    expected2 = np.empty(count)
+    for n in range(count):
+        earlier = np.arange(n)
+        expected1[n] = reset1[n] + np.dot(u[:n], step1[n - earlier]) - np.dot(bits[:n], bit1[n - earlier])
+        expected2[n] = reset2[n] + np.dot(u[:n], step2[n - earlier]) - np.dot(bits[:n], bit2[n - earlier])
+    return expected1, expected2
+
+
 def test_delayed_simulation_is_the_sum_of_its_responses():
     _, _, model, _ = loop.design()
     delays = loop.Delays(main=0.07, comp=np.linspace(0.0, 2.1, 12) * (np.arange(12) < 11))
@@ -159,17 +174,10 @@ def test_delayed_simulation_is_the_sum_of_its_responses():
     u, _ = loop.tone(-3.0, count)
     u = u + 0.3
     bits, y1, y2 = loop.simulate(delayed, u)
-
-    # direct sums over every earlier bit and input, without the running sums
-    bit1, bit2 = loop.bit_responses(delayed, count)
-    step1, step2 = loop.input_responses(delayed, count)
-    reset1, reset2 = loop.reset_responses(delayed, np.array([-1.0, 1.0] * 6), u[0], count)
+    expected1, expected2 = summed_responses(delayed, u, bits)
     for n in range(count):
-        earlier = np.arange(n)
-        expected1 = reset1[n] + np.dot(u[:n], step1[n - earlier]) - np.dot(bits[:n], bit1[n - earlier])
-        expected2 = reset2[n] + np.dot(u[:n], step2[n - earlier]) - np.dot(bits[:n], bit2[n - earlier])
-        assert y1[n] == pytest.approx(expected1, abs=1e-9)
-        assert y2[n] == pytest.approx(expected2, abs=1e-9)
+        assert y1[n] == pytest.approx(expected1[n], abs=1e-9)
+        assert y2[n] == pytest.approx(expected2[n], abs=1e-9)
 
 
 def test_multiplied_out_modes_keep_the_largest_pole():
@@ -202,13 +210,9 @@ def test_cd_lag_in_the_simulation_and_the_poles():
     count = 100
     u = np.full(count, 0.3)
     bits, _, y2 = loop.simulate(lagged, u)
-    bit1, bit2 = loop.bit_responses(lagged, count)
-    step1, step2 = loop.input_responses(lagged, count)
-    reset1, reset2 = loop.reset_responses(lagged, np.array([-1.0, 1.0] * 6), u[0], count)
+    _, expected2 = summed_responses(lagged, u, bits)
     for n in range(count):
-        earlier = np.arange(n)
-        expected2 = reset2[n] + np.dot(u[:n], step2[n - earlier]) - np.dot(bits[:n], bit2[n - earlier])
-        assert y2[n] == pytest.approx(expected2, abs=1e-9)
+        assert y2[n] == pytest.approx(expected2[n], abs=1e-9)
     assert loop.largest_pole(fit, 1.0, delays) != loop.largest_pole(fit, 1.0)
     assert loop.largest_pole(fit, 1.0, delays) < 0.7
 
