@@ -1,0 +1,481 @@
+"""Datasheet: doc/datasheet.rst and its plots from the last sign-off run and the model."""
+
+import argparse
+import csv
+import math
+import re
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from firdac.measure import MeasurementError
+from firdac.waveform import read_wrdata
+
+FS_HZ = 6.144e6
+OSR = 128
+FULL_SCALE_V = 0.8
+GENERATOR = "firdac/datasheet.py"
+
+
+# sign-off rows and their figures
+
+@dataclass
+class Row:
+    name: str
+    figure: str
+    about: str
+    unit: str = ""
+    low: float | None = None
+    high: float | None = None
+    stretch: bool = False
+    config: str = ""
+
+    @property
+    def bench(self):
+        return self.figure.split(".", 1)[0]
+
+    def limit_text(self):
+        parts = []
+        if self.low is not None:
+            parts.append(f"≥ {self.low:g}")
+        if self.high is not None:
+            parts.append(f"≤ {self.high:g}")
+        text = ", ".join(parts)
+        return f"{text} (stretch)" if self.stretch else text
+
+
+def read_rows(config):
+    """Every [[spec]] row of a configuration and the files it includes."""
+    config = Path(config)
+    if not config.is_file():
+        raise MeasurementError(f"{config}: no such configuration")
+    root = config.resolve().parent.parent
+    rows = []
+    pending = [config]
+    while pending:
+        path = pending.pop(0)
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+        include = table.get("include", [])
+        for name in [include] if isinstance(include, str) else include:
+            pending.append(root / name)
+        for spec in table.get("spec", []):
+            rows.append(Row(spec["name"], spec["figure"], spec.get("about", ""), spec.get("unit", ""),
+                            spec.get("min"), spec.get("max"), spec.get("stretch", False), config.stem))
+    if not rows:
+        raise MeasurementError(f"{config}: no spec rows")
+    return rows
+
+
+@dataclass
+class Value:
+    row: str
+    where: str
+    value: float
+    unit: str
+    netlist: str
+
+
+def read_values_csv(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no values, so the sign-off run did not finish")
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        expected = ["row", "where", "value", "unit", "netlist"]
+        if reader.fieldnames != expected:
+            raise MeasurementError(f"{path}: columns {reader.fieldnames}, expected {expected}")
+        values = []
+        for number, record in enumerate(reader, start=2):
+            try:
+                value = float(record["value"])
+            except (TypeError, ValueError):
+                raise MeasurementError(f"{path}:{number}: value {record['value']!r} is not a number") from None
+            if not math.isfinite(value) or not record["row"] or not record["where"]:
+                raise MeasurementError(f"{path}:{number}: incomplete line")
+            values.append(Value(record["row"], record["where"], value, record["unit"], record["netlist"]))
+    if not values:
+        raise MeasurementError(f"{path}: no values")
+    return values
+
+
+def margin(row, value):
+    """Distance to the nearer limit, negative when the limit is missed."""
+    margins = []
+    if row.low is not None:
+        margins.append(value - row.low)
+    if row.high is not None:
+        margins.append(row.high - value)
+    return min(margins) if margins else 0.0
+
+
+def worst(row, values):
+    """The value of a row with the least margin, and where it was taken."""
+    mine = [value for value in values if value.row == row.name]
+    if not mine:
+        return None
+    return min(mine, key=lambda value: margin(row, value.value))
+
+
+SOURCES = {
+    "model": "model",
+    "agreement": "transistors and model",
+    "logic": "RTL",
+    "flow": "routed layout",
+}
+
+
+def source(row, value):
+    if row.bench in SOURCES:
+        return SOURCES[row.bench]
+    if row.config == "tap_array" or value.netlist == "extracted":
+        return "extracted"
+    return "schematic"
+
+
+# plots
+
+def figure_and_axes(height=3.0):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(figsize=(6.0, height), dpi=100)
+    axes.grid(True, alpha=0.3)
+    return plt, figure, axes
+
+
+def save(plt, figure, path):
+    figure.tight_layout()
+    figure.savefig(path, metadata={"Software": GENERATOR, "Description": f"written by {GENERATOR}"})
+    plt.close(figure)
+
+
+def spectrum_db(bits):
+    """Output spectrum in dBFS per bin, Hann window, a full-scale sine at 0 dB."""
+    levels = 2.0 * np.asarray(bits, float) - 1.0
+    count = len(levels)
+    window = np.hanning(count)
+    spectrum = np.abs(np.fft.rfft((levels - levels.mean()) * window)) / (np.sum(window) / 2)
+    frequency = np.arange(len(spectrum)) * FS_HZ / count
+    return frequency, 20 * np.log10(np.maximum(spectrum, 1e-12))
+
+
+def plot_spectrum(bits, sndr, path):
+    plt, figure, axes = figure_and_axes()
+    frequency, level = spectrum_db(bits)
+    axes.semilogx(frequency[1:], level[1:], linewidth=0.5)
+    axes.axvline(FS_HZ / (2 * OSR), color="gray", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("dBFS")
+    axes.set_ylim(-160, 5)
+    axes.set_title(f"-3 dBFS tone, SNDR {sndr:.1f} dB", fontsize=10)
+    save(plt, figure, path)
+
+
+def plot_sweep(x, y, xlabel, path, logx=False):
+    plt, figure, axes = figure_and_axes()
+    (axes.semilogx if logx else axes.plot)(x, y, "o-")
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel("SNDR (dB)")
+    save(plt, figure, path)
+
+
+def read_jitter_csv(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no jitter sweep, run make jitter")
+    table = np.genfromtxt(path, delimiter=",", names=True)
+    for name in ("jitter_ns", "fir_db", "nrz_db"):
+        if table.dtype.names is None or name not in table.dtype.names:
+            raise MeasurementError(f"{path}: column {name} missing")
+    if table.size < 2 or not np.all(np.isfinite(table["fir_db"])) or not np.all(np.isfinite(table["nrz_db"])):
+        raise MeasurementError(f"{path}: too few or non-finite points")
+    return table
+
+
+def plot_jitter(table, path):
+    plt, figure, axes = figure_and_axes()
+    axes.plot(table["jitter_ns"], table["fir_db"], "o-", label="12-tap FIR DAC")
+    axes.plot(table["jitter_ns"], table["nrz_db"], "s-", label="one-tap NRZ DAC")
+    axes.set_xlabel("rms clock jitter (ns)")
+    axes.set_ylabel("SNDR (dB)")
+    axes.legend()
+    save(plt, figure, path)
+
+
+def decision_samples(trace, count=160):
+    """y1 and y2 (differential) at the rising clock edges after the reset release."""
+    time = trace["time"]
+    vdd = trace["v(vdd)"]
+    clock = trace["v(clk)"] > 0.5 * vdd
+    rising = np.nonzero(~clock[:-1] & clock[1:])[0] + 1
+    if len(rising) < 8:
+        raise MeasurementError("trace has too few clock edges")
+    y1 = trace["v(xdut.y1p)"] - trace["v(xdut.y1n)"]
+    y2 = trace["v(xdut.y2p)"] - trace["v(xdut.y2n)"]
+    return time[rising][:count], y1[rising][:count], y2[rising][:count]
+
+
+def plot_integrators(trace, path):
+    plt, figure, axes = figure_and_axes()
+    time = trace["time"] * 1e6
+    axes.plot(time, trace["v(xdut.y1p)"] - trace["v(xdut.y1n)"], linewidth=0.6, label="y1")
+    axes.plot(time, trace["v(xdut.y2p)"] - trace["v(xdut.y2n)"], linewidth=0.6, label="y2")
+    axes.set_xlabel("time (µs)")
+    axes.set_ylabel("differential output (V)")
+    axes.legend(loc="upper right")
+    save(plt, figure, path)
+
+
+TAP_FIGURE = re.compile(r"^(weight|delay)(\d+)_(ua|ns)\s*=\s*(\S+)\s*$")
+
+
+def read_tap_figures(path, taps=12):
+    """Weights (uA) and delays (ns) that the taps post printed into its log."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no taps post log")
+    weights, delays = {}, {}
+    for line in path.read_text().splitlines():
+        match = TAP_FIGURE.match(line.strip())
+        if match:
+            kind, tap, _, field = match.groups()
+            try:
+                number = float(field)
+            except ValueError:
+                raise MeasurementError(f"{path}: {line.strip()!r} is not a number") from None
+            (weights if kind == "weight" else delays)[int(tap)] = number
+    if sorted(weights) != list(range(taps)) or sorted(delays) != list(range(taps)):
+        raise MeasurementError(f"{path}: expected {taps} weights and delays")
+    return np.array([weights[k] for k in range(taps)]), np.array([delays[k] for k in range(taps)])
+
+
+def fir_response_db(weights, delays_s, frequency):
+    """|H(f)| / |H(0)| of the FIR DAC, tap k acting at k T plus its own delay."""
+    k = np.arange(len(weights))
+    when = k / FS_HZ + np.asarray(delays_s)
+    response = np.exp(-2j * np.pi * np.outer(frequency, when)) @ np.asarray(weights)
+    return 20 * np.log10(np.maximum(np.abs(response) / abs(np.sum(weights)), 1e-12))
+
+
+def plot_fir(weights, delays_s, path):
+    plt, figure, axes = figure_and_axes()
+    frequency = np.linspace(1e3, FS_HZ / 2, 3000)
+    axes.plot(frequency / 1e6, fir_response_db(weights, delays_s, frequency), linewidth=0.8)
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("|H(f)| / |H(0)| (dB)")
+    axes.set_ylim(-90, 5)
+    save(plt, figure, path)
+
+
+# the document
+
+def row_table(rows, values):
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Figure", "     - Limit",
+             "     - Worst", "     - Where", "     - Source"]
+    for row in rows:
+        found = worst(row, values)
+        if found is None:
+            cells = [row.name, row.about, row.limit_text(), "not run", "", ""]
+        else:
+            unit = f" {row.unit}" if row.unit else ""
+            cells = [row.name, row.about, row.limit_text() + unit, f"{found.value:.4g}", found.where,
+                     source(row, found)]
+        lines.append(f"   * - {cells[0]}")
+        lines.extend(f"     - {cell}" for cell in cells[1:])
+    return "\n".join(lines)
+
+
+def model_record(params, amplitude_fs, target_hz, count=1 << 16, seed=1):
+    """Bits of a coherent tone on the model, the settling part dropped."""
+    from firdac import model
+    from firdac.measure import coherent_cycles
+    cycles = coherent_cycles(count, FS_HZ, target_hz)
+    record = model.run(params, count, tone=(amplitude_fs, cycles, count), seed=seed)
+    return np.asarray(record.bits)[-count:], cycles
+
+
+def sndr_of(params, amplitude_fs, target_hz, seed=1):
+    from firdac.measure import sndr_db
+    bits, cycles = model_record(params, amplitude_fs, target_hz, seed=seed)
+    return sndr_db(2.0 * bits - 1.0, cycles, OSR)
+
+
+AMPLITUDES_DBFS = [-80, -60, -40, -20, -10, -6, -3, -1]
+FREQUENCIES_HZ = [100, 300, 997, 3000, 10000, 20000]
+
+
+PREAMBLE = """\
+.. Written by firdac/datasheet.py (make datasheet) from the last sign-off run
+   and the model; do not edit by hand.
+
+giebel-firdac datasheet
+=======================
+
+giebel-firdac is a second-order, single-bit, continuous-time delta-sigma
+modulator on IHP SG13G2 for a 24 kHz audio and sensor band. It samples at
+6.144 MHz (OSR 128) and feeds its bit back through a 12-tap semi-digital FIR
+DAC, so clock jitter costs far less than with an NRZ DAC. Full scale is
+0.8 V differential peak around vcm = 0.6 V.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - vdd
+     - Temperature
+     - Resistors, capacitors
+   * - typ
+     - tt
+     - 1.2 V
+     - 27 C
+     - typical
+   * - slow_cold
+     - ss
+     - 1.08 V
+     - -40 C
+     - wcs
+   * - fast_hot
+     - ff
+     - 1.32 V
+     - 125 C
+     - bcs
+
+Every row also holds where it is marked crossed, at ss and ff with 1.08 V
+and 125 C.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Notes
+   * - inp, inn
+     - analog in
+     - vcm ± 0.4 V
+     - full scale is 0.8 V differential peak
+   * - clk
+     - digital in
+     - 0 / vdd, 6.144 MHz
+     - comparator on the rising edge, shift register on the falling edge
+   * - rst_n
+     - digital in
+     - active low
+     - resets both integrators and loads 1010_1010_1010 into the register
+   * - dout
+     - digital out
+     - 0 / vdd
+     - the modulator bit, valid after each falling edge
+   * - vrefp, vrefn
+     - reference
+     - 1.0 V, 0.2 V
+     - DAC references
+   * - vcm
+     - reference
+     - 0.6 V
+     - common mode
+   * - ibias
+     - bias in
+     - 10 µA
+     - into the bias mirror
+"""
+
+
+def write_datasheet(out, rows, values, plots, facts):
+    text = [PREAMBLE]
+    text.append("Sign-off figures\n----------------\n")
+    text.append(
+        "Each figure is the worst over the three corners, every mismatch sample and every\n"
+        f"crossing that its row runs, from ``{facts['signoff_command']}`` at commit\n"
+        f"{facts['commit']}. Schematic rows simulate every block from its schematic and the\n"
+        "tap array from its extracted layout wherever the bench contains it. Model rows\n"
+        "run the real-number model with parameters taken from the block benches at the same corner.\n")
+    text.append(row_table(rows, values))
+    text.append("")
+    for title, name, caption in plots:
+        text.append(f"{title}\n{'-' * len(title)}\n")
+        text.append(f".. image:: {name}\n   :width: 600\n")
+        text.append(caption + "\n")
+    Path(out).write_text("\n".join(text))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--signoff", default="build/signoff/firdac", help="sign-off run folder of the modulator")
+    parser.add_argument("--tap-array", default="build/signoff/tap_array", help="sign-off run folder of the tap array")
+    parser.add_argument("--params", default="build/model/typ/params.txt")
+    parser.add_argument("--jitter", default="build/model/jitter.csv")
+    parser.add_argument("--out", default="doc")
+    parser.add_argument("--commit", required=True)
+    arguments = parser.parse_args(argv)
+
+    from firdac import model
+    from firdac.measure import sndr_db
+
+    out = Path(arguments.out)
+    signoff = Path(arguments.signoff)
+    try:
+        rows = read_rows("signoff/firdac.toml") + read_rows("signoff/tap_array.toml")
+        values = (read_values_csv(signoff / "spec" / "values.csv")
+                  + read_values_csv(Path(arguments.tap_array) / "spec" / "values.csv"))
+        params = model.read_params(arguments.params)
+        jitter = read_jitter_csv(arguments.jitter)
+        trace = read_wrdata(signoff / "spec" / "modulator" / "typ_vin_0.5" / "modulator.dat",
+                            ["time", "v(clk)", "v(vdd)", "v(xdut.y1p)", "v(xdut.y1n)",
+                             "v(xdut.y2p)", "v(xdut.y2n)"])
+        weights, delays = read_tap_figures(signoff / "spec" / "taps" / "typ" / "post.log")
+    except MeasurementError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+
+    bits, cycles = model_record(params, 10 ** (-3 / 20), 997.0)
+    sndr = sndr_db(2.0 * bits - 1.0, cycles, OSR)
+    plot_spectrum(bits, sndr, out / "spectrum.png")
+    plot_sweep(AMPLITUDES_DBFS, [sndr_of(params, 10 ** (a / 20), 997.0) for a in AMPLITUDES_DBFS],
+               "input amplitude (dBFS)", out / "sndr_amplitude.png")
+    plot_sweep(FREQUENCIES_HZ, [sndr_of(params, 10 ** (-3 / 20), f) for f in FREQUENCIES_HZ],
+               "input frequency (Hz)", out / "sndr_frequency.png", logx=True)
+    plot_jitter(jitter, out / "sndr_jitter.png")
+    plot_integrators(trace, out / "integrators.png")
+    plot_fir(weights * 1e-6, delays * 1e-9, out / "fir_response.png")
+
+    model_run = "the model at typ with parameters from ``make model``"
+    plots = [
+        ("Output spectrum", "spectrum.png",
+         f"Bitstream spectrum of a -3 dBFS tone near 997 Hz, 2^16 decisions, Hann window, on {model_run} "
+         f"(seed 1). The dashed line is the band edge at 24 kHz."),
+        ("SNDR against input amplitude", "sndr_amplitude.png",
+         f"Tone near 997 Hz, one seed a point, on {model_run}."),
+        ("SNDR against input frequency", "sndr_frequency.png",
+         f"Tones at -3 dBFS, one seed a point, on {model_run}."),
+        ("SNDR against clock jitter", "sndr_jitter.png",
+         "White rms clock jitter, one draw per clock edge shared by every DAC tap, -3 dBFS, from ``make jitter`` "
+         "at typ. The NRZ loop is the same modulator redesigned around a one-tap NRZ DAC with the same NTF."),
+        ("Integrator outputs", "integrators.png",
+         "Differential y1 and y2 of the transistor modulator from reset at +0.5 FS, 160 clocks, from the "
+         "sign-off run's modulator bench at typ (schematic with the extracted tap array)."),
+        ("FIR DAC response", "fir_response.png",
+         "Response of the main FIR DAC from the tap weights and delays that the taps bench measured on the "
+         "extracted tap array at typ in the sign-off run. The nulls sit at multiples of fs/12."),
+        ("Tap array layout", "tap_array.png",
+         "The drawn tap array (``make gds``, drawn by layout/render.py)."),
+    ]
+    facts = {"signoff_command": "make signoff", "commit": arguments.commit}
+    write_datasheet(out / "datasheet.rst", rows, values, plots, facts)
+    print(f"datasheet: wrote {out / 'datasheet.rst'} and {len(plots) - 1} plots; SNDR {sndr:.1f} dB at typ")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
