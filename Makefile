@@ -9,7 +9,7 @@ JOBS ?= 2
 COSIM := build/cosim/firdac_sr_cosim.vvp
 RTL := rtl/firdac_sr.sv rtl/firdac_sr_cosim.sv
 
-.PHONY: all cosim test signoff typ loop corners gds layout model jitter datasheet clean
+.PHONY: all cosim test signoff typ loop corners gds layout logic synth flow model jitter datasheet clean
 
 all: cosim
 
@@ -54,6 +54,18 @@ gds:
 
 layout: gds
 	$(SIGNOFF) run signoff/tap_array.toml -j $(JOBS)
+
+# shift register: self-checking bench and reset test, synthesis, OpenROAD flow
+logic:
+	$(PYTHON) -m firdac.logic
+
+synth:
+	mkdir -p build/synth/tmp
+	TMPDIR=build/synth/tmp yosys -q -l build/synth/yosys.log -c flow/synth.tcl
+	@awk '/ cells$$/ && !cells {print "cells = " $$1; cells = 1} /Chip area/ {print "area_um2 = " $$NF}' build/synth/firdac_sr.stat
+
+flow:
+	$(PYTHON) -m firdac.flow
 
 model jitter datasheet:
 	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1

@@ -1,0 +1,139 @@
+"""Stock OpenROAD flow of the shift register on ihp-sg13g2, then its routed slack and route violations."""
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "flow" / "config.mk"
+CORNERS = ("slow", "fast")
+STAGES = ("ihp-sg13g2", "firdac_sr", "base")
+
+
+class FlowError(RuntimeError):
+    pass
+
+
+def read_text(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise FlowError(f"cannot read {path}: {error.strerror}") from error
+
+
+def read_slack(path, corners=CORNERS):
+    """Worst setup and hold slack (ns) over the corners, and each corner's own, from the
+    'CORNER setup|hold SLACK' lines that flow/report.tcl writes."""
+    slack = {}
+    for number, line in enumerate(read_text(path).splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 3 or fields[1] not in ("setup", "hold"):
+            raise FlowError(f"{path}:{number}: cannot read '{line}'")
+        try:
+            value = float(fields[2])
+        except ValueError:
+            raise FlowError(f"{path}:{number}: '{fields[2]}' is not a slack") from None
+
+        # OpenSTA gives an unconstrained corner a slack of about 1e30
+        if not math.isfinite(value) or abs(value) > 1e6:
+            raise FlowError(f"{path}:{number}: {fields[0]} {fields[1]} has no constrained path")
+        slack[(fields[0], fields[1])] = value
+
+    missing = [f"{corner} {check}" for corner in corners for check in ("setup", "hold")
+               if (corner, check) not in slack]
+    if missing:
+        raise FlowError(f"{path}: no slack for {', '.join(missing)}")
+    setup = min(slack[(corner, "setup")] for corner in corners)
+    hold = min(slack[(corner, "hold")] for corner in corners)
+    return setup, hold, slack
+
+
+def read_violations(path):
+    """Detailed-route violations after the router's last pass, from its log."""
+    counts = re.findall(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.", read_text(path))
+    if not counts:
+        raise FlowError(f"{path}: no violation count of the detailed router")
+    return int(counts[-1])
+
+
+def read_area(path):
+    found = re.findall(r"^Design area ([\d.]+) um\^2 ([\d.]+)% utilization\.", read_text(path), re.MULTILINE)
+    if not found:
+        raise FlowError(f"{path}: no design area")
+    area, utilization = found[-1]
+    return float(area), float(utilization)
+
+
+def run_flow(work):
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home or not Path(flow_home, "Makefile").is_file():
+        raise FlowError("FLOW_HOME does not hold OpenROAD-flow-scripts")
+
+    # a fresh run, so that no report of an earlier one is read
+    for folder in ("logs", "objects", "reports", "results"):
+        shutil.rmtree(work / folder, ignore_errors=True)
+
+    # Yosys caches Liberty in TMPDIR and the OpenROAD GUI, which saves the final images,
+    # wants XDG_RUNTIME_DIR, so both are kept inside the run folder.
+    scratch = work / "tmp"
+    runtime = work / "runtime"
+    scratch.mkdir(parents=True, exist_ok=True)
+    runtime.mkdir(mode=0o700, exist_ok=True)
+    environment = dict(os.environ, TMPDIR=str(scratch), XDG_RUNTIME_DIR=str(runtime))
+
+    command = ["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
+               f"FIRDAC_ROOT={ROOT}", "finish"]
+    start = time.monotonic()
+    with open(work / "flow.log", "w") as log:
+        result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, env=environment)
+    if result.returncode != 0:
+        raise FlowError(f"the flow exited with {result.returncode}, see {work / 'flow.log'}")
+    return time.monotonic() - start
+
+
+def results(work):
+    reports = work.joinpath("reports", *STAGES)
+    logs = work.joinpath("logs", *STAGES)
+    setup, hold, slack = read_slack(reports / "firdac_slack.rpt")
+    violations = read_violations(logs / "5_2_route.log")
+    area, utilization = read_area(logs / "6_report.log")
+    return {"setup": setup, "hold": hold, "slack": slack, "violations": violations,
+            "area": area, "utilization": utilization}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow")))
+    arguments = parser.parse_args(argv)
+    work = arguments.out.resolve()
+    work.mkdir(parents=True, exist_ok=True)
+
+    try:
+        seconds = run_flow(work)
+        figures = results(work)
+    except FlowError as error:
+        print(f"flow: {error}", file=sys.stderr)
+        return 1
+
+    slack = figures["slack"]
+    for corner in CORNERS:
+        print(f"flow: {corner} corner, setup slack {slack[(corner, 'setup')]:.3f} ns, "
+              f"hold slack {slack[(corner, 'hold')]:.3f} ns")
+    print(f"flow: cell area {figures['area']:.0f} um2 at {figures['utilization']:.0f} % of the core, "
+          f"{seconds:.0f} s")
+    print(f"setup_slack_ns = {figures['setup']:.4f}")
+    print(f"hold_slack_ns = {figures['hold']:.4f}")
+    print(f"route_violations = {figures['violations']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,162 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from firdac import flow, logic
+
+ROOT = Path(__file__).resolve().parent.parent
+
+ROUTE_LOG = """\
+detailed_route -output_drc 5_route_drc.rpt -or_seed 1 -droute_end_iter 64 -verbose 1
+    Completing 100% with 9 violations.
+[INFO DRT-0199]   Number of violations = 10.
+Viol/Layer      Metal2 Metal3
+Metal Spacing        8      0
+Short                0      1
+    Completing 100% with 0 violations.
+[INFO DRT-0199]   Number of violations = {last}.
+[INFO DRT-0198] Complete detail routing.
+"""
+
+
+def write(path, text):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def slack_report(tmp_path, slow_setup, fast_setup, slow_hold, fast_hold):
+    return write(tmp_path / "firdac_slack.rpt",
+                 f"slow setup {slow_setup}\nslow hold {slow_hold}\nfast setup {fast_setup}\nfast hold {fast_hold}\n")
+
+
+# routed slack
+
+def test_slack_known_report(tmp_path):
+    setup, hold, slack = flow.read_slack(slack_report(tmp_path, 31.659, 32.179, 0.344, 0.143))
+    assert setup == pytest.approx(31.659)
+    assert hold == pytest.approx(0.143)
+    assert slack[("fast", "setup")] == pytest.approx(32.179)
+
+
+@pytest.mark.parametrize("slow, fast", [(2.5, 1.25), (1.25, 2.5)])
+def test_slack_worst_corner_in_both_orders(tmp_path, slow, fast):
+    setup, hold, _ = flow.read_slack(slack_report(tmp_path, slow, fast, -slow / 10, -fast / 10))
+    assert setup == 1.25
+    assert hold == -0.25
+
+
+def test_slack_missing_report_fails(tmp_path):
+    with pytest.raises(flow.FlowError):
+        flow.read_slack(tmp_path / "firdac_slack.rpt")
+
+
+@pytest.mark.parametrize("text", [
+    "slow setup 31.6\nslow hold 0.3\nfast setup 32.1\n",
+    "slow setup 31.6\nslow hold abc\nfast setup 32.1\nfast hold 0.1\n",
+    "slow setup 31.6 ns\nslow hold 0.3\nfast setup 32.1\nfast hold 0.1\n",
+    "slow setup 31.6\nslow hold 0.3\nfast setup 1e+30\nfast hold 0.1\n",
+    "",
+])
+def test_slack_garbled_report_fails(tmp_path, text):
+    with pytest.raises(flow.FlowError):
+        flow.read_slack(write(tmp_path / "firdac_slack.rpt", text))
+
+
+# route violations and area
+
+@pytest.mark.parametrize("last", [0, 3])
+def test_violations_after_last_pass(tmp_path, last):
+    assert flow.read_violations(write(tmp_path / "5_2_route.log", ROUTE_LOG.format(last=last))) == last
+
+
+def test_violations_missing_or_garbled_log_fails(tmp_path):
+    with pytest.raises(flow.FlowError):
+        flow.read_violations(tmp_path / "5_2_route.log")
+    with pytest.raises(flow.FlowError):
+        flow.read_violations(write(tmp_path / "5_2_route.log", "Number of violations = many\n"))
+
+
+def test_results_of_a_run_folder(tmp_path):
+    reports = tmp_path.joinpath("reports", *flow.STAGES)
+    logs = tmp_path.joinpath("logs", *flow.STAGES)
+    slack_report(reports, 40.0, 31.5, 0.2, 0.4)
+    write(logs / "5_2_route.log", ROUTE_LOG.format(last=2))
+    write(logs / "6_report.log", "finish report_design_area\nDesign area 1002 um^2 11% utilization.\n")
+    figures = flow.results(tmp_path)
+    assert (figures["setup"], figures["hold"], figures["violations"]) == (31.5, 0.2, 2)
+    assert figures["area"] == 1002.0
+
+    (logs / "6_report.log").unlink()
+    with pytest.raises(flow.FlowError):
+        flow.results(tmp_path)
+
+
+def test_flow_without_flow_home_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "nowhere"))
+    with pytest.raises(flow.FlowError):
+        flow.run_flow(tmp_path)
+
+
+# simulator output
+
+def test_figure_reads_one_value():
+    assert logic.figure("bench_checks = 12\nbench_failures = 7\n", "bench_failures") == 7
+
+
+@pytest.mark.parametrize("text", ["", "bench_failures = \n", "bench_failures = 1\nbench_failures = 0\n",
+                                  "bench_failures = x\n"])
+def test_figure_missing_or_garbled_fails(text):
+    with pytest.raises(logic.LogicError):
+        logic.figure(text, "bench_failures")
+
+
+def test_missing_simulator_fails(tmp_path):
+    with pytest.raises(logic.LogicError):
+        logic.run([tmp_path / "no_such_simulator"], tmp_path, "missing.log")
+
+
+# reset test on the register and on broken copies
+
+def broken_copy(tmp_path, old, new):
+    text = (ROOT / "rtl" / "firdac_sr.sv").read_text()
+    assert old in text
+    return write(tmp_path / "firdac_sr.sv", text.replace(old, new))
+
+
+def test_reset_leaves_nothing_unknown(tmp_path):
+    assert logic.reset_unknowns(tmp_path) == 0
+
+
+@pytest.mark.parametrize("old, new, unknowns", [
+    ("negedge clk or negedge rst_n", "negedge clk", 24),
+    ("12'b1010_1010_1010", "12'b1010_1010_xxxx", 8),
+    ("assign qn = ~q;", "assign qn[11:1] = ~q[11:1];", 1),
+])
+def test_reset_counts_unknown_outputs(tmp_path, old, new, unknowns):
+    assert logic.reset_unknowns(tmp_path, broken_copy(tmp_path, old, new)) == unknowns
+
+
+def test_reset_of_unreadable_rtl_fails(tmp_path):
+    with pytest.raises(logic.LogicError):
+        logic.reset_unknowns(tmp_path, broken_copy(tmp_path, "endmodule", ""))
+
+
+# self-checking bench against the planted stage fault
+
+def test_bench_catches_stage_fault(tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "rtl", copy / "rtl")
+    patch = ROOT / "tests" / "faults" / "logic_stage7.patch"
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=copy, check=True)
+    failures, output = logic.bench(tmp_path, copy / "rtl" / "firdac_sr.sv")
+    assert failures > 0
+    assert re.search(r"stage 7 ", output)
+
+
+def test_bench_of_unreadable_rtl_fails(tmp_path):
+    with pytest.raises(logic.LogicError):
+        logic.bench(tmp_path, broken_copy(tmp_path, "endmodule", ""))
