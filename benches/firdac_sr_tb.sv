@@ -21,7 +21,7 @@ module firdac_sr_tb;
     int failures = 0;
     int checks = 0;
     int resets = 0;
-    int mid_cycle_resets = 0;
+    int edges_in_reset = 0;
 
     // xorshift32 with a fixed seed, so that every simulator sees the same stimulus
     bit [31:0] state = 32'h1F1D_AC12;
@@ -62,13 +62,11 @@ module firdac_sr_tb;
         end
     endtask
 
-    task automatic set_reset(logic value, int slot);
+    task automatic set_reset(logic value);
         rst_n = value;
         if (!value) begin
             load_mid_scale();
             resets++;
-            if (slot != 0)
-                mid_cycle_resets++;
         end
         check(value ? "reset release" : "reset");
     endtask
@@ -80,15 +78,16 @@ module firdac_sr_tb;
 
         // outputs are unknown until the first reset
         #(SLOT);
-        set_reset(1'b0, 1);
+        set_reset(1'b0);
         #(SLOT);
-        set_reset(1'b1, 2);
+        set_reset(1'b1);
 
         for (int cycle = 0; cycle < CYCLES; cycle++) begin
             for (int slot = 0; slot < SLOTS; slot++) begin
                 slot_end = $realtime + SLOT;
 
-                // falling edge in slot 0, rising edge in the middle
+                // Falling edge in slot 0, rising edge in the middle. Now and then the reset is
+                // asserted in the same time step as the falling edge, where it must win.
                 if (slot == 0) begin
                     clk = 1'b0;
                     if (rst_n && chance(2)) begin
@@ -97,6 +96,8 @@ module firdac_sr_tb;
                         resets++;
                     end else if (rst_n) begin
                         shift_in(d);
+                    end else begin
+                        edges_in_reset++;
                     end
                     check("falling edge");
                 end else if (slot == SLOTS / 2) begin
@@ -104,12 +105,11 @@ module firdac_sr_tb;
                     check("rising edge");
                 end
 
-                // The reset is released only away from the falling edge, where the release time
-                // sets no race with the clock.
+                // reset and release anywhere between the edges
                 if (rst_n && chance(4))
-                    set_reset(1'b0, slot);
-                else if (!rst_n && slot != 0 && chance(150))
-                    set_reset(1'b1, slot);
+                    set_reset(1'b0);
+                else if (!rst_n && chance(150))
+                    set_reset(1'b1);
 
                 if (slot != 0 && chance(300)) begin
                     d = ~d;
@@ -123,7 +123,7 @@ module firdac_sr_tb;
         $display("bench_cycles = %0d", CYCLES);
         $display("bench_checks = %0d", checks);
         $display("bench_resets = %0d", resets);
-        $display("bench_mid_cycle_resets = %0d", mid_cycle_resets);
+        $display("bench_edges_in_reset = %0d", edges_in_reset);
         $display("bench_failures = %0d", failures);
         $finish;
     end

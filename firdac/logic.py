@@ -79,7 +79,8 @@ def main(argv=None):
     checks = figure(output, "bench_checks")
     cycles = figure(output, "bench_cycles")
     resets = figure(output, "bench_resets")
-    print(f"logic: {checks} checks over {cycles} clocks and {resets} resets")
+    held = figure(output, "bench_edges_in_reset")
+    print(f"logic: {checks} checks over {cycles} clocks, {resets} resets, {held} falling edges in reset")
     print(f"bench_failures = {failures}")
     print(f"reset_unknowns = {unknowns}")
     return 0
