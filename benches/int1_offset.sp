@@ -45,7 +45,9 @@ if cm_v < 0.4 or cm_v > 0.8 or offset_v > 1e8
   echo "error: no valid operating point (output common mode $&cm_v V)"
 else
   let offset_mv = abs(offset_v)*1e3
+  let offset_signed_mv = offset_v*1e3
   echo "offset_mv = $&offset_mv"
+  echo "offset_signed_mv = $&offset_signed_mv"
 end
 .endc
 

@@ -1,0 +1,98 @@
+"""Model against transistors, clock for clock from the same reset."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from firdac.measure import CLOCKS, WINDOW, MeasurementError, as_levels, check_toggles, window_mean
+from firdac.waveform import read_wrdata, rising_edges
+
+VIN_FS = 0.5
+TRACE_COLUMNS = ["time", "v(clk)", "v(rst_n)", "v(dout)", "v(vdd)",
+                 "v(xdut.y1p)", "v(xdut.y1n)", "v(xdut.y2p)", "v(xdut.y2n)"]
+
+
+# transistor side
+
+def transistor_record(trace, clocks=CLOCKS):
+    """Bits, y1 and y2 of a transistor run from reset, numbered as the model numbers them.
+
+    Clock n (from 1) is the n-th rising edge after the reset release, at
+    (2 + n) T in benches/modulator.sp. Its bit is dout just before the next
+    rising edge, and y1 and y2 are taken at the edge itself, where the
+    comparator decides."""
+    time = trace["time"]
+    half = float(np.median(trace["v(vdd)"])) / 2
+    release = rising_edges(time, trace["v(rst_n)"], half)
+    if len(release) != 1:
+        raise MeasurementError(f"expected one reset release, found {len(release)}")
+    edges = rising_edges(time, trace["v(clk)"], half)
+    edges = edges[edges > release[0]]
+    if len(edges) < clocks + 1:
+        raise MeasurementError(f"only {max(len(edges) - 1, 0)} complete clocks after reset, expected {clocks}")
+    period = float(np.median(np.diff(edges)))
+    bits = (np.interp(edges[1:clocks + 1] - 0.05 * period, time, trace["v(dout)"]) > half).astype(int)
+    check_toggles(bits)
+    decisions = edges[:clocks]
+    y1 = np.interp(decisions, time, trace["v(xdut.y1p)"] - trace["v(xdut.y1n)"])
+    y2 = np.interp(decisions, time, trace["v(xdut.y2p)"] - trace["v(xdut.y2n)"])
+    return {"bits": bits, "y1": y1, "y2": y2, "decisions": decisions}
+
+
+def transistor_run(extraction, vin_fs=VIN_FS, clocks=CLOCKS):
+    """The 160-clock modulator bench through the sign-off header and netlist,
+    checked by its own post script, as a record."""
+    folder, _ = extraction.simulate("modulator", params={"vin": f"{vin_fs:g}"})
+    post = extraction.root / "benches" / "modulator_post.py"
+    with open(folder / "post.log", "w") as out:
+        result = subprocess.run([sys.executable, str(post)], cwd=extraction.root, stdout=out,
+                                stderr=subprocess.STDOUT, env=dict(os.environ, SIGNOFF_DIR=str(folder)))
+    if result.returncode != 0:
+        raise MeasurementError(f"modulator post failed, see {folder / 'post.log'}")
+    return transistor_record(read_wrdata(folder / "modulator.dat", TRACE_COLUMNS), clocks)
+
+
+def write_record(path, bits, y1, y2):
+    """One line a clock, counted from 1: bit, y1 and y2 in volts at the decision."""
+    lines = ["clock bit y1_v y2_v"]
+    for clock, (bit, first, second) in enumerate(zip(bits, y1, y2), start=1):
+        lines.append(f"{clock} {int(bit)} {first:.6e} {second:.6e}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# comparison
+
+def paired_bits(first, second, clocks):
+    first, second = as_levels(first), as_levels(second)
+    for bits in (first, second):
+        if len(bits) != clocks:
+            raise MeasurementError(f"bitstream has {len(bits)} clocks, expected {clocks}")
+    return first, second
+
+
+def mean_difference_fs(first, second, clocks=CLOCKS, window=WINDOW):
+    """|difference| of the two triangular-window means, in FS."""
+    paired_bits(first, second, clocks)
+    return abs(window_mean(first, clocks, window) - window_mean(second, clocks, window))
+
+
+def first_difference_clock(first, second, clocks=CLOCKS):
+    """First clock (from 1) at which the bitstreams differ; clocks + 1 if none does."""
+    first, second = paired_bits(first, second, clocks)
+    differing = np.nonzero(first != second)[0]
+    return int(differing[0] + 1) if len(differing) else clocks + 1
+
+
+def y2_rms_difference_v(first, second, clocks=CLOCKS, window=WINDOW):
+    """RMS difference of y2 at the decisions over the mean window."""
+    first, second = np.asarray(first, float), np.asarray(second, float)
+    for samples in (first, second):
+        if samples.shape != (clocks,):
+            raise MeasurementError(f"y2 holds {samples.shape} samples, expected {clocks}")
+        if not np.all(np.isfinite(samples)):
+            raise MeasurementError("y2 holds non-finite samples")
+    difference = first[clocks - window:] - second[clocks - window:]
+    return float(np.sqrt(np.mean(difference ** 2)))
