@@ -6,8 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from firdac.agreement import (VIN_FS, first_difference_clock, mean_difference_fs,  # noqa: E402
-                              transistor_run, write_record, y2_rms_difference_v)
+from firdac.agreement import VIN_FS, agreement_figures, transistor_run, write_record  # noqa: E402
 from firdac.extract import from_environment  # noqa: E402
 from firdac.measure import CLOCKS, MeasurementError  # noqa: E402
 
@@ -37,11 +36,7 @@ def main():
     try:
         record = model.run(model.read_params(params_path), CLOCKS, vin_fs=VIN_FS, from_reset=True)
         write_record(extraction.folder / "model_record.txt", record.bits, record.y1, record.y2)
-        figures = {
-            "mean_difference_fs": mean_difference_fs(record.bits, transistors["bits"]),
-            "first_difference_clock": first_difference_clock(record.bits, transistors["bits"]),
-            "y2_rms_difference_v": y2_rms_difference_v(record.y2, transistors["y2"]),
-        }
+        figures = agreement_figures(record, transistors)
     except MeasurementError as error:
         return fail(str(error))
     for name, value in figures.items():

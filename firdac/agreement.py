@@ -96,3 +96,12 @@ def y2_rms_difference_v(first, second, clocks=CLOCKS, window=WINDOW):
             raise MeasurementError("y2 holds non-finite samples")
     difference = first[clocks - window:] - second[clocks - window:]
     return float(np.sqrt(np.mean(difference ** 2)))
+
+
+def agreement_figures(record, transistors, clocks=CLOCKS, window=WINDOW):
+    """The agreement bench's figures from a model record and a transistor record."""
+    return {
+        "mean_difference_fs": mean_difference_fs(record.bits, transistors["bits"], clocks, window),
+        "first_difference_clock": first_difference_clock(record.bits, transistors["bits"], clocks),
+        "y2_rms_difference_v": y2_rms_difference_v(record.y2, transistors["y2"], clocks, window),
+    }

@@ -1,3 +1,5 @@
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
@@ -110,3 +112,17 @@ def test_y2_comparison_refuses_short_or_non_finite_records():
             agreement.y2_rms_difference_v(good, bad)
         with pytest.raises(MeasurementError):
             agreement.y2_rms_difference_v(bad, good)
+
+
+def test_agreement_figures_compare_a_model_record_with_the_transistors():
+    bits = known_bits()
+    transistors = {"bits": bits, "y2": np.zeros(160)}
+    model_bits = bits.copy()
+    model_bits[100] = 1 - model_bits[100]
+    record = SimpleNamespace(bits=model_bits, y1=np.zeros(160), y2=np.full(160, -0.03))
+    figures = agreement.agreement_figures(record, transistors)
+    assert figures["first_difference_clock"] == 101
+    assert figures["mean_difference_fs"] == pytest.approx(2 * 60 / 4160, rel=1e-9)
+    assert figures["y2_rms_difference_v"] == pytest.approx(0.03)
+    with pytest.raises(MeasurementError):
+        agreement.agreement_figures(SimpleNamespace(bits=model_bits[:150], y2=record.y2), transistors)

@@ -10,7 +10,7 @@ import pytest
 from firdac import extract
 from firdac.measure import MeasurementError
 from firdac.waveform import read_values
-from test_posts import step_grid, write_trace
+from test_posts import step_grid
 
 ROOT = Path(__file__).resolve().parent.parent
 LISTED = {"spice/ota.sp", "spice/comp_dac.sp"}
