@@ -223,3 +223,48 @@ signoff/firdac.toml int1_noise``:
 The kept design meets the stretch goal at the three corners but not at four
 crossings (15.0 to 16.1 uVrms, the worst at ss, 1.08 V, 125 C). A larger
 input pair needs Rz and Cc retuned to keep the phase margin.
+
+Model, logic and flow
+---------------------
+
+These came up while building the real-number model's parameter extraction,
+the shift register's testbench and its flow.
+
+Compensating DAC bench stops on a wrong polarity
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The ``comp_dac`` bench quits when a tap has the wrong polarity and reads Cd
+as a magnitude, so a cross-wired DAC would have crashed the model's
+extraction instead of reaching the model. The extraction keeps that bench's
+circuit but runs its own control block, which reads every weight with its
+sign and Cd's charge from a signed admittance at the tap 0 drivers.
+
+Testbench slot timer set once
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A ``realtime`` declared with an initial value inside the stimulus loop of a
+static ``initial`` block takes that value only once, so every slot after the
+first would have had the wrong length. Verilator's IMPLICITSTATIC warning
+stopped the build. The variable is now declared once and assigned in the loop.
+
+Reset at time zero not seen
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With ``rst_n`` initialised low, Verilator sees no falling edge, so the
+register was never reset and the bench reported six false mismatches. The
+bench now starts with reset released and asserts it one slot in.
+
+Mapped outputs without drivers
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Yosys' ``check -assert`` reported all 24 outputs undriven because it did not
+know the mapped cells' pin directions. The synthesis script now reads the
+Liberty with ``read_liberty -lib`` before the RTL.
+
+One clock inverter per flop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+``dfflibmap`` gave each falling-edge flop its own clock inverter (48 cells).
+``opt_merge`` after mapping brings it to 31 cells. The stock flow's own
+synthesis still places twelve clock inverters, and timing holds with them.
+
+Scratch files outside the run folder
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Yosys caches Liberty files under ``$TMPDIR`` and the flow's image step
+creates ``XDG_RUNTIME_DIR``, so both wrote into /tmp. The flow script and
+``make synth`` point both into their own output folder.
