@@ -9,7 +9,7 @@ JOBS ?= 2
 COSIM := build/cosim/firdac_sr_cosim.vvp
 RTL := rtl/firdac_sr.sv rtl/firdac_sr_cosim.sv
 
-.PHONY: all cosim test signoff typ loop corners gds layout model jitter datasheet clean
+.PHONY: all cosim test signoff typ loop corners gds layout model-bin model jitter datasheet clean
 
 all: cosim
 
@@ -20,7 +20,7 @@ $(COSIM): $(RTL)
 
 cosim: $(COSIM)
 
-test: cosim
+test: cosim model-bin
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, each run whole even when another fails
@@ -55,7 +55,29 @@ gds:
 layout: gds
 	$(SIGNOFF) run signoff/tap_array.toml -j $(JOBS)
 
-model jitter datasheet:
+# real-number model in Verilator; the stamp lets firdac/model.py refuse a stale binary
+MODEL_DIR := build/model
+MODEL_STAMP := $(MODEL_DIR)/sources.sha256
+MODEL_SV := model/firdac_model_pkg.sv rtl/firdac_sr.sv $(filter-out model/firdac_model_pkg.sv,$(wildcard model/*.sv))
+MODEL_SOURCES := $(sort $(wildcard model/*.sv model/*.cpp) rtl/firdac_sr.sv)
+
+$(MODEL_STAMP): $(MODEL_SOURCES)
+	mkdir -p $(MODEL_DIR)
+	rm -f $@
+	verilator --cc --exe --build -O2 -Wall -Wno-fatal -Wno-UNUSEDSIGNAL --timescale 1ns/1ps \
+		--top-module firdac_model -Mdir $(MODEL_DIR)/obj -o ../firdac_model -j $(JOBS) \
+		-CFLAGS -O2 $(MODEL_SV) model/main.cpp
+	sha256sum $(MODEL_SOURCES) > $@
+
+model-bin: $(MODEL_STAMP)
+
+# SNDR against clock jitter for the FIR and NRZ loops
+MODEL_PARAMS ?= $(MODEL_DIR)/typ/params.txt
+
+jitter: model-bin
+	$(PYTHON) -m firdac.jitter --params $(MODEL_PARAMS) --out doc/jitter.png --csv $(MODEL_DIR)/jitter.csv
+
+model datasheet:
 	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1
 
 clean:

@@ -183,13 +183,13 @@ class Coefficients:
         return np.concatenate([[self.k1k2, self.k1ff], self.comp, [self.direct]])
 
 
-def fit_loop(denominator, k1ff):
+def fit_loop(denominator, k1ff, taps=TAPS):
     """Match the sampled loop exactly for a chosen feedforward k1*Cff/C2.
-    Paths settle by n = TAPS + 1, so matching n = 1..TAPS+1 and the slope
-    fixes the rest."""
-    length = TAPS + 2
+    Paths settle by n = taps + 1, so matching n = 1..taps+1 and the slope
+    fixes the rest. One tap is the NRZ loop of the same NTF."""
+    length = taps + 2
     target = target_response(denominator, length)
-    paths = path_matrix(length)
+    paths = path_matrix(length, taps)
     slope = np.sum(denominator)
     rows = paths[1:, :]
     rhs = target[1:] - slope * rows[:, 0] - k1ff * rows[:, 1]
@@ -198,7 +198,7 @@ def fit_loop(denominator, k1ff):
     residual = unknowns @ solution - rhs
     if np.max(np.abs(residual)) > 1e-9:
         raise ValueError("loop fit is inexact")
-    return Coefficients(slope, k1ff, solution[:TAPS], solution[TAPS])
+    return Coefficients(slope, k1ff, solution[:taps], solution[taps])
 
 
 def loop_numerator(coefficients, gain=1.0, delays=NO_DELAYS):

@@ -1,0 +1,36 @@
+// First integrator: Rin and the main DAC into C1 around OTA1
+module int1 (
+    input  logic step,
+    input  logic settle,
+    input  logic hold,
+    input  real  run,
+    input  real  h,
+    input  real  rin_ohm,
+    input  real  c1_f,
+    input  real  gain_db,
+    input  real  ugb_hz,
+    input  real  pm_deg,
+    input  real  offset_v,
+    input  real  range_v,
+    input  real  vin,
+    input  real  noise_v,
+    input  real  dac_charge,
+    input  real  dac_conductance,
+
+    output real  y1,
+    output real  y1_next,
+    output real  pole1_hz,
+    output real  pole2_hz
+);
+
+    // the noise is referred to the modulator input, so it enters with vin
+    ota_integrator core (
+        .step, .settle, .hold, .run, .h,
+        .capacitance(c1_f),
+        .conductance(1.0 / rin_ohm + dac_conductance),
+        .gain_db, .ugb_hz, .pm_deg, .offset_v, .range_v,
+        .current((vin + noise_v) / rin_ohm + dac_charge / h),
+        .y(y1), .y_next(y1_next), .pole1_hz, .pole2_hz
+    );
+
+endmodule

@@ -1,0 +1,54 @@
+// INT1 input-referred noise, S(f) = white * (1 + corner / f), an estimate
+//
+// A new value is drawn at every clock and held for the clock, so the white
+// part has a variance of white / (2 T). The 1/f part is a sum of first-order
+// sections, two a decade from 10 Hz to 1 MHz, each of variance
+// white * corner * ln(10) / 2, whose sum approximates corner / f.
+module int1_noise (
+    input  logic        step,
+    input  logic        start,
+    input  logic        tick,
+    input  logic        enable,
+    input  logic [63:0] seed,
+    input  real         period,
+    input  real         white_v2hz,
+    input  real         corner_hz,
+
+    output real         noise_v
+);
+    import firdac_model_pkg::*;
+
+    localparam int SECTIONS = 11;
+
+    logic [63:0] noise_stream;
+    real         flicker [SECTIONS];
+    real         pole [SECTIONS];
+
+    always_ff @(posedge step) begin
+        automatic logic [63:0] draw = noise_stream;
+        automatic real white_sigma = $sqrt(white_v2hz / (2.0 * period));
+        automatic real section_sigma = $sqrt(white_v2hz * corner_hz * $ln(10.0) / 2.0);
+        automatic real total, section;
+        if (start) begin
+            noise_stream <= stream(seed, 3);
+            noise_v <= 0.0;
+            for (int i = 0; i < SECTIONS; i++) begin
+                flicker[i] <= 0.0;
+                pole[i] <= $exp(-2.0 * PI * 10.0 * 10.0 ** (i / 2.0) * period);
+            end
+        end else if (tick && enable && white_v2hz > 0.0) begin
+            total = white_sigma * normal(draw);
+            draw = draw + 2 * GOLDEN;
+            if (corner_hz > 0.0)
+                for (int i = 0; i < SECTIONS; i++) begin
+                    section = pole[i] * flicker[i] + $sqrt(1.0 - pole[i] * pole[i]) * section_sigma * normal(draw);
+                    flicker[i] <= section;
+                    total += section;
+                    draw = draw + 2 * GOLDEN;
+                end
+            noise_stream <= draw;
+            noise_v <= total;
+        end
+    end
+
+endmodule

@@ -1,0 +1,167 @@
+// Runs the Verilated modulator model: settings on stdin, samples on stdout
+//
+// stdin holds 'name value' lines: every model parameter and every run
+// setting, each exactly once. stdout gets three doubles a clock (bit, y1, y2),
+// or with --describe the placed OTA poles as text.
+
+#include "Vfirdac_model.h"
+#include "verilated.h"
+
+#include <cmath>
+#include <cstdint>
+#include <cstdio>
+#include <cstdlib>
+#include <functional>
+#include <iostream>
+#include <map>
+#include <sstream>
+#include <string>
+#include <vector>
+
+namespace {
+
+[[noreturn]] void fail(const std::string& message) {
+    std::cerr << "firdac_model: " << message << "\n";
+    std::exit(1);
+}
+
+struct Settings {
+    std::map<std::string, std::function<void(double)>> setters;
+    std::map<std::string, bool> seen;
+
+    void add(const std::string& name, std::function<void(double)> setter) {
+        setters[name] = std::move(setter);
+        seen[name] = false;
+    }
+
+    void read(std::istream& in) {
+        std::string line;
+        int number = 0;
+        while (std::getline(in, line)) {
+            ++number;
+            std::istringstream fields(line);
+            std::string name, value, extra;
+            if (!(fields >> name)) continue;
+            if (!(fields >> value) || (fields >> extra))
+                fail("line " + std::to_string(number) + " is not 'name value'");
+            auto setter = setters.find(name);
+            if (setter == setters.end()) fail("unknown setting " + name);
+            if (seen[name]) fail(name + " given twice");
+            char* end = nullptr;
+            double number_value = std::strtod(value.c_str(), &end);
+            if (*end != '\0' || !std::isfinite(number_value)) fail(name + " is not a finite number: " + value);
+            setter->second(number_value);
+            seen[name] = true;
+        }
+        for (const auto& [name, given] : seen)
+            if (!given) fail("missing setting " + name);
+    }
+};
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    bool describe = argc == 2 && std::string(argv[1]) == "--describe";
+    if (argc > 1 && !describe) fail("usage: firdac_model [--describe] < settings");
+
+    VerilatedContext context;
+    Vfirdac_model model{&context};
+    double clocks = 0;
+
+    Settings settings;
+    auto real = [&](const char* name, double& port) { settings.add(name, [&port](double v) { port = v; }); };
+    real("rin_ohm", model.rin_ohm);
+    real("c1_f", model.c1_f);
+    real("rff_ohm", model.rff_ohm);
+    real("r2_ohm", model.r2_ohm);
+    real("cff_f", model.cff_f);
+    real("c2_f", model.c2_f);
+    real("int1_gain_db", model.int1_gain_db);
+    real("int2_gain_db", model.int2_gain_db);
+    real("int1_ugb_hz", model.int1_ugb_hz);
+    real("int2_ugb_hz", model.int2_ugb_hz);
+    real("int1_pm_deg", model.int1_pm_deg);
+    real("int2_pm_deg", model.int2_pm_deg);
+    real("int1_range_v", model.int1_range_v);
+    real("int2_range_v", model.int2_range_v);
+    real("int1_offset_v", model.int1_offset_v);
+    real("int1_noise_white_v2hz", model.int1_noise_white_v2hz);
+    real("int1_noise_corner_hz", model.int1_noise_corner_hz);
+    real("comparator_offset_v", model.comparator_offset_v);
+    real("comparator_delay_s", model.comparator_delay_s);
+    for (int k = 0; k < 12; ++k) {
+        real(("main_weight" + std::to_string(k) + "_a").c_str(), model.main_weight_a[k]);
+        real(("main_delay" + std::to_string(k) + "_s").c_str(), model.main_delay_s[k]);
+    }
+    for (int k = 0; k < 11; ++k) {
+        real(("comp_weight" + std::to_string(k) + "_a").c_str(), model.comp_weight_a[k]);
+        real(("comp_delay" + std::to_string(k) + "_s").c_str(), model.comp_delay_s[k]);
+    }
+    real("cd_charge_c", model.cd_charge_c);
+    real("cd_delay_s", model.cd_delay_s);
+    real("clock_hz", model.clock_hz);
+    real("full_scale_v", model.full_scale_v);
+    real("jitter_s", model.jitter_s);
+    real("release_s", model.release_s);
+    real("dc_fs", model.dc_fs);
+    real("tone_fs", model.tone_fs);
+    real("tone_hz", model.tone_hz);
+    real("tone_phase", model.tone_phase);
+    real("shift_s", model.shift_s);
+    real("clocks", clocks);
+    settings.add("seed", [&](double v) { model.seed = static_cast<uint64_t>(v); });
+    settings.add("steps_per_clock", [&](double v) { model.steps_per_clock = static_cast<int>(v); });
+    settings.add("noise", [&](double v) { model.noise = v != 0.0; });
+    settings.add("shift_fall", [&](double v) { model.shift_fall = static_cast<int>(v); });
+    settings.read(std::cin);
+
+    if (clocks < 1 || clocks != std::floor(clocks)) fail("clocks must be a positive whole number");
+    if (model.steps_per_clock < 4 || model.steps_per_clock % 2) fail("steps_per_clock must be even and at least 4");
+
+    auto advance = [&]() {
+        model.step = 1;
+        model.eval();
+        model.step = 0;
+        model.eval();
+    };
+
+    // power-up: parameters, initial state, then the reset word and settled taps
+    model.step = 0;
+    model.start = 1;
+    model.eval();
+    advance();
+    advance();
+    model.start = 0;
+    for (int i = 0; i < 3; ++i) advance();
+
+    if (describe) {
+        std::printf("int1_pole1_hz = %.9g\nint1_pole2_hz = %.9g\n", model.int1_pole1_hz, model.int1_pole2_hz);
+        std::printf("int2_pole1_hz = %.9g\nint2_pole2_hz = %.9g\n", model.int2_pole1_hz, model.int2_pole2_hz);
+        return 0;
+    }
+
+    // Clock n's bit is dout after the falling edge that follows its decision,
+    // which is still dout at the next decision.
+    const auto count = static_cast<size_t>(clocks);
+    std::vector<double> samples;
+    samples.reserve(3 * count);
+    double y1 = 0.0, y2 = 0.0;
+    bool pending = false;
+    const uint64_t limit = (count + 8 + static_cast<uint64_t>(model.release_s * model.clock_hz)) *
+                           static_cast<uint64_t>(model.steps_per_clock);
+    for (uint64_t n = 0; samples.size() < 3 * count; ++n) {
+        if (n > limit) fail("the clock stopped before every decision was taken");
+        advance();
+        if (!model.decided) continue;
+        if (pending) {
+            samples.push_back(model.dout ? 1.0 : 0.0);
+            samples.push_back(y1);
+            samples.push_back(y2);
+        }
+        y1 = model.y1_sample;
+        y2 = model.y2_sample;
+        pending = true;
+    }
+    std::fwrite(samples.data(), sizeof(double), samples.size(), stdout);
+    return std::fflush(stdout) == 0 ? 0 : 1;
+}
