@@ -4,6 +4,7 @@
 // through the Rd Cd lag; a step delivers the change of that charge.
 module cd_path (
     input  logic step,
+    input  logic configure,
     input  logic settle,
     input  real  h,
     input  real  cd_charge,
@@ -32,9 +33,11 @@ module cd_path (
         charge = delivered_next - delivered;
     end
 
+    always_ff @(posedge configure)
+        step_decay <= lag_decay(h, lag);
+
     always_ff @(posedge step) begin
         if (settle) begin
-            step_decay <= lag_decay(h, lag);
             level <= cd_charge * (q0 ? 0.5 : -0.5);
             delivered <= cd_charge * (q0 ? 0.5 : -0.5);
         end else begin

@@ -6,8 +6,8 @@
 // the edges are handed to the analog blocks as exact times inside a step.
 // Falling edge n, at (n + 1/2) T, can be moved by shift_s on top of its
 // jitter, so that a test sees the charge of one displaced edge. Three
-// power-up steps (index -3 to -1) load the register's reset word and settle
-// the taps before time 0.
+// power-up steps (index -3 to -1) load the register's reset word, compute
+// the blocks' coefficients on configure, and settle the taps before time 0.
 module clock_source (
     input  logic        step,
     input  logic        start,
@@ -22,6 +22,7 @@ module clock_source (
     output int          index,
     output real         h,
     output real         t_start,
+    output logic        configure,
     output logic        settle,
     output logic        hold,
     output real         run,
@@ -51,17 +52,22 @@ module clock_source (
         return edge_time((n + 0.5) * period, state) + ((n == shift_fall) ? shift_s : 0.0);
     endfunction
 
-    // the current step, t_start to t_start + h
+    // The current step runs from t_start to t_end. Both ends are computed as
+    // index * h, the same way here and below, so an edge on a boundary always
+    // falls in the same step for the taps and for the register.
     always_comb begin
+        automatic real t_end;
         h = period / steps_per_clock;
         t_start = index * h;
+        t_end = (index + 1) * h;
+        configure = index == -2;
         settle = index < 0;
-        hold = settle || t_start + h <= release_s;
-        run = hold ? 0.0 : ((t_start >= release_s) ? 1.0 : (t_start + h - release_s) / h);
-        rise = !settle && next_rise <= t_start + h;
+        hold = settle || t_end <= release_s;
+        run = hold ? 0.0 : ((t_start >= release_s) ? 1.0 : (t_end - release_s) / h);
+        rise = !settle && next_rise <= t_end;
         rise_time = next_rise;
         rise_offset = next_rise - t_start;
-        fall = !settle && next_fall <= t_start + h;
+        fall = !settle && next_fall <= t_end;
         fall_offset = next_fall - t_start;
         tick = index >= -1 && (index + 1) % steps_per_clock == 0;
     end

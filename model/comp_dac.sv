@@ -1,6 +1,7 @@
 // Compensating FIR DAC and Cd into INT2's summing nodes; tap 11 is not built
 module comp_dac (
     input  logic        step,
+    input  logic        configure,
     input  logic        settle,
     input  real         h,
     input  real         weight [11],
@@ -21,13 +22,13 @@ module comp_dac (
 
     for (genvar k = 0; k < COMP_TAPS; k++) begin : tap
         tap_line line (
-            .step, .settle, .h, .weight(weight[k]), .lag(lag[k]), .q(q[k]),
+            .step, .configure, .settle, .h, .weight(weight[k]), .lag(lag[k]), .q(q[k]),
             .fall, .fall_offset, .charge(tap_charge[k])
         );
     end
 
     cd_path direct (
-        .step, .settle, .h, .cd_charge, .lag(cd_lag), .q0(q[0]),
+        .step, .configure, .settle, .h, .cd_charge, .lag(cd_lag), .q0(q[0]),
         .fall, .fall_offset, .charge(direct_charge)
     );
 

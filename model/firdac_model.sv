@@ -67,7 +67,7 @@ module firdac_model
 
     int          index;
     real         h, t_start, run, rise_time, rise_offset, fall_offset, next_fall;
-    logic        settle, hold, rst_n, clk, tick, rise, fall;
+    logic        configure, settle, hold, rst_n, clk, tick, rise, fall;
     real         vin, noise_v;
     real         y1, y1_next, y2, y2_next;
     real         main_charge, main_conductance, comp_charge, comp_conductance;
@@ -127,24 +127,24 @@ module firdac_model
     clock_source clock (
         .step, .start, .seed(p.seed), .period(1.0 / p.clock_hz), .steps_per_clock(p.steps_per_clock),
         .jitter_s(p.jitter_s), .release_s(p.release_s), .shift_fall(p.shift_fall), .shift_s(p.shift_s),
-        .index, .h, .t_start, .settle, .hold, .run, .rst_n, .clk, .tick,
+        .index, .h, .t_start, .configure, .settle, .hold, .run, .rst_n, .clk, .tick,
         .rise, .rise_time, .rise_offset, .fall, .fall_offset, .next_fall
     );
 
     // input and INT1 noise
     input_source source (
-        .step, .settle, .h, .t_start, .full_scale_v(p.full_scale_v), .dc_fs(p.dc_fs),
+        .step, .configure, .settle, .h, .t_start, .full_scale_v(p.full_scale_v), .dc_fs(p.dc_fs),
         .tone_fs(p.tone_fs), .tone_hz(p.tone_hz), .tone_phase(p.tone_phase), .vin
     );
 
     int1_noise int1_noise (
-        .step, .start, .tick, .enable(p.noise), .seed(p.seed), .period(1.0 / p.clock_hz),
+        .step, .start, .configure, .tick, .enable(p.noise), .seed(p.seed), .period(1.0 / p.clock_hz),
         .white_v2hz(p.int1_noise_white_v2hz), .corner_hz(p.int1_noise_corner_hz), .noise_v
     );
 
     // loop filter
     int1 int1 (
-        .step, .settle, .hold, .run, .h, .rin_ohm(p.rin_ohm), .c1_f(p.c1_f),
+        .step, .configure, .hold, .run, .h, .rin_ohm(p.rin_ohm), .c1_f(p.c1_f),
         .gain_db(p.int1_gain_db), .ugb_hz(p.int1_ugb_hz), .pm_deg(p.int1_pm_deg),
         .offset_v(p.int1_offset_v), .range_v(p.int1_range_v),
         .vin, .noise_v, .dac_charge(main_charge), .dac_conductance(main_conductance),
@@ -152,7 +152,7 @@ module firdac_model
     );
 
     int2 int2 (
-        .step, .settle, .hold, .run, .h,
+        .step, .configure, .hold, .run, .h,
         .r2_ohm(p.r2_ohm), .cff_f(p.cff_f), .rff_ohm(p.rff_ohm), .c2_f(p.c2_f),
         .gain_db(p.int2_gain_db), .ugb_hz(p.int2_ugb_hz), .pm_deg(p.int2_pm_deg), .range_v(p.int2_range_v),
         .y1, .y1_next, .vin, .dac_charge(comp_charge), .dac_conductance(comp_conductance),
@@ -172,12 +172,12 @@ module firdac_model
 
     // feedback DACs
     tap_array main_dac (
-        .step, .settle, .h, .weight(p.main_weight_a), .lag(p.main_delay_s), .q,
+        .step, .configure, .settle, .h, .weight(p.main_weight_a), .lag(p.main_delay_s), .q,
         .fall, .fall_offset, .charge(main_charge), .conductance(main_conductance)
     );
 
     comp_dac comp_dac (
-        .step, .settle, .h, .weight(p.comp_weight_a), .lag(p.comp_delay_s),
+        .step, .configure, .settle, .h, .weight(p.comp_weight_a), .lag(p.comp_delay_s),
         .cd_charge(p.cd_charge_c), .cd_lag(p.cd_delay_s), .q,
         .fall, .fall_offset, .charge(comp_charge), .conductance(comp_conductance)
     );

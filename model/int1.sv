@@ -1,7 +1,7 @@
 // First integrator: Rin and the main DAC into C1 around OTA1
 module int1 (
     input  logic step,
-    input  logic settle,
+    input  logic configure,
     input  logic hold,
     input  real  run,
     input  real  h,
@@ -25,7 +25,7 @@ module int1 (
 
     // the noise is referred to the modulator input, so it enters with vin
     ota_integrator core (
-        .step, .settle, .hold, .run, .h,
+        .step, .configure, .hold, .run, .h,
         .capacitance(c1_f),
         .conductance(1.0 / rin_ohm + dac_conductance),
         .gain_db, .ugb_hz, .pm_deg, .offset_v, .range_v,

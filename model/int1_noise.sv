@@ -7,6 +7,7 @@
 module int1_noise (
     input  logic        step,
     input  logic        start,
+    input  logic        configure,
     input  logic        tick,
     input  logic        enable,
     input  logic [63:0] seed,
@@ -23,19 +24,24 @@ module int1_noise (
     logic [63:0] noise_stream;
     real         flicker [SECTIONS];
     real         pole [SECTIONS];
+    real         white_sigma;
+    real         section_sigma;
+
+    always_ff @(posedge configure) begin
+        white_sigma <= $sqrt(white_v2hz / (2.0 * period));
+        section_sigma <= $sqrt(white_v2hz * corner_hz * $ln(10.0) / 2.0);
+        for (int i = 0; i < SECTIONS; i++)
+            pole[i] <= $exp(-2.0 * PI * 10.0 * 10.0 ** (i / 2.0) * period);
+    end
 
     always_ff @(posedge step) begin
         automatic logic [63:0] draw = noise_stream;
-        automatic real white_sigma = $sqrt(white_v2hz / (2.0 * period));
-        automatic real section_sigma = $sqrt(white_v2hz * corner_hz * $ln(10.0) / 2.0);
         automatic real total, section;
         if (start) begin
             noise_stream <= stream(seed, 3);
             noise_v <= 0.0;
-            for (int i = 0; i < SECTIONS; i++) begin
+            for (int i = 0; i < SECTIONS; i++)
                 flicker[i] <= 0.0;
-                pole[i] <= $exp(-2.0 * PI * 10.0 * 10.0 ** (i / 2.0) * period);
-            end
         end else if (tick && enable && white_v2hz > 0.0) begin
             total = white_sigma * normal(draw);
             draw = draw + 2 * GOLDEN;

@@ -2,7 +2,7 @@
 // DAC and Cd, into C2 around OTA2
 module int2 (
     input  logic step,
-    input  logic settle,
+    input  logic configure,
     input  logic hold,
     input  real  run,
     input  real  h,
@@ -28,7 +28,7 @@ module int2 (
 
     // R2 carries the mean of y1 over the step, Cff the change of y1
     ota_integrator core (
-        .step, .settle, .hold, .run, .h,
+        .step, .configure, .hold, .run, .h,
         .capacitance(c2_f),
         .conductance(1.0 / r2_ohm + 1.0 / rff_ohm + dac_conductance),
         .gain_db, .ugb_hz, .pm_deg, .offset_v(0.0), .range_v,

@@ -6,11 +6,11 @@
 //   dv/dt = i_d / C - g (v - y)
 //   du/dt = w1 (A0 (v - y + offset) - u)
 //   dy/dt = w2 (u - y)
-// so dy/dt = i_d / C once the OTA has settled. The output clips at the OTA's
-// linear range. Each step is solved exactly for the step's mean current.
+// so dy/dt = i_d / C once the OTA has settled. Each step is solved exactly
+// for the step's mean current. The output clips at the OTA's linear range.
 module ota_integrator (
     input  logic step,
-    input  logic settle,
+    input  logic configure,
     input  logic hold,
     input  real  run,
     input  real  h,
@@ -35,6 +35,8 @@ module ota_integrator (
     real  phi [3][3];
     real  gamma [3][2];
     real  reset_level;
+    real  clip_decay;
+    real  clip_gain;
 
     function automatic real clip(real value);
         return (value > range_v) ? range_v : (value < -range_v) ? -range_v : value;
@@ -91,24 +93,39 @@ module ota_integrator (
         end
     endtask
 
+    // While the output sits on its rail, u and y stay there and only the
+    // charge on C moves, against the node conductance:
+    //   dv/dt = i_d / C - g (v - rail)
+    // Solving that step exactly keeps the charge independent of the step size.
     always_comb begin
         automatic real drive = run * current / capacitance;
+        automatic real rail;
         for (int i = 0; i < 3; i++)
             next[i] = phi[i][0] * state[0] + phi[i][1] * state[1] + phi[i][2] * state[2]
                       + gamma[i][0] * drive + gamma[i][1] * offset_v;
-        next[1] = clip(next[1]);
-        next[2] = clip(next[2]);
+        if (next[2] > range_v || next[2] < -range_v) begin
+            rail = (next[2] > 0.0) ? range_v : -range_v;
+            next[0] = rail + (state[0] - rail) * clip_decay + drive * clip_gain;
+            next[1] = rail;
+            next[2] = rail;
+        end else
+            next[1] = clip(next[1]);
         y = state[2];
         y_next = hold ? reset_level : next[2];
     end
 
+    // One-time work has its own event, so that the per-step update stays small.
+    always_ff @(posedge configure) begin
+        automatic real gain = 10.0 ** (gain_db / 20.0);
+        automatic real g = conductance / capacitance;
+        discretize(gain);
+        reset_level <= clip(offset_v * gain / (1.0 + gain));
+        clip_decay <= $exp(-g * h);
+        clip_gain <= (1.0 - $exp(-g * h)) / g;
+    end
+
     // In reset the switch closes C, so v is zero and the OTA follows its own offset.
     always_ff @(posedge step) begin
-        automatic real gain = 10.0 ** (gain_db / 20.0);
-        if (settle) begin
-            discretize(gain);
-            reset_level <= clip(offset_v * gain / (1.0 + gain));
-        end
         if (hold) begin
             state[0] <= 0.0;
             state[1] <= reset_level;

@@ -1,6 +1,7 @@
 // Main FIR DAC: tap k driven by q[k] into INT1's summing nodes
 module tap_array (
     input  logic        step,
+    input  logic        configure,
     input  logic        settle,
     input  real         h,
     input  real         weight [12],
@@ -18,7 +19,7 @@ module tap_array (
 
     for (genvar k = 0; k < TAPS; k++) begin : tap
         tap_line line (
-            .step, .settle, .h, .weight(weight[k]), .lag(lag[k]), .q(q[k]),
+            .step, .configure, .settle, .h, .weight(weight[k]), .lag(lag[k]), .q(q[k]),
             .fall, .fall_offset, .charge(tap_charge[k])
         );
     end

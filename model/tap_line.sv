@@ -6,6 +6,7 @@
 // charge is right for an edge anywhere in the step.
 module tap_line (
     input  logic step,
+    input  logic configure,
     input  logic settle,
     input  real  h,
     input  real  weight,
@@ -39,9 +40,11 @@ module tap_line (
         end
     end
 
+    always_ff @(posedge configure)
+        step_decay <= lag_decay(h, lag);
+
     always_ff @(posedge step) begin
         if (settle) begin
-            step_decay <= lag_decay(h, lag);
             level <= weight * (q ? 0.5 : -0.5);
             current <= weight * (q ? 0.5 : -0.5);
         end else begin

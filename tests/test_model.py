@@ -285,3 +285,14 @@ def test_power_mean_of_seeds():
     assert model.power_mean_db([80.0, 70.0]) == pytest.approx(72.6, abs=0.01)
     with pytest.raises(MeasurementError):
         model.power_mean_db([])
+
+
+def test_step_count_does_not_move_the_ideal_loop(ideal):
+    # Edges sit on step boundaries for every even step count; a count whose
+    # step is not a power-of-two fraction of T must place them alike.
+    reference = model.run(ideal, 300, vin_fs=0.5, steps_per_clock=32)
+    for steps in (8, 12):
+        record = model.run(ideal, 300, vin_fs=0.5, steps_per_clock=steps)
+        assert np.array_equal(record.bits, reference.bits)
+        assert np.max(np.abs(record.y1 - reference.y1)) < 1e-6
+        assert np.max(np.abs(record.y2 - reference.y2)) < 1e-3
