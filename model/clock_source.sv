@@ -1,13 +1,11 @@
 // Simulation time, the jittered clock and the reset release
 //
-// Time advances in fixed steps of h, period / steps_per_clock, one for every
+// Time advances in fixed steps of h = T / steps_per_clock, one for each
 // posedge of step. The clock rises at n T and falls at (n + 1/2) T, each edge
-// moved by its own seeded white jitter draw once the reset is released, and
-// the edges are handed to the analog blocks as exact times inside a step.
-// Falling edge n, at (n + 1/2) T, can be moved by shift_s on top of its
-// jitter, so that a test sees the charge of one displaced edge. Three
-// power-up steps (index -3 to -1) load the register's reset word, compute
-// the blocks' coefficients on configure, and settle the taps before time 0.
+// moved by its own seeded jitter draw once the reset is released, and the
+// analog blocks get the exact edge times inside a step. Three power-up steps
+// (index -3 to -1) load the register's reset word, compute the blocks'
+// coefficients and settle the taps before time 0.
 module clock_source (
     input  logic        step,
     input  logic        start,
@@ -48,6 +46,7 @@ module clock_source (
         return (nominal > release_s) ? nominal + jitter_s * normal(state) : nominal;
     endfunction
 
+    // shift_s moves one falling edge on top of its jitter, for tests of the edge charge
     function automatic real fall_time(int n, logic [63:0] state);
         return edge_time((n + 0.5) * period, state) + ((n == shift_fall) ? shift_s : 0.0);
     endfunction

@@ -16,6 +16,7 @@
 #include <map>
 #include <sstream>
 #include <string>
+#include <unistd.h>
 #include <vector>
 
 namespace {
@@ -63,6 +64,11 @@ struct Settings {
 int main(int argc, char** argv) {
     bool describe = argc == 2 && std::string(argv[1]) == "--describe";
     if (argc > 1 && !describe) fail("usage: firdac_model [--describe] < settings");
+
+    // Verilator prints $fatal and $display on stdout, so they go to stderr
+    // and the samples keep stdout to themselves.
+    std::FILE* data = fdopen(dup(1), "wb");
+    if (data == nullptr || dup2(2, 1) < 0) fail("cannot set up the output streams");
 
     VerilatedContext context;
     Vfirdac_model model{&context};
@@ -135,9 +141,9 @@ int main(int argc, char** argv) {
     for (int i = 0; i < 3; ++i) advance();
 
     if (describe) {
-        std::printf("int1_pole1_hz = %.9g\nint1_pole2_hz = %.9g\n", model.int1_pole1_hz, model.int1_pole2_hz);
-        std::printf("int2_pole1_hz = %.9g\nint2_pole2_hz = %.9g\n", model.int2_pole1_hz, model.int2_pole2_hz);
-        return 0;
+        std::fprintf(data, "int1_pole1_hz = %.9g\nint1_pole2_hz = %.9g\n", model.int1_pole1_hz, model.int1_pole2_hz);
+        std::fprintf(data, "int2_pole1_hz = %.9g\nint2_pole2_hz = %.9g\n", model.int2_pole1_hz, model.int2_pole2_hz);
+        return std::fclose(data) == 0 ? 0 : 1;
     }
 
     // Clock n's bit is dout after the falling edge that follows its decision,
@@ -162,6 +168,6 @@ int main(int argc, char** argv) {
         y2 = model.y2_sample;
         pending = true;
     }
-    std::fwrite(samples.data(), sizeof(double), samples.size(), stdout);
-    return std::fflush(stdout) == 0 ? 0 : 1;
+    if (std::fwrite(samples.data(), sizeof(double), samples.size(), data) != samples.size()) fail("cannot write the samples");
+    return std::fclose(data) == 0 ? 0 : 1;
 }

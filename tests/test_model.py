@@ -198,6 +198,11 @@ def test_ota_poles_reproduce_the_measured_loop(design):
         assert p2 > 2 * math.pi * design[f"{stage}_ugb_hz"] > p1
 
 
+def test_loop_that_cannot_reach_unity_gain_fails(ideal):
+    with pytest.raises(model.ModelError, match="cannot reach unity"):
+        model.run(dict(ideal, int1_gain_db=0.0), 10)
+
+
 # INT1 noise
 
 def expected_noise_sndr(params, white, corner):
