@@ -90,9 +90,9 @@ def read_params(path):
         raise MeasurementError(f"{path}: {error}") from None
 
 
-def write_params(params, path, source="hand"):
+def write_params(params, path, comment="model parameters"):
     check_params(params)
-    lines = [f"* from {source}"] + [f"{name} = {params[name]:.10g}" for name in NAMES]
+    lines = [f"* {comment}"] + [f"{name} = {params[name]:.10g}" for name in NAMES]
     Path(path).write_text("\n".join(lines) + "\n")
 
 

@@ -100,7 +100,7 @@ def test_ideal_loop_matches_the_loop_script(ideal):
     assert model.sndr_db(ideal) == pytest.approx(expected, abs=0.5)
 
 
-@pytest.mark.xfail(strict=True, reason="the model gives 77.05 dB at 1 ns, 1.65 dB below the review's 78.7 dB, "
+@pytest.mark.xfail(strict=True, reason="the model gives 77.33 dB at 1 ns, 1.37 dB below the review's 78.7 dB, "
                                        "because the compensating taps share the jittered edge")
 def test_ideal_fir_loop_at_1ns_jitter(ideal):
     assert model.sndr_db(ideal, jitter_s=1e-9) == pytest.approx(78.7, abs=1.0)
