@@ -1,11 +1,12 @@
 """Agreement bench: the model and the transistor modulator from the same reset at +0.5 FS."""
 
-import importlib
+import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from firdac import model  # noqa: E402
 from firdac.agreement import VIN_FS, agreement_figures, transistor_run, write_record  # noqa: E402
 from firdac.extract import from_environment  # noqa: E402
 from firdac.measure import CLOCKS, MeasurementError  # noqa: E402
@@ -16,28 +17,36 @@ def fail(message):
     return 1
 
 
+def input_level(environment=os.environ):
+    """+0.5 FS, or the level that a --at vin=... run asks for."""
+    text = environment.get("SIGNOFF_VIN", "")
+    if not text:
+        return VIN_FS
+    try:
+        level = float(text)
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_VIN={text!r} is not a number") from None
+    if not -1 < level < 1:
+        raise MeasurementError(f"SIGNOFF_VIN={text!r} lies outside the full scale")
+    return level
+
+
 def main():
     try:
+        vin_fs = input_level()
         extraction = from_environment()
         params_path = extraction.run()
-        transistors = transistor_run(extraction)
+        transistors = transistor_run(extraction, vin_fs=vin_fs)
     except MeasurementError as error:
         return fail(str(error))
     write_record(extraction.folder / "transistor_record.txt", transistors["bits"], transistors["y1"],
                  transistors["y2"])
 
     try:
-        model = importlib.import_module("firdac.model")
-    except ModuleNotFoundError as error:
-        if error.name != "firdac.model":
-            raise
-        return fail("model not built; the transistor record is in transistor_record.txt")
-
-    try:
-        record = model.run(model.read_params(params_path), CLOCKS, vin_fs=VIN_FS, from_reset=True)
+        record = model.run(model.read_params(params_path), CLOCKS, vin_fs=vin_fs, from_reset=True)
         write_record(extraction.folder / "model_record.txt", record.bits, record.y1, record.y2)
         figures = agreement_figures(record, transistors)
-    except MeasurementError as error:
+    except (MeasurementError, model.ModelError, ValueError) as error:
         return fail(str(error))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

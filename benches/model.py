@@ -1,11 +1,11 @@
 """Model bench: parameters from the block benches at this corner, then the model's figures."""
 
-import importlib
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from firdac import model  # noqa: E402
 from firdac.extract import from_environment  # noqa: E402
 from firdac.measure import MeasurementError  # noqa: E402
 
@@ -22,15 +22,8 @@ def main():
         return fail(str(error))
 
     try:
-        model = importlib.import_module("firdac.model")
-    except ModuleNotFoundError as error:
-        if error.name != "firdac.model":
-            raise
-        return fail(f"model not built; the parameters are in {params_path}")
-
-    try:
         model.figures(model.read_params(params_path), sys.stdout)
-    except MeasurementError as error:
+    except (MeasurementError, model.ModelError, ValueError) as error:
         return fail(str(error))
     return 0
 

@@ -283,12 +283,19 @@ def tone_cycles(params):
     return measure.coherent_cycles(RECORD, params["clock_hz"], TONE_HZ)
 
 
+# A loop that has latched up holds one bit for the whole record and carries
+# no signal, so its SNDR is minus infinity. We report it as this floor, so
+# that an unstable loop fails the SNDR rows on its figure instead of a crash.
+LATCHED_SNDR_DB = -100.0
+
+
 def record_sndr(params, seed, phase, jitter_s):
     cycles = tone_cycles(params)
     amplitude = 10 ** (TONE_DBFS / 20)
     record = run(params, SETTLE + RECORD, tone=(amplitude, cycles, RECORD, phase), seed=seed, jitter_s=jitter_s)
     bits = record.bits[SETTLE:]
-    measure.check_toggles(bits)
+    if bits.size and np.all(bits == bits[0]):
+        return LATCHED_SNDR_DB
     return measure.sndr_db(2.0 * bits - 1.0, cycles, loop_design.OSR)
 
 

@@ -144,8 +144,7 @@ def test_flipped_compensating_dac_collapses_the_sndr(ideal):
 
 
 def test_flipped_compensating_dac_latches_up_on_clipping_integrators(design):
-    with pytest.raises(MeasurementError, match="never toggles"):
-        model.sndr_db(flipped_compensation(design), seeds=(1,))
+    assert model.sndr_db(flipped_compensation(design), seeds=(1,)) == model.LATCHED_SNDR_DB
 
 
 @pytest.mark.parametrize("range_v", [None, 0.3])
