@@ -26,7 +26,7 @@ test: cosim model-bin
 # every configuration in signoff/, each run whole even when another fails
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: cosim gds
+signoff: cosim gds model-bin
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # whole modulator on transistors at typical, +0.5 FS and -0.5 FS
@@ -89,8 +89,15 @@ MODEL_PARAMS ?= $(MODEL_DIR)/typ/params.txt
 jitter: model-bin
 	$(PYTHON) -m firdac.jitter --params $(MODEL_PARAMS) --out doc/jitter.png --csv $(MODEL_DIR)/jitter.csv
 
-model datasheet:
-	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1
+# model parameters from the block benches at typ, then the model's figures
+model: cosim gds model-bin
+	$(SIGNOFF) sim $(CONFIG) model --corner typ --out $(MODEL_DIR)/sim -j $(JOBS)
+	mkdir -p $(dir $(MODEL_PARAMS))
+	cp $(MODEL_DIR)/sim/spec/model/typ/params.txt $(MODEL_PARAMS)
+
+# doc/datasheet.rst and its plots, from the last make signoff, make model and make jitter
+datasheet: model-bin
+	$(PYTHON) -m firdac.datasheet --params $(MODEL_PARAMS) --jitter $(MODEL_DIR)/jitter.csv --commit $$(git rev-parse --short HEAD)
 
 clean:
 	rm -rf build

@@ -183,29 +183,6 @@ def plot_sweep(x, y, xlabel, path, logx=False):
     save(plt, figure, path)
 
 
-def read_jitter_csv(path):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no jitter sweep, run make jitter")
-    table = np.genfromtxt(path, delimiter=",", names=True)
-    for name in ("jitter_ns", "fir_db", "nrz_db"):
-        if table.dtype.names is None or name not in table.dtype.names:
-            raise MeasurementError(f"{path}: column {name} missing")
-    if table.size < 2 or not np.all(np.isfinite(table["fir_db"])) or not np.all(np.isfinite(table["nrz_db"])):
-        raise MeasurementError(f"{path}: too few or non-finite points")
-    return table
-
-
-def plot_jitter(table, path):
-    plt, figure, axes = figure_and_axes()
-    axes.plot(table["jitter_ns"], table["fir_db"], "o-", label="12-tap FIR DAC")
-    axes.plot(table["jitter_ns"], table["nrz_db"], "s-", label="one-tap NRZ DAC")
-    axes.set_xlabel("rms clock jitter (ns)")
-    axes.set_ylabel("SNDR (dB)")
-    axes.legend()
-    save(plt, figure, path)
-
-
 def decision_samples(trace, count=160):
     """y1 and y2 (differential) at the rising clock edges after the reset release."""
     time = trace["time"]
@@ -417,10 +394,10 @@ def main(argv=None):
     parser.add_argument("--params", default="build/model/typ/params.txt")
     parser.add_argument("--jitter", default="build/model/jitter.csv")
     parser.add_argument("--out", default="doc")
-    parser.add_argument("--commit", required=True)
+    parser.add_argument("--commit", required=True, help="commit that the sign-off run was made on")
     arguments = parser.parse_args(argv)
 
-    from firdac import model
+    from firdac import jitter, model
     from firdac.measure import sndr_db
 
     out = Path(arguments.out)
@@ -430,12 +407,13 @@ def main(argv=None):
         values = (read_values_csv(signoff / "spec" / "values.csv")
                   + read_values_csv(Path(arguments.tap_array) / "spec" / "values.csv"))
         params = model.read_params(arguments.params)
-        jitter = read_jitter_csv(arguments.jitter)
+        jitter_rows = jitter.read_csv(arguments.jitter)
+        penalty = jitter.penalty_at(jitter_rows, 1.0)
         trace = read_wrdata(signoff / "spec" / "modulator" / "typ_vin_0.5" / "modulator.dat",
                             ["time", "v(clk)", "v(vdd)", "v(xdut.y1p)", "v(xdut.y1n)",
                              "v(xdut.y2p)", "v(xdut.y2n)"])
         weights, delays = read_tap_figures(signoff / "spec" / "taps" / "typ" / "post.log")
-    except MeasurementError as error:
+    except (MeasurementError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
 
@@ -446,7 +424,6 @@ def main(argv=None):
                "input amplitude (dBFS)", out / "sndr_amplitude.png")
     plot_sweep(FREQUENCIES_HZ, [sndr_of(params, 10 ** (-3 / 20), f) for f in FREQUENCIES_HZ],
                "input frequency (Hz)", out / "sndr_frequency.png", logx=True)
-    plot_jitter(jitter, out / "sndr_jitter.png")
     plot_integrators(trace, out / "integrators.png")
     plot_fir(weights * 1e-6, delays * 1e-9, out / "fir_response.png")
 
@@ -459,9 +436,10 @@ def main(argv=None):
          f"Tone near 997 Hz, one seed a point, on {model_run}."),
         ("SNDR against input frequency", "sndr_frequency.png",
          f"Tones at -3 dBFS, one seed a point, on {model_run}."),
-        ("SNDR against clock jitter", "sndr_jitter.png",
-         "White rms clock jitter, one draw per clock edge shared by every DAC tap, -3 dBFS, from ``make jitter`` "
-         "at typ. The NRZ loop is the same modulator redesigned around a one-tap NRZ DAC with the same NTF."),
+        ("SNDR against clock jitter", "jitter.png",
+         "White rms clock jitter, one draw per clock edge shared by every DAC tap, -3 dBFS, eight seeds a point, "
+         "from ``make jitter`` on the parameters of ``make model`` at typ. The NRZ loop is the same modulator "
+         f"redesigned around a one-tap NRZ DAC with the same NTF. At 1 ns the FIR loop leads by {penalty:.1f} dB."),
         ("Integrator outputs", "integrators.png",
          "Differential y1 and y2 of the transistor modulator from reset at +0.5 FS, 160 clocks, from the "
          "sign-off run's modulator bench at typ (schematic with the extracted tap array)."),
@@ -473,7 +451,7 @@ def main(argv=None):
     ]
     facts = {"signoff_command": "make signoff", "commit": arguments.commit}
     write_datasheet(out / "datasheet.rst", rows, values, plots, facts)
-    print(f"datasheet: wrote {out / 'datasheet.rst'} and {len(plots) - 1} plots; SNDR {sndr:.1f} dB at typ")
+    print(f"datasheet: wrote {out / 'datasheet.rst'} and five plots; SNDR {sndr:.1f} dB at typ, seed 1")
     return 0
 
 

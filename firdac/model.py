@@ -77,9 +77,21 @@ def check_params(params):
         if params[name] < 0:
             raise MeasurementError(f"model parameter {name} must not be negative, not {params[name]}")
     for stage in ("int1", "int2"):
-        if not 0 < params[f"{stage}_pm_deg"] < 90:
-            raise MeasurementError(f"{stage}_pm_deg must lie between 0 and 90 degrees")
+        if not 0 < params[f"{stage}_pm_deg"] < 180:
+            raise MeasurementError(f"{stage}_pm_deg must lie between 0 and 180 degrees")
     return params
+
+
+# The OTAs' compensation zero can lift a measured margin past 90 degrees
+# (INT2 at slow_cold), which two poles cannot show. We place the second pole
+# from at most this margin, which puts it far past the unity-gain frequency.
+PLACED_PM_CEILING_DEG = 89.5
+
+
+def placed_value(name, value):
+    if name.endswith("_pm_deg"):
+        return min(value, PLACED_PM_CEILING_DEG)
+    return value
 
 
 def read_params(path):
@@ -202,7 +214,7 @@ class Record:
 
 
 def settings_text(params, settings):
-    lines = [f"{name} {float(params[name])!r}" for name in NAMES]
+    lines = [f"{name} {float(placed_value(name, params[name]))!r}" for name in NAMES]
     lines += [f"{name} {float(value)!r}" for name, value in settings.items()]
     return "\n".join(lines) + "\n"
 

@@ -197,6 +197,20 @@ def test_ota_poles_reproduce_the_measured_loop(design):
         assert p2 > 2 * math.pi * design[f"{stage}_ugb_hz"] > p1
 
 
+def test_margin_past_ninety_degrees_is_placed_at_the_ceiling(design):
+    lifted = model.ota_poles(dict(design, int2_pm_deg=95.0))
+    ceiling = model.ota_poles(dict(design, int2_pm_deg=model.PLACED_PM_CEILING_DEG))
+    assert lifted["int2_pole2_hz"] == pytest.approx(ceiling["int2_pole2_hz"], rel=1e-9)
+    assert lifted["int2_pole2_hz"] > 20 * design["int2_ugb_hz"]
+    assert lifted["int1_pole2_hz"] == pytest.approx(model.ota_poles(design)["int1_pole2_hz"], rel=1e-9)
+
+
+@pytest.mark.parametrize("margin", [0.0, 180.0, -10.0])
+def test_impossible_margin_fails(design, margin):
+    with pytest.raises(MeasurementError, match="pm_deg"):
+        model.check_params(dict(design, int1_pm_deg=margin))
+
+
 def test_loop_that_cannot_reach_unity_gain_fails(ideal):
     with pytest.raises(model.ModelError, match="cannot reach unity"):
         model.run(dict(ideal, int1_gain_db=0.0), 10)
