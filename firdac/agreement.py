@@ -86,22 +86,29 @@ def first_difference_clock(first, second, clocks=CLOCKS):
     return int(differing[0] + 1) if len(differing) else clocks + 1
 
 
-def y2_rms_difference_v(first, second, clocks=CLOCKS, window=WINDOW):
-    """RMS difference of y2 at the decisions over the mean window."""
+def y2_rms_difference_v(first, second, until, clocks=CLOCKS):
+    """RMS difference of y2 at the decisions of clocks 1 to `until`. Up to the
+    first differing clock both loops have fed back the same bits, so the
+    difference is that of their loop filters alone; after it the two
+    trajectories part whatever the filters do."""
     first, second = np.asarray(first, float), np.asarray(second, float)
     for samples in (first, second):
         if samples.shape != (clocks,):
             raise MeasurementError(f"y2 holds {samples.shape} samples, expected {clocks}")
         if not np.all(np.isfinite(samples)):
             raise MeasurementError("y2 holds non-finite samples")
-    difference = first[clocks - window:] - second[clocks - window:]
+    if int(until) != until or until < 1:
+        raise MeasurementError(f"no clocks to compare y2 over (until {until})")
+    stop = min(int(until), clocks)
+    difference = first[:stop] - second[:stop]
     return float(np.sqrt(np.mean(difference ** 2)))
 
 
 def agreement_figures(record, transistors, clocks=CLOCKS, window=WINDOW):
     """The agreement bench's figures from a model record and a transistor record."""
+    first = first_difference_clock(record.bits, transistors["bits"], clocks)
     return {
         "mean_difference_fs": mean_difference_fs(record.bits, transistors["bits"], clocks, window),
-        "first_difference_clock": first_difference_clock(record.bits, transistors["bits"], clocks),
-        "y2_rms_difference_v": y2_rms_difference_v(record.y2, transistors["y2"], clocks, window),
+        "first_difference_clock": first,
+        "y2_rms_difference_v": y2_rms_difference_v(record.y2, transistors["y2"], first, clocks),
     }

@@ -83,13 +83,15 @@ def test_first_difference_clock_in_both_orders():
     assert agreement.first_difference_clock(ALTERNATING, ALTERNATING) == 161
 
 
-def test_y2_rms_difference_over_the_window_in_both_orders():
+def test_y2_rms_difference_up_to_the_first_differing_clock_in_both_orders():
     model = np.zeros(160)
-    transistors = np.where(np.arange(160) < 32, 5.0, 0.01)
-    assert agreement.y2_rms_difference_v(model, transistors) == pytest.approx(0.01)
-    assert agreement.y2_rms_difference_v(transistors, model) == pytest.approx(0.01)
+    transistors = np.where(np.arange(160) < 40, 0.01, 5.0)
+    assert agreement.y2_rms_difference_v(model, transistors, 40) == pytest.approx(0.01)
+    assert agreement.y2_rms_difference_v(transistors, model, 40) == pytest.approx(0.01)
+    assert agreement.y2_rms_difference_v(model, transistors, 41) == pytest.approx(np.sqrt((40 * 1e-4 + 25) / 41))
     swinging = np.where(np.arange(160) % 2 == 0, 0.02, -0.02)
-    assert agreement.y2_rms_difference_v(swinging, model) == pytest.approx(0.02)
+    assert agreement.y2_rms_difference_v(swinging, model, 161) == pytest.approx(0.02)
+    assert agreement.y2_rms_difference_v(model, np.full(160, 0.03), 1) == pytest.approx(0.03)
 
 
 @pytest.mark.parametrize("first, second", [
@@ -109,9 +111,12 @@ def test_y2_comparison_refuses_short_or_non_finite_records():
     good = np.zeros(160)
     for bad in (np.zeros(128), np.where(np.arange(160) == 150, np.nan, 0.0)):
         with pytest.raises(MeasurementError):
-            agreement.y2_rms_difference_v(good, bad)
+            agreement.y2_rms_difference_v(good, bad, 161)
         with pytest.raises(MeasurementError):
-            agreement.y2_rms_difference_v(bad, good)
+            agreement.y2_rms_difference_v(bad, good, 161)
+    for until in (0, 2.5):
+        with pytest.raises(MeasurementError):
+            agreement.y2_rms_difference_v(good, good, until)
 
 
 def test_agreement_figures_compare_a_model_record_with_the_transistors():
@@ -119,7 +124,8 @@ def test_agreement_figures_compare_a_model_record_with_the_transistors():
     transistors = {"bits": bits, "y2": np.zeros(160)}
     model_bits = bits.copy()
     model_bits[100] = 1 - model_bits[100]
-    record = SimpleNamespace(bits=model_bits, y1=np.zeros(160), y2=np.full(160, -0.03))
+    y2 = np.where(np.arange(160) < 101, -0.03, 1.0)
+    record = SimpleNamespace(bits=model_bits, y1=np.zeros(160), y2=y2)
     figures = agreement.agreement_figures(record, transistors)
     assert figures["first_difference_clock"] == 101
     assert figures["mean_difference_fs"] == pytest.approx(2 * 60 / 4160, rel=1e-9)
