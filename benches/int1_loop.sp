@@ -173,7 +173,7 @@ set ugb_cm_mhz = $&ugb_cm_mhz
 
 * Output range: the differential output over which the incremental gain
 * d(vout)/d(vin) at the OTA pins stays within 3 dB of its peak.
-dc Vsweep -1 1 5m
+dc Vsweep -1.4 1.4 5m
 let vout = v(outp)-v(outn)
 let vin_ota = v(sump)-v(sumn)
 let incremental = abs(deriv(vout)/deriv(vin_ota))
@@ -216,6 +216,38 @@ if -lower < upper
 end
 set out_range_v = $&out_range_v
 
+* Swing: the differential output at which the incremental gain has fallen
+* 40 dB below its peak. The OTA still integrates well past the 3 dB range,
+* so the model clips its integrators at the swing instead.
+let floor_swing = peak/100
+let swing_upper = -1
+let k = index_peak
+while k < points
+  if incremental[k] < floor_swing
+    let swing_upper = vout[k-1]
+    break
+  end
+  let k = k + 1
+end
+let swing_lower = 1
+let k = index_peak
+while k >= 0
+  if incremental[k] < floor_swing
+    let swing_lower = vout[k+1]
+    break
+  end
+  let k = k - 1
+end
+if swing_upper < 0 or swing_lower > 0
+  echo "error: output swing edges not found inside the sweep"
+  set failed = 1
+end
+let out_swing_v = swing_upper
+if -swing_lower < swing_upper
+  let out_swing_v = -swing_lower
+end
+set out_swing_v = $&out_swing_v
+
 if $failed = 0
   echo "dc_gain_db = $dc_gain_db"
   echo "pm_diff_deg = $pm_diff_deg"
@@ -223,6 +255,7 @@ if $failed = 0
   echo "ugb_mhz = $ugb_mhz"
   echo "ugb_cm_mhz = $ugb_cm_mhz"
   echo "out_range_v = $out_range_v"
+  echo "out_swing_v = $out_swing_v"
   echo "supply_ua = $supply_ua"
 end
 .endc

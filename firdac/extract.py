@@ -24,9 +24,9 @@ COMP_TAPS = 11
 KIT_LIBRARIES = {"sg13g2_stdcell.spice"}
 
 PARAMETERS = (
-    "rin_ohm", "c1_f", "rff_ohm", "r2_ohm", "cff_f", "c2_f",
-    "int1_gain_db", "int1_ugb_hz", "int1_pm_deg", "int1_range_v",
-    "int2_gain_db", "int2_ugb_hz", "int2_pm_deg", "int2_range_v",
+    "rin_ohm", "c1_f", "rff_ohm", "r2_ohm", "cff_f", "c2_f", "int1_reset_ohm", "int2_reset_ohm",
+    "int1_gain_db", "int1_ugb_hz", "int1_pm_deg", "int1_swing_v",
+    "int2_gain_db", "int2_ugb_hz", "int2_pm_deg", "int2_swing_v",
     "int1_offset_v", "int1_noise_white_v2hz", "int1_noise_corner_hz",
     "comparator_offset_v", "comparator_delay_s",
     *(f"main_weight{k}_a" for k in range(MAIN_TAPS)),
@@ -367,25 +367,25 @@ class Extraction:
         return log_figures(output, names, f"{folder / bench}.log")
 
     def passives(self):
-        names = [f"{part}_{side}_{unit}" for part, unit in
-                 (("rin", "ohm"), ("rff", "ohm"), ("r2", "ohm"), ("c1", "f"), ("c2", "f"), ("cff", "f"))
-                 for side in "pn"]
+        parts = (("rin", "ohm"), ("c1", "f"), ("rff", "ohm"), ("r2", "ohm"), ("cff", "f"), ("c2", "f"),
+                 ("int1_reset", "ohm"), ("int2_reset", "ohm"))
+        names = [f"{part}_{side}_{unit}" for part, unit in parts for side in "pn"]
         found = self.figures("model_passives", names)
         values = {}
-        for part, unit in (("rin", "ohm"), ("c1", "f"), ("rff", "ohm"), ("r2", "ohm"), ("cff", "f"), ("c2", "f")):
+        for part, unit in parts:
             values[f"{part}_{unit}"] = (found[f"{part}_p_{unit}"] + found[f"{part}_n_{unit}"]) / 2
-        return ("model_passives", "resistors from a 100 mV step, capacitors from the admittance at 100 kHz, "
-                "mean of both sides; Cff carries R2's line lag", values)
+        return ("model_passives", "resistors and the closed reset switches from a 100 mV step, capacitors "
+                "from the admittance at 100 kHz, mean of both sides; Cff carries R2's line lag", values)
 
     def integrator(self, number):
-        found = self.figures(f"int{number}_loop", ["dc_gain_db", "ugb_mhz", "pm_diff_deg", "out_range_v"])
+        found = self.figures(f"int{number}_loop", ["dc_gain_db", "ugb_mhz", "pm_diff_deg", "out_swing_v"])
         values = {
             f"int{number}_gain_db": found["dc_gain_db"],
             f"int{number}_ugb_hz": found["ugb_mhz"] * 1e6,
             f"int{number}_pm_deg": found["pm_diff_deg"],
-            f"int{number}_range_v": found["out_range_v"],
+            f"int{number}_swing_v": found["out_swing_v"],
         }
-        return (f"int{number}_loop", "dc_gain_db, ugb_mhz, pm_diff_deg and out_range_v", values)
+        return (f"int{number}_loop", "dc_gain_db, ugb_mhz, pm_diff_deg and out_swing_v", values)
 
     def offset(self):
         found = self.figures("int1_offset", ["offset_signed_mv"])

@@ -27,9 +27,9 @@ RESET_RELEASE_CLOCKS = 2.5
 RESET_RELEASE_DELAY_S = 5e-9
 
 NAMES = (
-    ["rin_ohm", "c1_f", "rff_ohm", "r2_ohm", "cff_f", "c2_f",
+    ["rin_ohm", "c1_f", "rff_ohm", "r2_ohm", "cff_f", "c2_f", "int1_reset_ohm", "int2_reset_ohm",
      "int1_gain_db", "int2_gain_db", "int1_ugb_hz", "int2_ugb_hz", "int1_pm_deg", "int2_pm_deg",
-     "int1_range_v", "int2_range_v", "int1_offset_v", "int1_noise_white_v2hz", "int1_noise_corner_hz",
+     "int1_swing_v", "int2_swing_v", "int1_offset_v", "int1_noise_white_v2hz", "int1_noise_corner_hz",
      "comparator_offset_v", "comparator_delay_s"]
     + [f"main_weight{k}_a" for k in range(TAPS)]
     + [f"main_delay{k}_s" for k in range(TAPS)]
@@ -39,8 +39,8 @@ NAMES = (
 )
 
 POSITIVE = ["rin_ohm", "c1_f", "rff_ohm", "r2_ohm", "c2_f", "int1_ugb_hz", "int2_ugb_hz",
-            "int1_range_v", "int2_range_v", "clock_hz", "full_scale_v"]
-NOT_NEGATIVE = (["cff_f", "int1_noise_white_v2hz", "int1_noise_corner_hz", "comparator_delay_s", "cd_delay_s"]
+            "int1_swing_v", "int2_swing_v", "clock_hz", "full_scale_v"]
+NOT_NEGATIVE = (["cff_f", "int1_reset_ohm", "int2_reset_ohm", "int1_noise_white_v2hz", "int1_noise_corner_hz", "comparator_delay_s", "cd_delay_s"]
                 + [f"main_delay{k}_s" for k in range(TAPS)] + [f"comp_delay{k}_s" for k in range(COMP_TAPS)])
 
 # SNDR record
@@ -113,7 +113,7 @@ def write_params(params, path, comment="model parameters"):
 IDEAL_GAIN_DB = 200.0
 IDEAL_UGB_HZ = 1e12
 IDEAL_PM_DEG = 80.0
-IDEAL_RANGE_V = 1e3
+IDEAL_SWING_V = 1e3
 
 
 def ideal_params(loop="fir"):
@@ -130,6 +130,7 @@ def ideal_params(loop="fir"):
     params = {
         "rin_ohm": values["Rin"], "c1_f": values["C1"], "rff_ohm": values["Rff"],
         "r2_ohm": values["R2"], "cff_f": values["Cff"], "c2_f": values["C2"],
+        "int1_reset_ohm": 0.0, "int2_reset_ohm": 0.0,
         "int1_offset_v": 0.0, "int1_noise_white_v2hz": 0.0, "int1_noise_corner_hz": 0.0,
         "comparator_offset_v": 0.0, "comparator_delay_s": 0.0,
         "cd_charge_c": -2.0 * values["Cd"] * full_scale, "cd_delay_s": 0.0,
@@ -137,7 +138,7 @@ def ideal_params(loop="fir"):
     }
     for stage in ("int1", "int2"):
         params.update({f"{stage}_gain_db": IDEAL_GAIN_DB, f"{stage}_ugb_hz": IDEAL_UGB_HZ,
-                       f"{stage}_pm_deg": IDEAL_PM_DEG, f"{stage}_range_v": IDEAL_RANGE_V})
+                       f"{stage}_pm_deg": IDEAL_PM_DEG, f"{stage}_swing_v": IDEAL_SWING_V})
     for k in range(TAPS):
         params[f"main_weight{k}_a"] = -2.0 * full_scale / values["main_tap"]
         params[f"main_delay{k}_s"] = 0.0

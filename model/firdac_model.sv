@@ -20,14 +20,16 @@ module firdac_model
     input  real         r2_ohm,
     input  real         cff_f,
     input  real         c2_f,
+    input  real         int1_reset_ohm,
+    input  real         int2_reset_ohm,
     input  real         int1_gain_db,
     input  real         int2_gain_db,
     input  real         int1_ugb_hz,
     input  real         int2_ugb_hz,
     input  real         int1_pm_deg,
     input  real         int2_pm_deg,
-    input  real         int1_range_v,
-    input  real         int2_range_v,
+    input  real         int1_swing_v,
+    input  real         int2_swing_v,
     input  real         int1_offset_v,
     input  real         int1_noise_white_v2hz,
     input  real         int1_noise_corner_hz,
@@ -85,14 +87,16 @@ module firdac_model
             p.r2_ohm <= r2_ohm;
             p.cff_f <= cff_f;
             p.c2_f <= c2_f;
+            p.int1_reset_ohm <= int1_reset_ohm;
+            p.int2_reset_ohm <= int2_reset_ohm;
             p.int1_gain_db <= int1_gain_db;
             p.int2_gain_db <= int2_gain_db;
             p.int1_ugb_hz <= int1_ugb_hz;
             p.int2_ugb_hz <= int2_ugb_hz;
             p.int1_pm_deg <= int1_pm_deg;
             p.int2_pm_deg <= int2_pm_deg;
-            p.int1_range_v <= int1_range_v;
-            p.int2_range_v <= int2_range_v;
+            p.int1_swing_v <= int1_swing_v;
+            p.int2_swing_v <= int2_swing_v;
             p.int1_offset_v <= int1_offset_v;
             p.int1_noise_white_v2hz <= int1_noise_white_v2hz;
             p.int1_noise_corner_hz <= int1_noise_corner_hz;
@@ -146,7 +150,7 @@ module firdac_model
     int1 int1 (
         .step, .configure, .hold, .run, .h, .rin_ohm(p.rin_ohm), .c1_f(p.c1_f),
         .gain_db(p.int1_gain_db), .ugb_hz(p.int1_ugb_hz), .pm_deg(p.int1_pm_deg),
-        .offset_v(p.int1_offset_v), .range_v(p.int1_range_v),
+        .offset_v(p.int1_offset_v), .range_v(p.int1_swing_v), .reset_ohm(p.int1_reset_ohm),
         .vin, .noise_v, .dac_charge(main_charge), .dac_conductance(main_conductance),
         .y1, .y1_next, .pole1_hz(int1_pole1_hz), .pole2_hz(int1_pole2_hz)
     );
@@ -154,7 +158,8 @@ module firdac_model
     int2 int2 (
         .step, .configure, .hold, .run, .h,
         .r2_ohm(p.r2_ohm), .cff_f(p.cff_f), .rff_ohm(p.rff_ohm), .c2_f(p.c2_f),
-        .gain_db(p.int2_gain_db), .ugb_hz(p.int2_ugb_hz), .pm_deg(p.int2_pm_deg), .range_v(p.int2_range_v),
+        .gain_db(p.int2_gain_db), .ugb_hz(p.int2_ugb_hz), .pm_deg(p.int2_pm_deg), .range_v(p.int2_swing_v),
+        .reset_ohm(p.int2_reset_ohm),
         .y1, .y1_next, .vin, .dac_charge(comp_charge), .dac_conductance(comp_conductance),
         .y2, .y2_next, .pole1_hz(int2_pole1_hz), .pole2_hz(int2_pole2_hz)
     );

@@ -12,6 +12,7 @@ module int1 (
     input  real  pm_deg,
     input  real  offset_v,
     input  real  range_v,
+    input  real  reset_ohm,
     input  real  vin,
     input  real  noise_v,
     input  real  dac_charge,
@@ -28,7 +29,7 @@ module int1 (
         .step, .configure, .hold, .run, .h,
         .capacitance(c1_f),
         .conductance(1.0 / rin_ohm + dac_conductance),
-        .gain_db, .ugb_hz, .pm_deg, .offset_v, .range_v,
+        .gain_db, .ugb_hz, .pm_deg, .reset_ohm, .offset_v, .range_v,
         .current((vin + noise_v) / rin_ohm + dac_charge / h),
         .y(y1), .y_next(y1_next), .pole1_hz, .pole2_hz
     );

@@ -14,6 +14,7 @@ module int2 (
     input  real  ugb_hz,
     input  real  pm_deg,
     input  real  range_v,
+    input  real  reset_ohm,
     input  real  y1,
     input  real  y1_next,
     input  real  vin,
@@ -31,7 +32,7 @@ module int2 (
         .step, .configure, .hold, .run, .h,
         .capacitance(c2_f),
         .conductance(1.0 / r2_ohm + 1.0 / rff_ohm + dac_conductance),
-        .gain_db, .ugb_hz, .pm_deg, .offset_v(0.0), .range_v,
+        .gain_db, .ugb_hz, .pm_deg, .reset_ohm, .offset_v(0.0), .range_v,
         .current(0.5 * (y1 + y1_next) / r2_ohm + cff_f * (y1_next - y1) / h
                  + vin / rff_ohm + dac_charge / h),
         .y(y2), .y_next(y2_next), .pole1_hz, .pole2_hz

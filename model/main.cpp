@@ -82,14 +82,16 @@ int main(int argc, char** argv) {
     real("r2_ohm", model.r2_ohm);
     real("cff_f", model.cff_f);
     real("c2_f", model.c2_f);
+    real("int1_reset_ohm", model.int1_reset_ohm);
+    real("int2_reset_ohm", model.int2_reset_ohm);
     real("int1_gain_db", model.int1_gain_db);
     real("int2_gain_db", model.int2_gain_db);
     real("int1_ugb_hz", model.int1_ugb_hz);
     real("int2_ugb_hz", model.int2_ugb_hz);
     real("int1_pm_deg", model.int1_pm_deg);
     real("int2_pm_deg", model.int2_pm_deg);
-    real("int1_range_v", model.int1_range_v);
-    real("int2_range_v", model.int2_range_v);
+    real("int1_swing_v", model.int1_swing_v);
+    real("int2_swing_v", model.int2_swing_v);
     real("int1_offset_v", model.int1_offset_v);
     real("int1_noise_white_v2hz", model.int1_noise_white_v2hz);
     real("int1_noise_corner_hz", model.int1_noise_corner_hz);

@@ -7,7 +7,7 @@
 //   du/dt = w1 (A0 (v - y + offset) - u)
 //   dy/dt = w2 (u - y)
 // so dy/dt = i_d / C once the OTA has settled. Each step is solved exactly
-// for the step's mean current. The output clips at the OTA's linear range.
+// for the step's mean current. The output clips at the OTA's swing.
 module ota_integrator (
     input  logic step,
     input  logic configure,
@@ -21,6 +21,7 @@ module ota_integrator (
     input  real  pm_deg,
     input  real  offset_v,
     input  real  range_v,
+    input  real  reset_ohm,
     input  real  current,
 
     output real  y,
@@ -111,7 +112,7 @@ module ota_integrator (
         end else
             next[1] = clip(next[1]);
         y = state[2];
-        y_next = hold ? reset_level : next[2];
+        y_next = hold ? clip(reset_level + current * reset_ohm) : next[2];
     end
 
     // One-time work has its own event, so that the per-step update stays small.
@@ -124,12 +125,14 @@ module ota_integrator (
         clip_gain <= (1.0 - $exp(-g * h)) / g;
     end
 
-    // In reset the switch closes C, so v is zero and the OTA follows its own offset.
+    // In reset the switch closes C. The input current flows through it, so C
+    // holds that current times the switch resistance at the release, on top
+    // of the OTA's own offset.
     always_ff @(posedge step) begin
         if (hold) begin
-            state[0] <= 0.0;
-            state[1] <= reset_level;
-            state[2] <= reset_level;
+            state[0] <= current * reset_ohm;
+            state[1] <= clip(reset_level + current * reset_ohm);
+            state[2] <= clip(reset_level + current * reset_ohm);
         end else
             state <= next;
     end

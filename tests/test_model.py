@@ -143,20 +143,24 @@ def test_flipped_compensating_dac_collapses_the_sndr(ideal):
     assert model.sndr_db(flipped_compensation(ideal), seeds=(1, 2)) < 40.0
 
 
-def test_flipped_compensating_dac_latches_up_on_clipping_integrators(design):
-    assert model.sndr_db(flipped_compensation(design), seeds=(1,)) == model.LATCHED_SNDR_DB
+def test_flipped_compensating_dac_collapses_the_sndr_on_clipping_integrators(design):
+    assert model.sndr_db(flipped_compensation(design), seeds=(1,)) < 40.0
+
+
+def test_stuck_bitstream_reports_the_latched_floor(design):
+    assert model.sndr_db(dict(design, comparator_offset_v=10.0), seeds=(1,)) == model.LATCHED_SNDR_DB
 
 
 @pytest.mark.parametrize("range_v", [None, 0.3])
 def test_overloaded_integrators_hold_at_their_range(design, range_v):
     params = dict(design)
     if range_v:
-        params["int1_range_v"] = params["int2_range_v"] = range_v
+        params["int1_swing_v"] = params["int2_swing_v"] = range_v
     record = model.run(params, 60, vin_fs=1.5)
     assert np.all(record.bits[5:] == 1)
-    assert np.max(np.abs(record.y1)) <= params["int1_range_v"]
-    assert np.all(record.y1[20:] == params["int1_range_v"])
-    assert np.all(record.y2[30:] == params["int2_range_v"])
+    assert np.max(np.abs(record.y1)) <= params["int1_swing_v"]
+    assert np.all(record.y1[20:] == params["int1_swing_v"])
+    assert np.all(record.y2[30:] == params["int2_swing_v"])
 
 
 @pytest.mark.parametrize("offset_v", [0.01, -0.01])
