@@ -52,7 +52,14 @@ close a finding.
      - CI fails
      - The model must extract the signed compensating weights, Cd/C2, Cff/C2,
        R2 C2, Rin C1 and Rff from the netlist at its corner.
-     - pending: the model is not built yet.
+     - The ``model`` bench measures every parameter with the block benches at
+       its corner through signoff's netlist (``firdac/extract.py``), and
+       nothing comes from the loop script. ``tests/test_extract.py`` flips one
+       compensating tap in a copy and sees only its weight change sign. Under
+       ``make signoff`` the fault ``comp_crosswired`` fails ``sndr``; run by
+       hand at typ it printed ``sndr_db = -100`` (a latched loop) before the
+       model clipped at the OTA swing, and the model test on the design
+       parameters gives below 40 dB.
    * - DR5
      - One tap string two units short gives 41.7 dB and passes, so it is no
        fault; a schematic patch cannot reach an extracted array.
@@ -60,8 +67,10 @@ close a finding.
      - The circuit faults are OTA1's Miller capacitor to the wrong output and
        cross-wired compensating taps; the layout fault is a string four units
        short.
-     - ``tests/test_measure.py`` checks that such a string gives 33.8 dB; the
-       faults are pending until their parts exist.
+     - ``tests/test_measure.py`` checks that such a string gives 33.8 dB. The
+       faults ``miller_cap_wrong_output`` and ``comp_crosswired`` are caught
+       in ``signoff/firdac.toml``, ``short_string`` in
+       ``signoff/tap_array.toml``.
    * - DR6
      - Tap on-resistance is worst at ss, 1.08 V, 125 C with bcs passives,
        outside the locked corners.
@@ -75,7 +84,15 @@ close a finding.
      - degrades model records above 0.9 FS
      - Clip each model integrator at the linear range that ``int1_loop`` and
        ``int2_loop`` print as ``out_range_v``.
-     - pending: the model is not built yet.
+     - Clipping at ``out_range_v`` (the 3 dB point of the incremental gain)
+       held y1 at 0.73 V at fast_hot while the transistors reach 0.97 V from
+       reset, and y2 then differed by 114 mV RMS. The same sweep now also
+       prints ``out_swing_v``, where the gain has fallen 40 dB, and the model
+       clips there. Against the transistors at +0.95 FS at typ
+       (``signoff sim signoff/firdac.toml agreement --corner typ --at
+       vin=0.95``) the means differ by 0.0024 FS and the bitstreams first
+       differ at clock 114 (clock 78 with the old clip). An overload step was
+       not run.
    * - DR8
      - The RC spread was labelled backwards and left out the rppd temperature
        coefficient.
@@ -86,7 +103,7 @@ close a finding.
        the power mean of eight records with the tone at spread phases. The
        ideal loop gives 82.3 dB at gain 0.81 against 85.9 dB nominal, so the
        3 dB aim is missed by 0.6 dB at the low end. The binding figure is the
-       model's SNDR, which is pending with the model.
+       model's SNDR, 83.2 dB at worst (slow_cold, passives wcs).
    * - DR9
      - Nobody had timed a 160-clock transistor run.
      - CI time
@@ -116,8 +133,9 @@ close a finding.
        ``ota1_offset``. The ``comparator_offset`` bench does the same for the
        comparator, held to its 20 mV budget, and the model must take the
        sampled comparator offset from it.
-     - ``ota1_offset`` and ``comparator_offset``; passing the comparator
-       offset to the model is pending with the model.
+     - ``ota1_offset`` and ``comparator_offset``. The model takes the signed
+       offsets of OTA1 and the comparator from ``int1_offset`` and
+       ``comparator_offset`` at its corner and sample.
 
 Second round
 ------------
@@ -187,13 +205,26 @@ plan was fixed.
      - the agreement check cannot fail for errors the SNDR rows depend on
      - Own rows from the agreement runs: first differing clock and RMS
        difference of y2.
-     - pending with the model.
+     - ``agreement_first_clock`` (at least 14) and ``agreement_y2`` (at most
+       50 mV, over the clocks up to the first difference, where both loops
+       have fed back the same bits) at every corner. On the first typ run,
+       halving the compensating weights, dropping compensating tap 0 or Cd,
+       or doubling k2 in the model gave a first difference at clock 13 and
+       y2 differences of 72 to 410 mV, against 18 and 22 mV as extracted.
+       Starting the model's integrators from their reset switches' drop took
+       that to 8 to 13 mV at the three corners.
    * - DR16
      - Jitter drawn independently for each tap misses two locked rows.
      - misses sndr_jitter_1ns and nrz_penalty through an unfair model
      - One draw per falling edge shared by every tap and Cd, one per rising
        edge at the comparator.
-     - pending with the model.
+     - ``tests/test_model.py``: twelve taps on one displaced edge give
+       dt/T (d[n] - d[n-12]) / 12 of the full-scale charge, the NRZ tap
+       dt/T (d[n] - d[n-1]). The ideal NRZ loop gives 56.1 dB at 1 ns. The
+       ideal FIR loop gives 77.3 dB, 1.4 dB below the review's figure,
+       because the compensating taps and Cd share the jittered edge; that
+       test stays a listed expected failure. The locked rows hold at every
+       corner with 76.5 dB and a 20.3 dB penalty at worst.
    * - DR17
      - The power figure took credit for the current that vrefn sinks.
      - understates power

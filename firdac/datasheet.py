@@ -120,6 +120,9 @@ def worst(row, values):
     return min(mine, key=lambda value: margin(row, value.value))
 
 
+# benches whose deck contains the drawn tap array, simulated from its extraction
+WITH_TAP_ARRAY = {"modulator", "taps", "shift_register"}
+
 SOURCES = {
     "model": "model",
     "agreement": "transistors and model",
@@ -133,6 +136,8 @@ def source(row, value):
         return SOURCES[row.bench]
     if row.config == "tap_array" or value.netlist == "extracted":
         return "extracted"
+    if row.bench in WITH_TAP_ARRAY:
+        return "schematic, extracted tap array"
     return "schematic"
 
 
@@ -282,7 +287,7 @@ def sndr_of(params, amplitude_fs, target_hz, seed=1):
 
 
 AMPLITUDES_DBFS = [-80, -60, -40, -20, -10, -6, -3, -1]
-FREQUENCIES_HZ = [100, 300, 997, 3000, 10000, 20000]
+FREQUENCIES_HZ = [500, 997, 2000, 5000, 10000, 20000]
 
 
 PREAMBLE = """\
@@ -447,7 +452,7 @@ def main(argv=None):
          "Response of the main FIR DAC from the tap weights and delays that the taps bench measured on the "
          "extracted tap array at typ in the sign-off run. The nulls sit at multiples of fs/12."),
         ("Tap array layout", "tap_array.png",
-         "The drawn tap array (``make gds``, drawn by layout/render.py)."),
+         "The tap array as drawn by ``make gds``, rendered by layout/render.py."),
     ]
     facts = {"signoff_command": "make signoff", "commit": arguments.commit}
     write_datasheet(out / "datasheet.rst", rows, values, plots, facts)

@@ -107,3 +107,11 @@ def test_rows_of_the_configuration_carry_their_limits():
 def test_missing_configuration_fails(tmp_path):
     with pytest.raises(MeasurementError):
         datasheet.read_rows(tmp_path / "none.toml")
+
+
+def test_source_names_the_netlist_of_each_row():
+    value = Value("x", "typ", 1.0, "", "schematic")
+    assert datasheet.source(Row("sndr", "model.sndr_db", ""), value) == "model"
+    assert datasheet.source(Row("mean_pos", "modulator.mean_error_fs", ""), value) == "schematic, extracted tap array"
+    assert datasheet.source(Row("ota1_gain", "int1_loop.dc_gain_db", ""), value) == "schematic"
+    assert datasheet.source(Row("fir", "taps.attenuation_db", "", config="tap_array"), value) == "extracted"

@@ -1,0 +1,443 @@
+.. Written by firdac/datasheet.py (make datasheet) from the last sign-off run
+   and the model; do not edit by hand.
+
+giebel-firdac datasheet
+=======================
+
+giebel-firdac is a second-order, single-bit, continuous-time delta-sigma
+modulator on IHP SG13G2 for a 24 kHz audio and sensor band. It samples at
+6.144 MHz (OSR 128) and feeds its bit back through a 12-tap semi-digital FIR
+DAC, so clock jitter costs far less than with an NRZ DAC. Full scale is
+0.8 V differential peak around vcm = 0.6 V.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - vdd
+     - Temperature
+     - Resistors, capacitors
+   * - typ
+     - tt
+     - 1.2 V
+     - 27 C
+     - typical
+   * - slow_cold
+     - ss
+     - 1.08 V
+     - -40 C
+     - wcs
+   * - fast_hot
+     - ff
+     - 1.32 V
+     - 125 C
+     - bcs
+
+Every row also holds where it is marked crossed, at ss and ff with 1.08 V
+and 125 C.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Notes
+   * - inp, inn
+     - analog in
+     - vcm ± 0.4 V
+     - full scale is 0.8 V differential peak
+   * - clk
+     - digital in
+     - 0 / vdd, 6.144 MHz
+     - comparator on the rising edge, shift register on the falling edge
+   * - rst_n
+     - digital in
+     - active low
+     - resets both integrators and loads 1010_1010_1010 into the register
+   * - dout
+     - digital out
+     - 0 / vdd
+     - the modulator bit, valid after each falling edge
+   * - vrefp, vrefn
+     - reference
+     - 1.0 V, 0.2 V
+     - DAC references
+   * - vcm
+     - reference
+     - 0.6 V
+     - common mode
+   * - ibias
+     - bias in
+     - 10 µA
+     - into the bias mirror
+
+Sign-off figures
+----------------
+
+Each figure is the worst over the three corners, every mismatch sample and every
+crossing that its row runs, from ``make signoff`` at commit
+71e33e6. Schematic rows simulate every block from its schematic and the
+tap array from its extracted layout wherever the bench contains it. Model rows
+run the real-number model with parameters taken from the block benches at the same corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Worst
+     - Where
+     - Source
+   * - ota1_offset
+     - OTA1 input offset under fixed-seed mismatch; it reaches the input doubled (1 + Rin/Rdac), and 7.5 mV is what the bitstream mean budget leaves after gain, on-resistance, source and window errors
+     - ≤ 7.5 mV
+     - 0.7363
+     - slow_cold sample 3
+     - schematic
+   * - y1_settle
+     - first clock after the reset release from which y1 stays within its 0.15 V band; the mean window opens at clock 33
+     - ≤ 32
+     - 27
+     - fast_hot vin=0.5
+     - schematic, extracted tap array
+   * - comparator_delay
+     - rising clock to a resolved SR latch output at 1 mV overdrive, which leaves 70 ns to the falling edge
+     - ≤ 10 ns
+     - 1.652
+     - slow_cold
+     - schematic
+   * - comparator_offset
+     - comparator input offset under fixed-seed mismatch; both integrators shape it, and the model takes it from this bench
+     - ≤ 20 mV
+     - 8.152
+     - fast_hot sample 13
+     - schematic
+   * - bias_outputs
+     - largest change of a bias output current over its compliance range, 0.3 V to vdd - 0.35 V
+     - ≤ 5 %
+     - 0.1274
+     - fast_hot
+     - schematic
+   * - comp_weights
+     - largest error of a compensating tap's weight, relative to tap 0, against the loop script's ratio
+     - ≤ 1 %
+     - 0.1467
+     - slow_cold
+     - schematic
+   * - ota1_gain_crossed
+     - first-integrator OTA DC gain with its integrator load at ss and ff, 1.08 V, 125 C
+     - ≥ 60 dB
+     - 71.06
+     - slow_cold temp=125 vdd=1.08
+     - schematic
+   * - int1_pm_diff_crossed
+     - first integrator, differential loop at ss and ff, 1.08 V, 125 C
+     - ≥ 55 deg
+     - 63.78
+     - fast_hot temp=125 vdd=1.08
+     - schematic
+   * - int1_pm_cm_crossed
+     - first integrator, common-mode loop at ss and ff, 1.08 V, 125 C
+     - ≥ 45 deg
+     - 58.4
+     - fast_hot temp=125 vdd=1.08
+     - schematic
+   * - int1_range
+     - OTA1 linear differential output range, where y1 stays within 0.1 V
+     - ≥ 0.45 V
+     - 0.65
+     - slow_cold
+     - schematic
+   * - int1_range_crossed
+     - OTA1 linear differential output range at ss and ff, 1.08 V, 125 C
+     - ≥ 0.45 V
+     - 0.5348
+     - slow_cold temp=125 vdd=1.08
+     - schematic
+   * - int2_gain
+     - second-integrator OTA DC gain with its integrator load
+     - ≥ 60 dB
+     - 71.03
+     - fast_hot
+     - schematic
+   * - int2_gain_crossed
+     - second-integrator OTA DC gain with its integrator load at ss and ff, 1.08 V, 125 C
+     - ≥ 60 dB
+     - 69.01
+     - fast_hot temp=125 vdd=1.08
+     - schematic
+   * - int2_pm_diff_crossed
+     - second integrator, differential loop at ss and ff, 1.08 V, 125 C
+     - ≥ 55 deg
+     - 78.22
+     - fast_hot temp=125 vdd=1.08
+     - schematic
+   * - int2_pm_cm_crossed
+     - second integrator, common-mode loop at ss and ff, 1.08 V, 125 C
+     - ≥ 45 deg
+     - 69.2
+     - fast_hot temp=125 vdd=1.08
+     - schematic
+   * - int2_range
+     - OTA2 linear differential output range, which the y2 peak must stay 20 % inside
+     - ≥ 0.45 V
+     - 0.6199
+     - slow_cold
+     - schematic
+   * - int2_range_crossed
+     - OTA2 linear differential output range at ss and ff, 1.08 V, 125 C, the least in the ranges
+     - ≥ 0.45 V
+     - 0.5299
+     - slow_cold temp=125 vdd=1.08
+     - schematic
+   * - y2_peak
+     - largest differential y2 in the mean window at +0.5 FS, 80 % of the 0.45 V OTA2 range that int2_range and int2_range_crossed hold
+     - ≤ 0.36 V
+     - 0.3396
+     - fast_hot vin=0.5
+     - schematic, extracted tap array
+   * - bias_saturation
+     - least vds - vdsat of the bias mirror's copies and cascodes at the nominal load, from the device operating point
+     - ≥ 50 mV
+     - 84.25
+     - fast_hot
+     - schematic
+   * - bias_saturation_crossed
+     - least vds - vdsat of the bias mirror's copies and cascodes at ss and ff, 1.08 V, 125 C
+     - ≥ 50 mV
+     - 77.07
+     - fast_hot temp=125 vdd=1.08
+     - schematic
+   * - comp_weights_crossed
+     - largest compensating weight-ratio error at ss and ff, 1.08 V, 125 C, where the tap on-resistance is highest and the lines longest
+     - ≤ 1 %
+     - 0.1851
+     - slow_cold temp=125 vdd=1.08
+     - schematic
+   * - shift_register_cosim
+     - reset word and twelve-stage shift seen at the buffered outputs, Icarus in d_cosim
+     - ≤ 0
+     - 0
+     - typ
+     - schematic, extracted tap array
+   * - noise_resistors
+     - the rppd resistors make their thermal noise in .noise, so the noise estimate counts them
+     - ≥ 1
+     - 1
+     - typ
+     - schematic
+   * - agreement_first_clock
+     - first clock at which the model's and the transistors' bitstreams differ from reset at +0.5 FS; the first 0 decision comes at clock 13, and halving the compensating weights, dropping compensating tap 0 or Cd, or doubling k2 in the model each flip it (first run at typ: 18 as extracted, 13 for each of those errors)
+     - ≥ 14
+     - 14
+     - slow_cold
+     - transistors and model
+   * - agreement_y2
+     - RMS difference of y2 at the decisions up to the first differing clock, where both loops have fed back the same bits; first run at typ: 22 mV as extracted against 72 mV with Cd dropped and 350 to 410 mV with halved compensating weights, compensating tap 0 dropped or k2 doubled
+     - ≤ 0.05 V
+     - 0.01261
+     - fast_hot
+     - transistors and model
+   * - mean_pos
+     - |bitstream mean - input| at +0.5 FS from reset, triangular window over the last 128 of 160 clocks, transistors
+     - ≤ 0.03 FS
+     - 0.0009615
+     - fast_hot vin=0.5
+     - schematic, extracted tap array
+   * - mean_neg
+     - |bitstream mean - input| at -0.5 FS from reset, same window, transistors
+     - ≤ 0.03 FS
+     - 0.0004808
+     - typ vin=-0.5
+     - schematic, extracted tap array
+   * - power
+     - vdd, vrefp and vrefn sources and the bias current, averaged over the last 128 clocks, transistors
+     - ≤ 600 uW
+     - 333.6
+     - typ vin=0.5
+     - schematic, extracted tap array
+   * - ota1_gain
+     - first-integrator OTA differential DC gain with its integrator load
+     - ≥ 60 dB
+     - 76.25
+     - fast_hot
+     - schematic
+   * - int1_pm_diff
+     - first integrator, differential loop in its feedback network
+     - ≥ 55 deg
+     - 62.97
+     - fast_hot
+     - schematic
+   * - int1_pm_cm
+     - first integrator, common-mode feedback loop
+     - ≥ 45 deg
+     - 58.49
+     - fast_hot
+     - schematic
+   * - int2_pm_diff
+     - second integrator, differential loop in its feedback network
+     - ≥ 55 deg
+     - 77.95
+     - fast_hot
+     - schematic
+   * - int2_pm_cm
+     - second integrator, common-mode feedback loop
+     - ≥ 45 deg
+     - 69.55
+     - fast_hot
+     - schematic
+   * - fir_attenuation
+     - least attenuation relative to DC at k fs/12, k = 1 to 6, from the tap weights of the array under fixed-seed mismatch
+     - ≥ 40 dB
+     - 67.94
+     - fast_hot sample 10
+     - schematic, extracted tap array
+   * - tap_ron
+     - largest inverter on-resistance as a share of its tap resistance
+     - ≤ 1 %
+     - 0.2252
+     - typ
+     - schematic, extracted tap array
+   * - sndr
+     - -3 dBFS tone nearest 997 Hz, on the model with parameters from block benches at the same corner
+     - ≥ 80 dB
+     - 83.17
+     - slow_cold
+     - model
+   * - sndr_jitter_1ns
+     - -3 dBFS with 1 ns rms white clock jitter, on the model
+     - ≥ 72 dB
+     - 76.51
+     - slow_cold
+     - model
+   * - nrz_penalty
+     - SNDR of the FIR loop minus that of a loop redesigned around a one-tap NRZ DAC, both at 1 ns rms jitter, on the model
+     - ≥ 15 dB
+     - 20.28
+     - slow_cold
+     - model
+   * - agreement
+     - |model mean - transistor mean| at +0.5 FS, both from reset, over the same window
+     - ≤ 0.02 FS
+     - 0.001923
+     - fast_hot
+     - transistors and model
+   * - sndr_jitter_2ns
+     - -3 dBFS with 2 ns rms white clock jitter, on the model
+     - ≥ 68 (stretch) dB
+     - 71.11
+     - slow_cold
+     - model
+   * - inband_noise
+     - input-referred noise from 1 Hz to 24 kHz, an estimate from .noise of the first integrator with its resistors
+     - ≤ 15 (stretch) uVrms
+     - 14.88
+     - fast_hot
+     - schematic
+   * - logic_bench
+     - self-checking bench of the shift register against its model
+     - ≤ 0
+     - 0
+     - typ
+     - RTL
+   * - logic_reset
+     - outputs still unknown after reset, Icarus
+     - ≤ 0
+     - 0
+     - typ
+     - RTL
+   * - flow_setup_slack
+     - worst setup slack of slow and fast corners, routed
+     - ≥ 0 ns
+     - 31.66
+     - typ
+     - routed layout
+   * - flow_hold_slack
+     - worst hold slack of slow and fast corners, routed
+     - ≥ 0 ns
+     - 0.1428
+     - typ
+     - routed layout
+   * - flow_violations
+     - detailed-route violations
+     - ≤ 0
+     - 0
+     - typ
+     - routed layout
+   * - fir_attenuation_corners
+     - least attenuation at k fs/12 from the extracted array's tap weights, 20 fixed-seed mismatch samples at every corner
+     - ≥ 40 dB
+     - 67.94
+     - fast_hot sample 10
+     - extracted
+   * - fir_attenuation
+     - least attenuation relative to DC at k fs/12 (k = 1 to 6), from the twelve tap weights of the extracted array under fixed-seed mismatch
+     - ≥ 40 dB
+     - 67.94
+     - fast_hot sample 10
+     - extracted
+
+Output spectrum
+---------------
+
+.. image:: spectrum.png
+   :width: 600
+
+Bitstream spectrum of a -3 dBFS tone near 997 Hz, 2^16 decisions, Hann window, on the model at typ with parameters from ``make model`` (seed 1). The dashed line is the band edge at 24 kHz.
+
+SNDR against input amplitude
+----------------------------
+
+.. image:: sndr_amplitude.png
+   :width: 600
+
+Tone near 997 Hz, one seed a point, on the model at typ with parameters from ``make model``.
+
+SNDR against input frequency
+----------------------------
+
+.. image:: sndr_frequency.png
+   :width: 600
+
+Tones at -3 dBFS, one seed a point, on the model at typ with parameters from ``make model``.
+
+SNDR against clock jitter
+-------------------------
+
+.. image:: jitter.png
+   :width: 600
+
+White rms clock jitter, one draw per clock edge shared by every DAC tap, -3 dBFS, eight seeds a point, from ``make jitter`` on the parameters of ``make model`` at typ. The NRZ loop is the same modulator redesigned around a one-tap NRZ DAC with the same NTF. At 1 ns the FIR loop leads by 20.8 dB.
+
+Integrator outputs
+------------------
+
+.. image:: integrators.png
+   :width: 600
+
+Differential y1 and y2 of the transistor modulator from reset at +0.5 FS, 160 clocks, from the sign-off run's modulator bench at typ (schematic with the extracted tap array).
+
+FIR DAC response
+----------------
+
+.. image:: fir_response.png
+   :width: 600
+
+Response of the main FIR DAC from the tap weights and delays that the taps bench measured on the extracted tap array at typ in the sign-off run. The nulls sit at multiples of fs/12.
+
+Tap array layout
+----------------
+
+.. image:: tap_array.png
+   :width: 600
+
+The tap array as drawn by ``make gds``, rendered by layout/render.py.

@@ -15,8 +15,10 @@ runs in ngspice, with the shift register's SystemVerilog co-simulated through
 `d_cosim` and Icarus. The FIR DAC tap array is drawn, and every simulation of
 the modulator uses its extracted netlist. The corners, the mismatch runs and
 the crossings of the supply and temperature ranges are closed on transistors.
-The real-number model, the logic's own bench and flow, and the datasheet are
-not built yet; `signoff/pending` lists them.
+A real-number SystemVerilog model, run in Verilator with its parameters taken
+from the block benches at each corner, gives the SNDR and jitter figures, and
+the shift register has its own testbench, reset test and OpenROAD flow.
+`doc/datasheet.rst` collects the figures and plots.
 
 ## Block diagram
 
@@ -40,7 +42,9 @@ bench at the three corners typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V,
 -40 C, passives wcs) and fast_hot (ff, 1.32 V, 125 C, passives bcs). The
 worst value over the corners and mismatch samples is given, with the corner
 where it occurred. The tap array is extracted from its layout; every other
-block is its schematic with estimated wire loads.
+block is its schematic with estimated wire loads. Model rows run the
+real-number model on parameters that the block benches measure at the same
+corner, and the logic rows run once, without corners.
 
 | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -53,8 +57,15 @@ block is its schematic with estimated wire loads.
 | FIR attenuation at k fs/12, 20 mismatch samples (dB) | ≥ 40 | 67.9 | fast_hot | extracted |
 | tap inverter on-resistance share (%) | ≤ 1 | 0.23 | typ | extracted |
 | in-band input noise, estimate from .noise (µVrms) | ≤ 15 (stretch) | 14.9 | fast_hot | schematic |
-| SNDR, jitter and NRZ rows, agreement | | not measured | | model, pending |
-| shift register bench, reset test, flow | | not measured | | pending |
+| SNDR at -3 dBFS, tone near 997 Hz (dB) | ≥ 80 | 83.2 | slow_cold | model |
+| SNDR with 1 ns rms clock jitter (dB) | ≥ 72 | 76.5 | slow_cold | model |
+| SNDR with 2 ns rms clock jitter (dB) | ≥ 68 (stretch) | 71.1 | slow_cold | model |
+| NRZ penalty at 1 ns, FIR loop minus NRZ loop (dB) | ≥ 15 | 20.3 | slow_cold | model |
+| model against transistors, mean at +0.5 FS (FS) | ≤ 0.02 | 0.0019 | fast_hot | model and schematic, extracted tap array |
+| shift register testbench failures | 0 | 0 | no corners | RTL, Verilator |
+| outputs unknown after reset | 0 | 0 | no corners | RTL, Icarus |
+| setup / hold slack, slow and fast libraries, 5 % derate (ns) | ≥ 0 | 31.66 / 0.143 | routed | OpenROAD flow |
+| detailed-route violations | 0 | 0 | routed | OpenROAD flow |
 
 The tap array's own configuration also shows DRC clean in the kit's KLayout
 deck, LVS matched (336 devices, 30 ports), 57,847 µm² of area, 4.8 pF of
@@ -84,6 +95,8 @@ sign-off corner covers.
 | compensating weight ratio error, corners / crossed (%) | ≤ 1 | 0.15 / 0.19 | slow_cold / ss, 1.08 V, 125 C |
 | FIR attenuation of the drawn array, 20 samples at every corner (dB) | ≥ 40 | 67.9 | fast_hot |
 | co-simulated shift register errors | 0 | 0 | typ |
+| first clock where model and transistor bits differ, +0.5 FS | ≥ 14 | 14 | slow_cold |
+| RMS y2 difference, model against transistors, up to that clock (V) | ≤ 0.05 | 0.013 | fast_hot |
 | rppd thermal noise present in .noise | 1 | 1 | every corner |
 
 `make corners` runs every block bench at the three corners (20 mismatch
@@ -108,7 +121,19 @@ of those crossings.
   of the `taps` bench), against 67.9 dB from the DC weights alone.
 - The loop script's ideal SQNR at the low end of the RC span (gain 0.81) is
   3.6 dB below nominal, so the aim of staying within 3 dB is missed by
-  0.6 dB. The model's SNDR row will show what that costs.
+  0.6 dB. On the model the lowest SNDR is 83.2 dB at slow_cold, 3.2 dB
+  above the limit.
+- The model test that holds the ideal FIR loop at 1 ns of jitter within 1 dB
+  of the design review's 78.7 dB gives 77.3 dB and stays a listed expected
+  failure (`signoff/pending`). The compensating taps and Cd share the jittered
+  edge and add their own charge error (78.3 dB without it). The NRZ loop gives
+  56.1 dB against 55.8 dB.
+- The first clock at which model and transistor bitstreams differ sits at its
+  own limit at slow_cold (14). From then on the two loops decide on y2 values
+  a few mV apart near zero, so the clock is a coarse figure, and the RMS y2
+  difference up to it (13 mV at most) is the finer one.
+- The shift register's hold slack is 0.143 ns at the fast corner, positive but
+  small, on an output path.
 
 ## Ports
 
@@ -183,6 +208,76 @@ so the loop was not reshaped. Started from the reset word, the loop with the
 measured delays takes y1 into a 0.15 V band by clock 25 at +0.5 FS and by
 clock 15 at -0.5 FS, as the transistor runs do.
 
+## Model
+
+The model in `model/` is real-number SystemVerilog, one module a block as in
+the circuit, and it runs in Verilator (`make model-bin`). Each integrator is
+its capacitor around an OTA with finite DC gain and two poles, placed so that
+the loop gain, unity-gain frequency and phase margin are those that
+`int1_loop` and `int2_loop` measure. Each step of 1/8 clock is solved
+exactly. The integrators clip at the OTA swing, the output at which the
+incremental gain has fallen 40 dB (`out_swing_v`), and they start from the
+drop that the input current leaves across each closed reset switch. Every
+main and compensating tap has its own signed weight and first-order line lag,
+and a tap's charge is integrated exactly wherever its edge falls in a step,
+so jitter is charge-exact. Clock jitter is one draw per falling edge, shared
+by every tap and Cd because all flops share that edge, and one per rising
+edge at the comparator. INT1's noise is an estimate, white plus 1/f fitted to
+`.noise` of `int1_noise`. The comparator has its measured offset and delay,
+and the shift register is `rtl/firdac_sr.sv` itself.
+
+The `model` bench (`benches/model.py`, `firdac/extract.py`) runs the block
+benches at its corner through the netlist that signoff hands it, with the
+extracted tap array, and writes every parameter with its source bench into
+`params.txt` in its run folder. Nothing comes from the loop script, so a
+wiring error in a block reaches the model. The planted fault that exchanges
+the compensating DAC's outputs turns every compensating weight and Cd's
+charge over, and the model's SNDR collapses (the `faults` check). The
+`agreement` bench runs the 160-clock transistor modulator and the model from
+the same reset at +0.5 FS and compares the windowed means, the first
+differing clock and y2 at the decisions up to it.
+
+`make model` extracts the parameters at typ and prints the model's figures,
+`make jitter` draws SNDR against rms jitter for the FIR loop and for the same
+modulator redesigned around a one-tap NRZ DAC with the same NTF:
+
+![SNDR against jitter](doc/jitter.png)
+
+| Jitter (rms), typ | FIR loop (dB) | NRZ loop (dB) |
+|---|---|---|
+| 0 | 84.5 | 85.0 |
+| 1 ns | 76.8 | 56.0 |
+| 2 ns | 71.5 | 50.3 |
+| 3 ns | 68.0 | 46.9 |
+
+The model runs 155,000 to 190,000 decisions a second on one core (200,000
+decisions with noise, 1 ns jitter and a tone in 1.05 to 1.29 s of user time,
+`build/model/firdac_model` fed the settings that `firdac.model.run_settings`
+writes, on an 8-core machine at a load of 0.3 to 1.3). One SNDR figure is
+the power mean of eight seeds of 2^16 decisions after 4,096 settling clocks,
+and the `model` bench takes about 3 minutes at a corner, most of it in the
+block benches.
+
+At +0.95 FS at typ (`signoff sim signoff/firdac.toml agreement --corner typ
+--at vin=0.95`), where y2 rails, the model's mean is within 0.0024 FS of the
+transistors', the bitstreams first differ at clock 114, and y2 agrees within
+44 mV RMS up to there.
+
+## Logic and flow
+
+`benches/firdac_sr_tb.sv` checks `rtl/firdac_sr.sv` in Verilator against a
+reference model of its own over 20,000 clocks with random bits and resets at
+random points (fixed seed, 132,657 comparisons of every output), and
+`benches/firdac_sr_reset.sv` drives every input unknown in Icarus, asserts
+reset and counts unknown outputs. `firdac/logic.py` runs both as the `logic`
+bench. `make synth` maps the register onto sg13g2_stdcell with Yosys
+(`read_slang`), 31 cells and 702 µm². `firdac/flow.py` runs the kit's stock
+OpenROAD flow (`flow/config.mk`) at 6.144 MHz with the slow and fast Liberty
+and a 5 % derate, on a 100 µm core, and prints the routed slack and
+violations. The worst hold path, 0.143 ns at the fast corner, is an output
+path through a timing-repair buffer. The planted fault that makes stage 7
+take stage 5's output fails the testbench with 357,314 mismatches.
+
 ## Tap array layout
 
 ![tap array layout](doc/tap_array.png)
@@ -211,18 +306,26 @@ make loop     # tap weights and delays, loop fit and SQNR over the RC span
 make gds      # draw the tap array into build/layout/tap_array.gds
 make layout   # draw and sign off the tap array
 make corners  # corners, mismatch and crossings, written to doc/corners.rst
+make model    # model parameters from the block benches at typ, and the model's figures
+make jitter   # SNDR against jitter, FIR and NRZ loops, on the typ parameters (doc/jitter.png)
+make logic    # shift register testbench and reset test
+make synth    # Yosys mapping onto sg13g2_stdcell
+make flow     # OpenROAD flow of the shift register, slow and fast corners
 make signoff  # every configuration in signoff/, whole
+make datasheet # doc/datasheet.rst and its plots, from the last make signoff, model and jitter
 ```
 
-`.ci/run` installs the Python packages of `requirements.txt`, builds the
-co-simulated shift register, runs `make test`, draws the tap array and runs
+`.ci/run` installs the Python packages of `requirements.txt` (and `patch` and
+`g++` from Debian where missing), builds the co-simulated shift register and
+the model, runs `make test`, draws the tap array and runs
 `signoff run` whole on `signoff/firdac.toml` and `signoff/tap_array.toml`,
 and prints `signoff/pending`.
 
 The project needs these tools on the machine: `signoff`, the project's
 sign-off command, ngspice 45 with XSPICE, KLU, `d_cosim` and its Icarus bridge
-(`ivlng`), Icarus Verilog, KLayout, GNU Make, Python 3 and the IHP SG13G2 PDK
-under `$PDK_ROOT`. Only a run that ends in `SIGNOFF PASS` is signed off.
+(`ivlng`), Icarus Verilog, Verilator 5, Yosys with `read_slang`, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, GNU Make, g++, Python 3 and
+the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run that ends in `SIGNOFF PASS` is signed off.
 While rows stand in `signoff/pending`, the verdict is `SIGNOFF OPEN`.
 
 ## Run time
@@ -243,8 +346,10 @@ modulator took 10 minutes and that of the tap array 3.5 minutes.
 | `spice/` | one block a file: `ota`, `ota2`, `int1`, `int2`, `comparator`, `bias`, `tap_array`, `comp_dac`, `shift_register`, and the top level `firdac` |
 | `layout/` | the tap array's klayout.db script and the script that renders `doc/tap_array.png` |
 | `rtl/` | the shift register `firdac_sr` and its co-simulation wrapper |
+| `model/` | the real-number model, one module a block, and its Verilator harness |
+| `flow/` | Yosys script, OpenROAD flow settings and constraints of the shift register |
 | `benches/` | one ngspice deck a bench, with post scripts, and the crossed corners for `make corners` |
-| `firdac/` | loop fit (`loop.py`), measurements (`measure.py`, `waveform.py`), corner runs (`corners.py`) |
+| `firdac/` | loop fit (`loop.py`), measurements (`measure.py`, `waveform.py`), corner runs (`corners.py`), model driver, parameter extraction and agreement (`model.py`, `extract.py`, `agreement.py`), jitter sweep, logic and flow benches, datasheet writer |
 | `tests/` | unit tests of the Python code and the bench measurements, and the planted faults |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
-| `doc/` | the design review table, the design failures, the corner record and the layout picture |
+| `doc/` | the datasheet and its plots (written by `make datasheet` and `make jitter`), the design review table, the design failures, the corner record and the layout picture |
