@@ -268,3 +268,69 @@ Scratch files outside the run folder
 Yosys caches Liberty files under ``$TMPDIR`` and the flow's image step
 creates ``XDG_RUNTIME_DIR``, so both wrote into /tmp. The flow script and
 ``make synth`` point both into their own output folder.
+
+Model step boundaries computed two ways
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The end of a model step was ``index*h + h`` in one place and ``(index+1)*h``
+in another, so with 12 steps a clock an edge on a boundary fell into
+different steps for the register and the taps, and one tap missed a whole
+clock. Both ends are now computed one way, and a 12-step test checks it.
+
+Clipping charge depended on the step size
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+While the output was clamped at the step ends, the linear step had already
+run it past the rail, so the node leak was wrong and y1 from reset moved by
+6 mV with the step size. The model now takes an exact step in rail mode, and
+8 and 64 steps a clock agree within 0.1 mV.
+
+Model noise never advanced
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+Verilator treated the random-number state, updated by a blocking assignment
+in ``always_ff``, as a local variable, so every step drew the same number.
+The generator is now a pure function and its state advances by a
+non-blocking assignment.
+
+Model messages in the sample stream
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+``$fatal`` printed on stdout, where the binary writes its samples. The
+harness now keeps stdout for samples and sends every message to stderr.
+
+Phase margin past 90 degrees
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+INT2's differential margin is 90.05 degrees at slow_cold, lifted by OTA2's
+compensation zero, and the model refused it because two poles cannot show
+it. The model now places the second pole from at most 89.5 degrees, which
+puts it far past the unity-gain frequency.
+
+A latched loop crashed the SNDR
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the compensating DAC cross-wired, the model's bitstream stuck and the
+SNDR measurement stopped on a never-toggling record, so the model bench
+crashed instead of failing its row. A stuck record carries no signal, and
+the model now reports it at a floor of -100 dB.
+
+Model clipped at the 3 dB range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first model clipped each integrator at ``out_range_v``, where the OTA's
+incremental gain is 3 dB down. From reset at +0.5 FS the transistors take y1
+to 0.97 V at fast_hot, but the model held it at 0.73 V, and y2 then differed
+by 114 mV RMS before the bitstreams parted. ``int1_loop`` and ``int2_loop``
+now also print ``out_swing_v``, where the gain is 40 dB down, and the model
+clips there.
+
+Model started its integrators at zero
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+During reset the input current flows through the closed reset switch, so
+C1 and C2 hold that current times the switch resistance at the release. The
+model started from zero, and y2 at the first decision was 41 mV low at
+slow_cold. ``model_passives`` now measures both switches, and the model
+starts each integrator from that drop.
+
+Ideal FIR loop 1.4 dB below the review at 1 ns of jitter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The ideal FIR loop gives 77.3 dB at 1 ns against the review's 78.7 dB. The
+compensating DAC shares the jittered falling edge, and its tap 0, which
+switches on every bit change, puts a charge error into INT2 comparable in
+band to the main DAC's (78.3 dB with the compensating taps held still). The
+model keeps the shared edge, because that is the circuit, and the test stays
+a listed expected failure. The locked 72 dB row holds by 4.5 dB.
