@@ -335,9 +335,12 @@ One 160-clock modulator run at typical with the extracted tap array
 315 s of CPU time and 18,890 time points on one thread, with `maxstep` at
 8 ns, gear integration and KLU. KLU is needed: the extracted array's
 coupling capacitors on the floating rppd body nodes make the default sparse
-solver about 30 times slower. The whole of `.ci/run` took 818 s of wall time
-on a clean clone on an 8-core machine, of which the sign-off of the
-modulator took 10 minutes and that of the tap array 3.5 minutes.
+solver about 30 times slower. The whole of `.ci/run` took 1,319 s of wall
+time on a clean clone on an 8-core machine. Of that, the modulator's
+configuration took 859 s for its rows (the `agreement` bench, which runs the
+block benches, the 160-clock transistor modulator and the model, is the
+longest at about 8 minutes a corner) and 164 s for its three faults, and the
+tap array's 158 s for its rows.
 
 ## Layout of the repository
 
