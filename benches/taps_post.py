@@ -10,7 +10,8 @@ import numpy as np
 # repository root, so the import also works when started from another folder
 sys.path.insert(1, str(Path(__file__).resolve().parent.parent))
 
-from firdac.measure import MeasurementError, fir_attenuation_db, largest, step_weight_and_delay  # noqa: E402
+from firdac.extract import main_taps  # noqa: E402
+from firdac.measure import MeasurementError, fir_attenuation_db, largest  # noqa: E402
 from firdac.waveform import read_values, read_wrdata  # noqa: E402
 
 VALUES_FILE = "taps_values.txt"
@@ -63,17 +64,11 @@ def on_resistance_ratios(strings, on_resistances):
 
 
 def tap_steps(trace, timing):
-    """Weight and delay of each tap; q[k] rises at the start of slot k+1 and
-    lowers the current into outp against outn by the tap's weight."""
-    slot, edge = timing["slot_s"], timing["edge_s"]
-    difference = trace["i(voutn)"] - trace["i(voutp)"]
-    weights, delays = [], []
-    for tap in range(TAPS):
-        start = (tap + 1) * slot
-        weight, delay = step_weight_and_delay(trace["time"], difference, start, start + slot, 0.2 * slot)
-        weights.append(weight)
-        delays.append(delay - 0.5 * edge)
-    return weights, delays
+    """Weight and delay of each tap. q[k] rises at the start of slot k+1 and
+    lowers the current into outp against outn by the tap's weight, so the
+    magnitudes are the signed steps of the model's extraction turned over."""
+    weights, delays = main_taps(trace, timing["slot_s"], timing["edge_s"])
+    return [-weight for weight in weights], delays
 
 
 def main():

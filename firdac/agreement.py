@@ -7,8 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from firdac.measure import CLOCKS, WINDOW, MeasurementError, as_levels, check_toggles, window_mean
-from firdac.waveform import read_wrdata, rising_edges
+from firdac.measure import CLOCKS, WINDOW, MeasurementError, as_levels, window_mean
+from firdac.waveform import clock_bits, read_wrdata
 
 VIN_FS = 0.5
 TRACE_COLUMNS = ["time", "v(clk)", "v(rst_n)", "v(dout)", "v(vdd)",
@@ -25,17 +25,7 @@ def transistor_record(trace, clocks=CLOCKS):
     rising edge, and y1 and y2 are taken at the edge itself, where the
     comparator decides."""
     time = trace["time"]
-    half = float(np.median(trace["v(vdd)"])) / 2
-    release = rising_edges(time, trace["v(rst_n)"], half)
-    if len(release) != 1:
-        raise MeasurementError(f"expected one reset release, found {len(release)}")
-    edges = rising_edges(time, trace["v(clk)"], half)
-    edges = edges[edges > release[0]]
-    if len(edges) < clocks + 1:
-        raise MeasurementError(f"only {max(len(edges) - 1, 0)} complete clocks after reset, expected {clocks}")
-    period = float(np.median(np.diff(edges)))
-    bits = (np.interp(edges[1:clocks + 1] - 0.05 * period, time, trace["v(dout)"]) > half).astype(int)
-    check_toggles(bits)
+    edges, bits = clock_bits(trace, clocks)
     decisions = edges[:clocks]
     y1 = np.interp(decisions, time, trace["v(xdut.y1p)"] - trace["v(xdut.y1n)"])
     y2 = np.interp(decisions, time, trace["v(xdut.y2p)"] - trace["v(xdut.y2n)"])

@@ -104,15 +104,13 @@ def supply_power(trace, inside):
     return total
 
 
-def modulator_figures(trace, clocks=CLOCKS, window=WINDOW):
-    """Figures of one modulator run from reset.
-
-    Clock n (n = 1..clocks) is the n-th rising edge after the reset release;
-    its bit is dout just before the next rising edge, after the shift register
+def clock_bits(trace, clocks=CLOCKS):
+    """Rising clock edges 1..clocks + 1 after the reset release and the bit of
+    clocks 1..clocks. Clock n is the n-th rising edge after the release; its
+    bit is dout just before the next rising edge, after the shift register
     took it on the falling edge between."""
     time = trace["time"]
-    vdd = float(np.median(trace["v(vdd)"]))
-    half = vdd / 2
+    half = float(np.median(trace["v(vdd)"])) / 2
     rst_release = rising_edges(time, trace["v(rst_n)"], half)
     if len(rst_release) != 1:
         raise MeasurementError(f"expected one reset release, found {len(rst_release)}")
@@ -121,10 +119,16 @@ def modulator_figures(trace, clocks=CLOCKS, window=WINDOW):
     if len(edges) < clocks + 1:
         raise MeasurementError(f"only {max(len(edges) - 1, 0)} complete clocks after reset, expected {clocks}")
     period = float(np.median(np.diff(edges)))
-    sample_times = edges[1:clocks + 1] - 0.05 * period
-    dout = np.interp(sample_times, time, trace["v(dout)"])
+    dout = np.interp(edges[1:clocks + 1] - 0.05 * period, time, trace["v(dout)"])
     bits = (dout > half).astype(int)
     check_toggles(bits)
+    return edges[:clocks + 1], bits
+
+
+def modulator_figures(trace, clocks=CLOCKS, window=WINDOW):
+    """Figures of one modulator run from reset, clocks counted as clock_bits counts them."""
+    time = trace["time"]
+    edges, bits = clock_bits(trace, clocks)
 
     vin_fs = float(np.median(trace["v(srcp)"] - trace["v(srcn)"])) / FULL_SCALE_V
     y1 = trace["v(xdut.y1p)"] - trace["v(xdut.y1n)"]
