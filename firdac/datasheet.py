@@ -11,12 +11,10 @@ from pathlib import Path
 
 import numpy as np
 
+from firdac.loop import FS_HZ, OSR
 from firdac.measure import MeasurementError
 from firdac.waveform import read_wrdata
 
-FS_HZ = 6.144e6
-OSR = 128
-FULL_SCALE_V = 0.8
 GENERATOR = "firdac/datasheet.py"
 
 

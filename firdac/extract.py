@@ -10,31 +10,17 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import nnls
 
+from firdac.loop import FS_HZ as CLOCK_HZ
 from firdac.measure import MeasurementError, step_weight_and_delay, window_average
+from firdac.model import COMP_TAPS, NAMES as PARAMETERS, TAPS as MAIN_TAPS
 from firdac.waveform import FULL_SCALE_V, read_values, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "firdac.toml"
 PARAMS_FILE = "params.txt"
-CLOCK_HZ = 6.144e6
-MAIN_TAPS = 12
-COMP_TAPS = 11
 
 # the kit's standard-cell library, whose cells signoff hands over in the netlist
 KIT_LIBRARIES = {"sg13g2_stdcell.spice"}
-
-PARAMETERS = (
-    "rin_ohm", "c1_f", "rff_ohm", "r2_ohm", "cff_f", "c2_f", "int1_reset_ohm", "int2_reset_ohm",
-    "int1_gain_db", "int1_ugb_hz", "int1_pm_deg", "int1_swing_v",
-    "int2_gain_db", "int2_ugb_hz", "int2_pm_deg", "int2_swing_v",
-    "int1_offset_v", "int1_noise_white_v2hz", "int1_noise_corner_hz",
-    "comparator_offset_v", "comparator_delay_s",
-    *(f"main_weight{k}_a" for k in range(MAIN_TAPS)),
-    *(f"main_delay{k}_s" for k in range(MAIN_TAPS)),
-    *(f"comp_weight{k}_a" for k in range(COMP_TAPS)),
-    *(f"comp_delay{k}_s" for k in range(COMP_TAPS)),
-    "cd_charge_c", "cd_delay_s", "clock_hz", "full_scale_v",
-)
 
 
 # deck rewriting
