@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from firdac.loop import FS_HZ, OSR
-from firdac.measure import MeasurementError
+from firdac.measure import MeasurementError, periodic_hann
 from firdac.waveform import read_wrdata
 
 GENERATOR = "firdac/datasheet.py"
@@ -160,7 +160,7 @@ def spectrum_db(bits):
     """Output spectrum in dBFS per bin, Hann window, a full-scale sine at 0 dB."""
     levels = 2.0 * np.asarray(bits, float) - 1.0
     count = len(levels)
-    window = np.hanning(count)
+    window = periodic_hann(count)
     spectrum = np.abs(np.fft.rfft((levels - levels.mean()) * window)) / (np.sum(window) / 2)
     frequency = np.arange(len(spectrum)) * FS_HZ / count
     return frequency, 20 * np.log10(np.maximum(spectrum, 1e-12))

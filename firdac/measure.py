@@ -70,6 +70,12 @@ def coherent_cycles(count, sample_rate, target_hz):
     return max(cycles, 1)
 
 
+def periodic_hann(count):
+    """Hann window of period `count`. numpy.hanning is the symmetric window, whose
+    leakage reads a clean coherent tone on 2048 points as about 74 dB."""
+    return 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
+
+
 def sndr_db(samples, cycles, osr, signal_bins=1, dc_bins=2):
     """SNDR of a coherent tone at bin `cycles`, in the band up to count/(2 osr).
     A Hann window keeps shaped out-of-band noise from leaking into the band."""
@@ -80,14 +86,15 @@ def sndr_db(samples, cycles, osr, signal_bins=1, dc_bins=2):
     if not np.all(np.isfinite(samples)):
         raise MeasurementError("record holds non-finite samples")
     band = count // (2 * osr)
-    if not dc_bins < cycles - signal_bins and cycles + signal_bins < band:
+    if not (dc_bins < cycles - signal_bins and cycles + signal_bins < band):
         raise MeasurementError("tone is not inside the band")
-    window = np.hanning(count)
+    window = periodic_hann(count)
     spectrum = np.abs(np.fft.rfft((samples - samples.mean()) * window)) ** 2
     signal_slice = slice(cycles - signal_bins, cycles + signal_bins + 1)
     signal = spectrum[signal_slice].sum()
-    in_band = spectrum[dc_bins + 1:band + 1].sum()
-    noise = in_band - signal
+    in_band = spectrum[dc_bins + 1:band + 1].copy()
+    in_band[signal_slice.start - dc_bins - 1:signal_slice.stop - dc_bins - 1] = 0.0
+    noise = in_band.sum()
     if noise <= 0 or signal <= 0:
         raise MeasurementError("no signal or no noise in the band")
     return 10 * math.log10(signal / noise)

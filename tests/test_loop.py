@@ -107,7 +107,7 @@ def test_zero_delays_give_the_half_clock_loop_exactly(gain):
 
 def test_zero_delays_keep_the_nominal_sqnr():
     _, _, model, _ = loop.design()
-    assert loop.sqnr(model) == pytest.approx(86.29, abs=0.005)
+    assert loop.sqnr(model) == pytest.approx(86.37, abs=0.005)
 
 
 def test_sqnr_over_phases_is_the_power_mean_of_its_records():

@@ -104,6 +104,38 @@ def test_sndr_of_tone_with_known_noise():
     assert result == pytest.approx(expected_db, abs=0.5)
 
 
+def test_clean_coherent_tone_on_2048_points_reads_above_100_db():
+    # a symmetric Hann window reads this record as about 74 dB
+    count, osr = 2048, 4
+    cycles = measure.coherent_cycles(count, 192e3, 997.0)
+    signal = 0.7 * np.sin(2 * np.pi * cycles * np.arange(count) / count + 0.3)
+    assert measure.sndr_db(signal, cycles, osr) > 100
+
+
+def test_tone_with_flat_noise_of_known_sndr_on_2048_points():
+    count, osr, amplitude, expected_db = 2048, 4, 0.7, 70.0
+    cycles = measure.coherent_cycles(count, 192e3, 997.0)
+    band = count // (2 * osr)
+
+    # equal power in every in-band bin that the measurement counts as noise
+    bins = [k for k in range(3, band + 1) if abs(k - cycles) > 1]
+    noise_power = (amplitude ** 2 / 2) / 10 ** (expected_db / 10)
+    phases = np.random.default_rng(5).uniform(0, 2 * np.pi, len(bins))
+    spectrum = np.zeros(count // 2 + 1, complex)
+    spectrum[bins] = np.sqrt(noise_power / len(bins)) * count / np.sqrt(2) * np.exp(1j * phases)
+    noise = np.fft.irfft(spectrum, count)
+    assert np.mean(noise ** 2) == pytest.approx(noise_power, rel=1e-9)
+
+    signal = amplitude * np.sin(2 * np.pi * cycles * np.arange(count) / count)
+    assert measure.sndr_db(signal + noise, cycles, osr) == pytest.approx(expected_db, abs=0.3)
+
+
+def test_periodic_hann_has_the_period_of_the_record():
+    window = measure.periodic_hann(8)
+    assert window[0] == 0 and window[4] == pytest.approx(1.0)
+    assert window[1] == pytest.approx(window[7]) and window[-1] > 0
+
+
 def test_sndr_counts_a_harmonic_as_distortion():
     count, osr = 1 << 16, 128
     cycles = measure.coherent_cycles(count, 6.144e6, 997.0)
