@@ -11,6 +11,10 @@ RTL := rtl/firdac_sr.sv rtl/firdac_sr_cosim.sv
 
 .PHONY: all cosim test signoff typ loop corners gds layout logic synth flow model-bin model jitter datasheet clean
 
+# drawn blocks: one klayout.db script each in layout/, drawn into build/layout/
+DRAWN := $(filter-out render,$(basename $(notdir $(wildcard layout/*.py))))
+GDS := $(DRAWN:%=build/layout/%.gds)
+
 all: cosim
 
 # shift register for d_cosim
@@ -20,7 +24,7 @@ $(COSIM): $(RTL)
 
 cosim: $(COSIM)
 
-test: cosim model-bin
+test: cosim model-bin gds
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, each run whole even when another fails
@@ -30,13 +34,13 @@ signoff: cosim gds model-bin
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # whole modulator on transistors at typical, +0.5 FS and -0.5 FS
-typ: cosim
+typ: cosim gds
 	$(SIGNOFF) sim $(CONFIG) modulator --corner typ --at vin=0.5,-0.5
 
 # tap weights and line delays at typical, then the loop with those delays
 LOOP_RUNS := build/loop
 
-loop:
+loop: gds
 	$(SIGNOFF) sim $(CONFIG) taps --corner typ --samples 0 --out $(LOOP_RUNS)/taps -j 2
 	$(SIGNOFF) sim $(CONFIG) comp_dac --corner typ --out $(LOOP_RUNS)/comp_dac -j 2
 	SIGNOFF_DIR=$(LOOP_RUNS)/taps/spec/taps/typ $(PYTHON) benches/taps_post.py > $(LOOP_RUNS)/taps.txt
@@ -47,13 +51,16 @@ loop:
 corners: cosim gds
 	$(PYTHON) -m firdac.corners
 
-# tap array: draw only, or draw and sign off
-gds:
-	mkdir -p build/layout
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/tap_array.py -rd output=build/layout/tap_array.gds
+# drawn blocks: draw only, or draw and sign off each. Always redrawn (seconds), so that a
+# patched script in a copy of the project never leaves an older drawing in place.
+build/layout/%.gds: layout/%.py FORCE
+	mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r $< -rd output=$@
+
+gds: $(GDS)
 
 layout: gds
-	$(SIGNOFF) run signoff/tap_array.toml -j $(JOBS)
+	@status=0; for block in $(DRAWN); do $(SIGNOFF) run signoff/$$block.toml -j $(JOBS) || status=1; done; exit $$status
 
 # shift register: self-checking bench and reset test, synthesis, OpenROAD flow
 logic:
@@ -98,6 +105,8 @@ model: cosim gds model-bin
 # doc/datasheet.rst and its plots, from the last make signoff, make model and make jitter
 datasheet: model-bin
 	$(PYTHON) -m firdac.datasheet --params $(MODEL_PARAMS) --jitter $(MODEL_DIR)/jitter.csv --commit $$(git rev-parse --short HEAD)
+
+FORCE:
 
 clean:
 	rm -rf build
