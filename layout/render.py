@@ -1,5 +1,5 @@
-# Generates doc/tap_array.png from build/layout/tap_array.gds.
-# klayout -zz -r layout/render.py -rd gds=build/layout/tap_array.gds -rd png=doc/tap_array.png
+# Generates a layout picture for the docs, such as doc/tap_array.png from build/layout/tap_array.gds.
+# klayout -zz -r layout/render.py -rd gds=build/layout/tap_array.gds -rd png=doc/tap_array.png [-rd width=2400 -rd height=840]
 
 import os
 
@@ -26,4 +26,5 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.zoom_fit()
-view.save_image_with_options(png, 2400, 840, 0, 0, 0, db.DBox(), False)  # noqa: F821
+size = [int(globals().get(name, default)) for name, default in (("width", 2400), ("height", 840))]
+view.save_image_with_options(png, size[0], size[1], 0, 0, 0, db.DBox(), False)  # noqa: F821
