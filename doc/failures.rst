@@ -16,8 +16,13 @@ OTA outputs stuck near ground with reset closed
 -----------------------------------------------
 With the reset switch closed, the OTA has a second stable state with both
 outputs near 0 V, and a DC solve landed in it. A small detector in each OTA
-now pulls the first-stage outputs out of that state. Forced low and high
-starts recover at every corner.
+now pulls the first-stage outputs out of that state. The ``startup`` bench
+keeps the case: it holds both outputs of both integrators at 0 V and then at
+vdd for the operating point, releases them with reset closed and prints the
+time until they stay within 50 mV of vcm. The slowest start was 1.40 us (INT1
+from high at typ, ``signoff sim signoff/firdac.toml startup`` at typ,
+slow_cold, fast_hot and the two crossings). With the detector's inverter cut
+in a copy of that run, no integrator recovered and no time was printed.
 
 Tap inverter too slow at slow_cold
 ----------------------------------
