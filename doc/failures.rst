@@ -339,3 +339,30 @@ switches on every bit change, puts a charge error into INT2 comparable in
 band to the main DAC's (78.3 dB with the compensating taps held still). The
 model keeps the shared edge, because that is the circuit, and the test stays
 a listed expected failure. The locked 72 dB row holds by 4.5 dB.
+
+Outermost taps early in the drawn array
+---------------------------------------
+Each link track between a string's halves coupled about 33 fF to the tracks
+of its neighbours, while the two outermost tracks saw a vss guard instead. The
+taps with those tracks arrived 2.2 to 2.9 ns early at every corner, and with
+the measured delays the FIR nulls were only 49.7 dB deep. A vss shield now
+runs between every pair of tracks at a 2 um pitch. With the shields in place
+the outermost links still carried 9 fF more than the inner ones, because
+each link's Metal2 climbed only to its own track, and their taps ran 1.3 ns
+late (57.2 dB). Every climb now runs up to the highest track, the delays at
+typ lie between 21.5 and 21.8 ns, and the timed nulls are 63.5 dB deep at
+worst over 20 samples at every corner (``signoff run
+signoff/tap_array.toml``, slow_cold sample 13).
+
+Fill blockage and Magic's extraction
+------------------------------------
+The kit's fill blockage layers (x/23) were first drawn over the whole row and
+its tracks. Magic reads them as obstruction types. Activ's blockage takes the
+plane of the rppd body, so LVS found no resistor at all, and each metal's
+blockage fills the gaps between wires, so the extraction lost their sidewall
+capacitance (1.8 pF of wiring capacitance fell to 0.3 pF, and the timed
+attenuation read high). Only the GatPoly blockage is drawn now, which costs
+the extraction 64 fF of coupling between neighbouring resistor bodies, 2 % of
+the body capacitance that Magic leaves on floating nodes. Activ fill keeps
+1.1 um from poly, so none lands between the units, but metal fill over the
+tracks is not blocked.

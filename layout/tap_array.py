@@ -5,20 +5,22 @@ import klayout.db as db
 TAPS = 12
 HALF = 6                        # units in each half of a string
 PITCH = 1.4                     # keeps neighbouring SalBlock 0.5 um apart (Sal.b)
-ROW = 2 * TAPS * 2 * HALF + 2   # every unit and a dummy at each end
+DUMMIES = 2                     # at each end of the row
+ROW = 2 * TAPS * 2 * HALF + 2 * DUMMIES
 UNIT_LENGTH = 98.19
 
 # floorplan heights (um), resistor bodies from y = 0 up
 HEAD_BOTTOM = -0.28             # centres of the unit heads' Metal1
 HEAD_TOP = UNIT_LENGTH + 0.28
 OUT_RAIL = {"p": 99.5, "n": 101.0}
-GUARD_LOW = 103.0
-TRACK_BASE = 103.8
-TRACK_PITCH = 0.8
-GUARD_HIGH = TRACK_BASE + TRACK_PITCH * 2 * TAPS
+TRACK_BASE = 104.0
+TRACK_PITCH = 2.0               # a link track and a vss shield, 0.75 um apart
+TOP_TRACK = TRACK_BASE + TRACK_PITCH * (2 * TAPS - 1)
+SHIELDS = [TRACK_BASE + TRACK_PITCH * (k - 0.5) for k in range(2 * TAPS + 1)]
 RAIL = {"vdd": (-6.7, 1.0), "vrefp": (-9.2, 2.0), "vrefn": (-16.5, 2.0), "vss": (-18.5, 1.0)}
 NMOS_Y = -14.0                  # the PMOS stands 2.3 um above it
 PORT_Y = -19.5
+RING = (-22.0, SHIELDS[-1] + 2.0)   # substrate ring, bottom and top centre lines
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -30,10 +32,17 @@ layers = {
     for name, (number, datatype) in {
         "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
         "m1": (8, 0), "m1pin": (8, 2),
-        "via1": (19, 0), "m2": (10, 0), "m2pin": (10, 2), "m2text": (10, 25),
-        "via2": (29, 0), "m3": (30, 0), "m3pin": (30, 2),
+        "m1text": (8, 25), "via1": (19, 0), "m2": (10, 0), "m2pin": (10, 2), "m2text": (10, 25),
+        "via2": (29, 0), "m3": (30, 0), "m3pin": (30, 2), "m3text": (30, 25),
     }.items()
 }
+
+# fill blockage, so that no fill lands between the units or among the tracks
+# Fill blockage on GatPoly alone. Magic reads the other blockage layers as
+# obstruction types: Activ's replaces the rppd bodies, so the resistors vanish
+# from the extraction, and each metal's fills the gaps between wires, so their
+# sidewall capacitance is lost.
+NO_FILL_POLY = layout.layer(5, 23)
 
 
 def box(layer, x1, y1, x2, y2):
@@ -54,8 +63,10 @@ def wire2(x, y1, y2):
 
 
 def pin(layer, net, x1, y1, x2, y2):
+    """A port: pin shape and label, and the label on the text layer too, which the kit's LVS deck reads."""
     box(layer + "pin", x1, y1, x2, y2)
-    top.shapes(layers[layer + "pin"]).insert(db.DText(net, db.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
+    for purpose in ("pin", "text"):
+        top.shapes(layers[layer + purpose]).insert(db.DText(net, db.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
 
 
 def rail_centre(net):
@@ -134,7 +145,7 @@ last = ROW - 1
 for tap in range(TAPS):
     for side_index, side in enumerate("pn"):
         group = 2 * tap + side_index
-        left = [1 + HALF * group + j for j in range(HALF)]
+        left = [DUMMIES + HALF * group + j for j in range(HALF)]
         right = [last - position for position in reversed(left)]
 
         # drive, left half outside in, right half inside out
@@ -144,17 +155,22 @@ for tap in range(TAPS):
 
         # Link the halves on Metal3 above the output rails. Inner strings take
         # the lower tracks, so no link wire crosses another string's track.
-        # Every track runs the full width of the outermost link, because the
-        # link's capacitance sits at the middle of its string and delays the
-        # tap by about 150 kOhm times that capacitance; at their own lengths
-        # the taps differed by up to 17 ns, which filled the FIR nulls to -40 dB.
+        # Every track runs the full width of the outermost link between two
+        # vss shields, because the link's capacitance sits at the middle of
+        # its string and delays the tap by about 150 kOhm times that
+        # capacitance. At their own lengths the taps differed by up to 17 ns,
+        # and with neighbouring tracks unshielded the outermost two, which
+        # alone saw vss, ran 2.2 to 2.9 ns early.
         track = TRACK_BASE + TRACK_PITCH * (2 * TAPS - 1 - group)
+        # Both climbs run up to the highest track whatever the string's own
+        # track, so every link carries the same Metal2; at their own lengths
+        # the outermost links carried 9 fF more and their taps ran 1.3 ns late.
         via("via1", centre(left[-1]), HEAD_BOTTOM)
-        wire2(centre(left[-1]), HEAD_BOTTOM, track)
+        wire2(centre(left[-1]), HEAD_BOTTOM, TOP_TRACK)
         via("via2", centre(left[-1]), track)
-        box("m3", centre(HALF) - 0.16, track - 0.15, centre(last - HALF) + 0.16, track + 0.15)
+        box("m3", centre(DUMMIES + HALF - 1) - 0.16, track - 0.15, centre(last - DUMMIES - HALF + 1) + 0.16, track + 0.15)
         via("via2", centre(right[0]), track)
-        wire2(centre(right[0]), HEAD_TOP, track)
+        wire2(centre(right[0]), HEAD_TOP, TOP_TRACK)
         via("via1", centre(right[0]), HEAD_TOP)
 
         # string end to its output rail
@@ -163,20 +179,23 @@ for tap in range(TAPS):
         wire2(centre(right[-1]), HEAD_TOP, rail)
         via("via2", centre(right[-1]), rail)
 
-# Dummies, both heads on vss. Their vss wires also carry two guard tracks on
-# vss, one below the lowest link and one above the highest. Without them the
-# outermost links coupled straight into the output rails and their taps ran
-# 4 to 7 ns early.
-for position in (0, last):
-    place(unit, unit_x(position), 0)
-    via("via1", centre(position), HEAD_TOP)
-    via("via1", centre(position), HEAD_BOTTOM)
-    via("via1", centre(position), rail_centre("vss"))
-    wire2(centre(position), rail_centre("vss"), GUARD_HIGH)
-    for guard in (GUARD_LOW, GUARD_HIGH):
-        via("via2", centre(position), guard)
-for guard in (GUARD_LOW, GUARD_HIGH):
-    box("m3", centre(0) - 0.16, guard - 0.15, centre(last) + 0.16, guard + 0.15)
+# Two dummies at each end, all heads on vss. The outer dummies' vss wires
+# also carry the shields, one on each side of every link track. Without the
+# outermost shields the outermost links coupled straight into the output
+# rails and their taps ran 4 to 7 ns early.
+for outer, inner in ((0, 1), (last, last - 1)):
+    for position in (outer, inner):
+        place(unit, unit_x(position), 0)
+    for y in (HEAD_TOP, HEAD_BOTTOM):
+        low, high = sorted((outer, inner))
+        box("m1", unit_x(low) + 0.02, y - 0.15, unit_x(high) + 0.48, y + 0.15)
+        via("via1", centre(outer), y)
+    via("via1", centre(outer), rail_centre("vss"))
+    wire2(centre(outer), rail_centre("vss"), SHIELDS[-1])
+    for shield in SHIELDS:
+        via("via2", centre(outer), shield)
+for shield in SHIELDS:
+    box("m3", centre(0) - 0.16, shield - 0.1, centre(last) + 0.16, shield + 0.1)
 
 # rails along the row
 row_left = unit_x(0) - 0.2
@@ -189,7 +208,33 @@ for side, bottom in OUT_RAIL.items():
     pin("m3", f"out{side}", row_left, bottom, row_left + 1.0, bottom + 1.0)
 
 # one n-well under every PMOS and n-tap
-box("nwell", centre(1) - 1.0, NMOS_Y + 1.99, centre(1 + HALF * (2 * TAPS - 1)) + 4.5, RAIL["vdd"][0] + 1.5)
+box("nwell", centre(DUMMIES) - 1.0, NMOS_Y + 1.99, centre(DUMMIES + HALF * (2 * TAPS - 1)) + 4.5, RAIL["vdd"][0] + 1.5)
+
+# Substrate ring on vss, strips of p-tap under a Metal1 ring, joined to the
+# vss rail at both ends. The side strips stop short of the others, so that no
+# two contact rows meet at a corner.
+ring_left, ring_right = row_left - 2.0, row_right + 2.0
+ring_bottom, ring_top = RING
+for y in (ring_bottom, ring_top):
+    strip = pcell("ptap1", w="1u", l=f"{ring_right - ring_left + 1.0:.2f}u")
+    top.insert(db.DCellInstArray(strip.cell_index(), db.DTrans(1, False, ring_right + 0.5, y - 0.5)))
+for x in (ring_left, ring_right):
+    strip = pcell("ptap1", w="1u", l=f"{ring_top - ring_bottom - 2.0:.2f}u")
+    place(strip, x - 0.5, ring_bottom + 1.0)
+for y in (ring_bottom, ring_top):
+    box("m1", ring_left - 0.5, y - 0.5, ring_right + 0.5, y + 0.5)
+for x in (ring_left, ring_right):
+    box("m1", x - 0.5, ring_bottom, x + 0.5, ring_top)
+bottom, width = RAIL["vss"]
+box("m1", ring_left, bottom, row_left, bottom + width)
+box("m1", row_right, bottom, ring_right, bottom + width)
+
+# Poly fill blockage over the resistor row and its tracks, at most 400 um
+# wide, so it is split at the centre, where no fill fits between the units.
+blocked = db.DBox(row_left - 0.5, HEAD_BOTTOM - 1.0, row_right + 0.5, SHIELDS[-1] + 0.5)
+middle = blocked.center().x
+top.shapes(NO_FILL_POLY).insert(db.DBox(blocked.left, blocked.bottom, middle - 0.5, blocked.top))
+top.shapes(NO_FILL_POLY).insert(db.DBox(middle + 0.5, blocked.bottom, blocked.right, blocked.top))
 
 options = db.SaveLayoutOptions()
 options.gds2_write_timestamps = False
