@@ -143,3 +143,20 @@ def test_exchanged_halves_are_found(tmp_path):
 def test_a_missing_drawing_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         Drawing(tmp_path / "none.gds")
+
+
+def test_poly_fill_blockage_covers_every_unit_and_track():
+    drawing = Drawing(DRAWN)
+    blocked = db.Region(drawing.top.begin_shapes_rec(drawing.layout.layer(5, 23)))
+    units = db.Region()
+    for instance in drawing.top.each_inst():
+        if instance.cell.name.startswith("rppd"):
+            units.insert(instance.bbox())
+    metal3 = db.Region(drawing.top.begin_shapes_rec(drawing.layout.layer(*CONDUCTORS["m3"])))
+    row = units.bbox()
+    tracks = metal3 & db.Region(db.Box(row.left, row.top, row.right, metal3.bbox().top))
+    assert not units.is_empty() and not tracks.is_empty()
+
+    # the blockage is split once at the centre, where no fill fits
+    assert (units - blocked).area() < 0.01 * units.area()
+    assert (tracks - blocked).area() < 0.01 * tracks.area()
