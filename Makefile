@@ -27,11 +27,24 @@ cosim: $(COSIM)
 test: cosim model-bin gds
 	$(PYTHON) -m pytest -q tests
 
-# every configuration in signoff/, each run whole even when another fails
+# Every configuration in signoff/, side by side and each whole even when another fails.
+# The modulator's configuration sets the wall time, so it gets the cores and the
+# drawn blocks' short runs take two each beside it.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAIN_JOBS ?= $(shell nproc)
+SIDE_JOBS ?= 2
 
 signoff: cosim gds model-bin
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs
+	@pids=""; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); jobs=$(SIDE_JOBS); [ $$name = firdac ] && jobs=$(MAIN_JOBS); \
+		( start=$$(date +%s); $(SIGNOFF) run $$config -j $$jobs; code=$$?; \
+		  echo "signoff run $$config: exit $$code after $$(( $$(date +%s) - start )) s"; exit $$code ) \
+			> build/logs/signoff-$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/signoff-$$(basename $$config .toml).log; echo; done; \
+	exit $$status
 
 # whole modulator on transistors at typical, +0.5 FS and -0.5 FS
 typ: cosim gds

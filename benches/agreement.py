@@ -1,4 +1,4 @@
-"""Agreement bench: the model and the transistor modulator from the same reset at +0.5 FS."""
+"""Agreement bench: the model and the transistor modulator from the same reset, at +0.5 FS or the level asked."""
 
 import os
 import sys
@@ -43,7 +43,8 @@ def main():
                  transistors["y2"])
 
     try:
-        record = model.run(model.read_params(params_path), CLOCKS, vin_fs=vin_fs, from_reset=True)
+        # without noise, as the transistor transient has none
+        record = model.run(model.read_params(params_path), CLOCKS, vin_fs=vin_fs, noise=False, from_reset=True)
         write_record(extraction.folder / "model_record.txt", record.bits, record.y1, record.y2)
         figures = agreement_figures(record, transistors)
     except (MeasurementError, model.ModelError, ValueError) as error:

@@ -3,6 +3,7 @@
 
 .param vin=0.5
 .param tclk=162.7604n
+.param full_scale=0.8
 
 * supplies and references
 Vdd vdd 0 {vdd}
@@ -11,9 +12,9 @@ Vrefn vrefn 0 {vrefn}
 Vcm vcm 0 {vcm}
 Ibias vdd ibias 10u
 
-* differential input on vcm, 0.8 V peak is full scale, 100 Ohm source each side
-Vinp srcp 0 {vcm + 0.4*vin}
-Vinn srcn 0 {vcm - 0.4*vin}
+* differential input on vcm, full_scale is the differential peak, 100 Ohm source each side
+Vinp srcp 0 {vcm + full_scale/2*vin}
+Vinn srcn 0 {vcm - full_scale/2*vin}
 Rsp srcp inp 100
 Rsn srcn inn 100
 

@@ -11,6 +11,11 @@ from firdac.measure import CLOCKS, WINDOW, MeasurementError, as_levels, window_m
 from firdac.waveform import clock_bits, read_wrdata
 
 VIN_FS = 0.5
+
+# A differing decision counts only where both loops' y2 lies more than this
+# many times the y2 RMS difference from zero; nearer than that, the two
+# decisions part on the loops' own small disagreement.
+MARGIN_FACTOR = 3.0
 TRACE_COLUMNS = ["time", "v(clk)", "v(rst_n)", "v(dout)", "v(vdd)",
                  "v(xdut.y1p)", "v(xdut.y1n)", "v(xdut.y2p)", "v(xdut.y2n)"]
 
@@ -94,11 +99,37 @@ def y2_rms_difference_v(first, second, until, clocks=CLOCKS):
     return float(np.sqrt(np.mean(difference ** 2)))
 
 
+def first_clear_difference_clock(first, second, y2_first, y2_second, margin_v, clocks=CLOCKS):
+    """First clock (from 1) at which the bitstreams differ while neither loop's
+    y2 lies within margin_v of zero; clocks + 1 if none does."""
+    first, second = paired_bits(first, second, clocks)
+    y2 = []
+    for samples in (y2_first, y2_second):
+        samples = np.asarray(samples, float)
+        if samples.shape != (clocks,) or not np.all(np.isfinite(samples)):
+            raise MeasurementError(f"y2 must hold {clocks} finite samples")
+        y2.append(samples)
+    if not margin_v >= 0:
+        raise MeasurementError(f"margin {margin_v} V is not a voltage")
+    clear = (first != second) & (np.abs(y2[0]) > margin_v) & (np.abs(y2[1]) > margin_v)
+    counted = np.nonzero(clear)[0]
+    return int(counted[0] + 1) if len(counted) else clocks + 1
+
+
 def agreement_figures(record, transistors, clocks=CLOCKS, window=WINDOW):
-    """The agreement bench's figures from a model record and a transistor record."""
-    first = first_difference_clock(record.bits, transistors["bits"], clocks)
+    """The agreement bench's figures from a model record and a transistor record.
+
+    y2 is compared up to the first clock at which the bits differ at all, and
+    that RMS difference sets the margin within which a differing decision is
+    taken as a near-zero tie rather than a disagreement of the loops."""
+    first_any = first_difference_clock(record.bits, transistors["bits"], clocks)
+    y2_rms = y2_rms_difference_v(record.y2, transistors["y2"], first_any, clocks)
+    margin = MARGIN_FACTOR * y2_rms
     return {
         "mean_difference_fs": mean_difference_fs(record.bits, transistors["bits"], clocks, window),
-        "first_difference_clock": first,
-        "y2_rms_difference_v": y2_rms_difference_v(record.y2, transistors["y2"], first, clocks),
+        "first_any_difference_clock": first_any,
+        "y2_rms_difference_v": y2_rms,
+        "y2_margin_v": margin,
+        "first_difference_clock": first_clear_difference_clock(record.bits, transistors["bits"], record.y2,
+                                                               transistors["y2"], margin, clocks),
     }

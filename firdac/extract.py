@@ -10,10 +10,9 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import nnls
 
-from firdac.loop import FS_HZ as CLOCK_HZ
 from firdac.measure import MeasurementError, step_weight_and_delay, window_average
 from firdac.model import COMP_TAPS, NAMES as PARAMETERS, TAPS as MAIN_TAPS
-from firdac.waveform import FULL_SCALE_V, read_values, read_wrdata
+from firdac.waveform import read_values, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "firdac.toml"
@@ -423,6 +422,15 @@ class Extraction:
         return ("comp_dac", "signed steps as for the main taps; Cd's charge from its signed admittance "
                 "at 10 kHz and the drivers' swing, its lag at 5 MHz", values)
 
+    def modulator(self):
+        """Clock and full scale as the modulator bench applies them, read from its deck."""
+        text = self.bench_text("modulator")
+        period, full_scale = deck_param(text, "tclk"), deck_param(text, "full_scale")
+        if not period > 0 or not full_scale > 0:
+            raise MeasurementError(f"modulator deck sets tclk = {period:g} and full_scale = {full_scale:g}")
+        return ("modulator", ".param tclk and full_scale of its deck, not simulated",
+                {"clock_hz": 1.0 / period, "full_scale_v": full_scale})
+
     def run(self):
         """Every group of parameters, written to params.txt; returns its path."""
         passives = self.passives()
@@ -435,8 +443,7 @@ class Extraction:
             self.comparator(),
             self.taps(passives[2]["rin_ohm"]),
             self.comp_dac(),
-            ("modulator", "clock and full scale of the modulator bench",
-             {"clock_hz": CLOCK_HZ, "full_scale_v": FULL_SCALE_V}),
+            self.modulator(),
         ]
         path = self.folder / PARAMS_FILE
         write_params(path, groups)

@@ -119,16 +119,66 @@ def test_y2_comparison_refuses_short_or_non_finite_records():
             agreement.y2_rms_difference_v(good, good, until)
 
 
+def test_first_clear_difference_skips_near_zero_ties_in_both_orders():
+    other = ALTERNATING.copy()
+    other[[40, 90]] = 1 - other[[40, 90]]
+    y2 = np.full(160, 0.2)
+    near = y2.copy()
+    near[40] = 0.01
+    assert agreement.first_clear_difference_clock(other, ALTERNATING, y2, y2, 0.03) == 41
+    assert agreement.first_clear_difference_clock(other, ALTERNATING, near, y2, 0.03) == 91
+    assert agreement.first_clear_difference_clock(ALTERNATING, other, y2, near, 0.03) == 91
+    assert agreement.first_clear_difference_clock(ALTERNATING, ALTERNATING, near, near, 0.03) == 161
+
+
+def test_first_clear_difference_margin_is_a_bound_on_either_side():
+    other = ALTERNATING.copy()
+    other[40] = 1 - other[40]
+    y2 = np.full(160, 0.2)
+    for value, expected in ((0.025, 161), (-0.025, 161), (0.035, 41), (-0.035, 41)):
+        tied = y2.copy()
+        tied[40] = value
+        assert agreement.first_clear_difference_clock(other, ALTERNATING, tied, y2, 0.03) == expected
+        assert agreement.first_clear_difference_clock(ALTERNATING, other, y2, tied, 0.03) == expected
+    # half the margin counts the same decision
+    tied = y2.copy()
+    tied[40] = 0.025
+    assert agreement.first_clear_difference_clock(other, ALTERNATING, tied, y2, 0.015) == 41
+
+
+def test_first_clear_difference_refuses_garbled_records():
+    y2 = np.full(160, 0.2)
+    with pytest.raises(MeasurementError):
+        agreement.first_clear_difference_clock(ALTERNATING, ALTERNATING, y2[:150], y2, 0.03)
+    with pytest.raises(MeasurementError):
+        agreement.first_clear_difference_clock(ALTERNATING, ALTERNATING, y2, np.where(y2 > 0, np.nan, 0), 0.03)
+    with pytest.raises(MeasurementError):
+        agreement.first_clear_difference_clock(ALTERNATING, ALTERNATING, y2, y2, -0.01)
+    with pytest.raises(MeasurementError):
+        agreement.first_clear_difference_clock(ALTERNATING[:150], ALTERNATING, y2, y2, 0.03)
+
+
 def test_agreement_figures_compare_a_model_record_with_the_transistors():
     bits = known_bits()
-    transistors = {"bits": bits, "y2": np.zeros(160)}
+    swing = np.where(np.arange(160) % 2 == 0, 0.3, -0.3)
+    transistors = {"bits": bits, "y2": swing}
     model_bits = bits.copy()
     model_bits[100] = 1 - model_bits[100]
-    y2 = np.where(np.arange(160) < 101, -0.03, 1.0)
+    y2 = np.where(np.arange(160) < 101, swing - 0.03, 1.0)
     record = SimpleNamespace(bits=model_bits, y1=np.zeros(160), y2=y2)
     figures = agreement.agreement_figures(record, transistors)
+    assert figures["first_any_difference_clock"] == 101
     assert figures["first_difference_clock"] == 101
     assert figures["mean_difference_fs"] == pytest.approx(2 * 60 / 4160, rel=1e-9)
     assert figures["y2_rms_difference_v"] == pytest.approx(0.03)
+    assert figures["y2_margin_v"] == pytest.approx(agreement.MARGIN_FACTOR * 0.03)
+
+    # the same flip on a decision near zero in the transistor run is a tie
+    tied = dict(transistors, y2=np.where(np.arange(160) == 100, 0.05, swing))
+    record.y2 = np.where(np.arange(160) == 100, 0.02, y2)
+    figures = agreement.agreement_figures(record, tied)
+    assert figures["first_any_difference_clock"] == 101
+    assert figures["first_difference_clock"] == 161
+
     with pytest.raises(MeasurementError):
         agreement.agreement_figures(SimpleNamespace(bits=model_bits[:150], y2=record.y2), transistors)

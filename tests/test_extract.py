@@ -127,6 +127,37 @@ def test_extraction_needs_its_header_and_netlist(tmp_path):
         extract.from_environment({"SIGNOFF_DIR": str(tmp_path)})
 
 
+def bare_extraction(tmp_path, modulator):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "modulator.sp").write_text(modulator)
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    return extract.Extraction(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", root=tmp_path)
+
+
+def test_clock_and_full_scale_come_from_the_modulator_deck(tmp_path):
+    deck = "title\n.param vin=0.5\n.param tclk=100n\n.param full_scale=0.6\n.end\n"
+    bench, _, values = bare_extraction(tmp_path, deck).modulator()
+    assert bench == "modulator"
+    assert values == {"clock_hz": pytest.approx(10e6), "full_scale_v": pytest.approx(0.6)}
+
+
+def test_the_project_modulator_deck_gives_the_design_clock_and_full_scale():
+    text = (ROOT / "benches" / "modulator.sp").read_text()
+    assert 1 / extract.deck_param(text, "tclk") == pytest.approx(6.144e6, rel=1e-6)
+    assert extract.deck_param(text, "full_scale") == pytest.approx(0.8)
+
+
+@pytest.mark.parametrize("deck", [
+    "title\n.param tclk=100n\n.end\n",
+    "title\n.param tclk=100n\n.param full_scale=0\n.end\n",
+    "title\n.param tclk=100n\n.param tclk=50n\n.param full_scale=0.8\n.end\n",
+])
+def test_a_modulator_deck_without_one_clock_and_full_scale_fails(tmp_path, deck):
+    with pytest.raises(MeasurementError):
+        bare_extraction(tmp_path, deck).modulator()
+
+
 def test_model_bench_fails_without_its_environment():
     environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "model.py")], cwd=ROOT, env=environment,
