@@ -334,3 +334,22 @@ switches on every bit change, puts a charge error into INT2 comparable in
 band to the main DAC's (78.3 dB with the compensating taps held still). The
 model keeps the shared edge, because that is the circuit, and the test stays
 a listed expected failure. The locked 72 dB row holds by 4.5 dB.
+
+Comparator layout
+-----------------
+
+Drawing written to a file named dn
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The layout script's loop over the two halves first named its bit variable
+``output``, which replaced the path that ``klayout -rd output=...`` sets. The
+drawing went to a file called ``dn`` in the project root, klayout exited 0
+and ``make gds`` went on without a comparator GDS. The loop variable now has
+another name.
+
+Port pins past their metal
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first drawing failed the kit's Pin.e and Pin.f rules, because the vdd pin
+started at the edge of the well tie, where its Metal1 is inset, and the d and
+dn pins stuck out of their short tracks. Centring the d pin between two strips
+then put it on a 2.5 nm point, off the 5 nm grid. Every pin now sits inside
+its metal at a fixed offset from a via.

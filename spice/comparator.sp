@@ -1,4 +1,6 @@
 * StrongARM comparator with NAND set-reset latch
+* The layout splits the input pair and both latch pairs into four units a device and the tail into
+* two, which LVS merges. Its dummies have every terminal on vss or vdd and drop out of LVS.
 
 .subckt comparator inp inn clk d dn vdd vss
 
