@@ -340,8 +340,11 @@ band to the main DAC's (78.3 dB with the compensating taps held still). The
 model keeps the shared edge, because that is the circuit, and the test stays
 a listed expected failure. The locked 72 dB row holds by 4.5 dB.
 
+Review repairs
+--------------
+
 Outermost taps early in the drawn array
----------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Each link track between a string's halves coupled about 33 fF to the tracks
 of its neighbours, while the two outermost tracks saw a vss guard instead. The
 taps with those tracks arrived 2.2 to 2.9 ns early at every corner, and with
@@ -355,7 +358,7 @@ worst over 20 samples at every corner (``signoff run
 signoff/tap_array.toml``, slow_cold sample 13).
 
 Fill blockage and Magic's extraction
-------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The kit's fill blockage layers (x/23) were first drawn over the whole row and
 its tracks. Magic reads them as obstruction types. Activ's blockage takes the
 plane of the rppd body, so LVS found no resistor at all, and each metal's
@@ -366,3 +369,22 @@ the extraction 64 fF of coupling between neighbouring resistor bodies, 2 % of
 the body capacitance that Magic leaves on floating nodes. Activ fill keeps
 1.1 um from poly, so none lands between the units, but metal fill over the
 tracks is not blocked.
+
+Comparator layout
+-----------------
+
+Drawing written to a file named dn
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The layout script's loop over the two halves first named its bit variable
+``output``, which replaced the path that ``klayout -rd output=...`` sets. The
+drawing went to a file called ``dn`` in the project root, klayout exited 0
+and ``make gds`` went on without a comparator GDS. The loop variable now has
+another name.
+
+Port pins past their metal
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first drawing failed the kit's Pin.e and Pin.f rules, because the vdd pin
+started at the edge of the well tie, where its Metal1 is inset, and the d and
+dn pins stuck out of their short tracks. Centring the d pin between two strips
+then put it on a 2.5 nm point, off the 5 nm grid. Every pin now sits inside
+its metal at a fixed offset from a via.
