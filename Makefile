@@ -64,11 +64,14 @@ loop: gds
 corners: cosim gds
 	$(PYTHON) -m firdac.corners
 
-# drawn blocks: draw only, or draw and sign off each. Always redrawn (seconds), so that a
-# patched script in a copy of the project never leaves an older drawing in place.
+# Drawn blocks: draw only, or draw and sign off each. Always redrawn (seconds), and the old
+# drawing removed first, so that neither a patched script in a copy of the project nor a
+# script that writes elsewhere leaves an older drawing in place.
 build/layout/%.gds: layout/%.py FORCE
 	mkdir -p $(dir $@)
+	rm -f $@
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r $< -rd output=$@
+	@test -s $@ || { echo "$<: klayout wrote no $@" >&2; exit 1; }
 
 gds: $(GDS)
 
