@@ -71,6 +71,12 @@ Xdut q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 qn0 qn1 qn2 qn3 qn4 qn5 qn6 qn7 qn8 q
 
 .option reltol=1e-6 abstol=1e-15 vntol=1e-9
 
+* KLU, because the extracted block's coupling capacitors to its floating
+* rppd body nodes make the default sparse solver four times slower. KLU
+* alone stalls the schematic at the first tap 0 edge (timestep too small);
+* a 1e15 ohm shunt on every node, under 1 fA, lets both run.
+.option klu rshunt=1e15
+
 .control
 set num_threads=1
 set numdgt=12

@@ -101,10 +101,6 @@ XRdn drive_n0 cdn vss rppd w=1u l=194.3u b=0 ; as XRdp
 XCdp cdp outp cap_cmim w=18.15u l=18.15u ; 494.1 fF area and 2.9 fF edge
 XCdn cdn outn cap_cmim w=18.15u l=18.15u ; as XCdp
 
-* wire estimate
-Cwire_p outp vss 50f ; summing-node route, not extracted
-Cwire_n outn vss 50f ; as Cwire_p
-
 .ends comp_dac
 
 * A long tap as one rppd instance would show no delay, because the kit model

@@ -40,4 +40,8 @@ Cw1 sump vss 50f
 Cw2 sumn vss 50f
 Cw3 y2p vss 50f
 Cw4 y2n vss 50f
+
+* route from the compensating DAC's output rails, which its own extraction leaves out
+Cw5 sump vss 10f $ about 150 um of Metal3 at 0.07 fF/um
+Cw6 sumn vss 10f $ as Cw5
 .ends int2_net
