@@ -8,8 +8,8 @@ FIR DAC compensating taps: weights, delays and direct capacitance
 .param edge=100p
 
 Vdd vdd 0 {vdd}
-Vrefp vrefp 0 {vrefp} ac 0
-Vrefn vrefn 0 {vrefn} ac 0
+Vrefp vrefp 0 {vrefp}
+Vrefn vrefn 0 {vrefn}
 
 * second-integrator virtual grounds
 Voutp outp 0 {vcm}
@@ -68,6 +68,12 @@ Rq11 source_q11 q11 100
 Rqn11 source_qn11 qn11 100
 
 Xdut q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 qn0 qn1 qn2 qn3 qn4 qn5 qn6 qn7 qn8 qn9 qn10 qn11 outp outn vrefp vrefn vdd 0 comp_dac
+
+* Test currents for Cd go into the tap 0 drivers alone. An ac source on
+* vrefp also moved the n strings of taps 1 to 10, which couple to outp in
+* the drawn block, and read 8 fF too much Cd.
+Itest_p 0 xdut.drive_p0 dc 0 ac 0
+Itest_n 0 xdut.drive_n0 dc 0 ac 0
 
 .option reltol=1e-6 abstol=1e-15 vntol=1e-9
 
@@ -146,8 +152,7 @@ while k < 11
 end
 set weight_error_pct = $&worst
 
-* direct capacitance: in the slot 0 state only the tap 0 drivers follow
-* vrefp on outp and vrefn on outn, so the other strings carry no ac current
+* direct capacitance, from the tap 0 drivers in the slot 0 state
 op
 let vp_drive = v(xdut.drive_p0)
 let vn_drive = v(xdut.drive_n0)
@@ -159,7 +164,7 @@ end
 * Cd sits behind its series resistor Rd, beside tap 0's string, so the
 * admittance seen from the tap 0 drivers is G0 + jwC/(1 + jw tau). At 10 kHz
 * it gives G0 and C, and the real part added by 5 MHz gives tau.
-alter @vrefp[acmag] = 1
+alter Itest_p acmag=1
 ac lin 1 10k 10k
 let y_low = i(voutp)/v(xdut.drive_p0)
 let cd_p = abs(imag(y_low))/(2*pi*10e3)
@@ -170,8 +175,8 @@ ac lin 1 5meg 5meg
 let y_high = i(voutp)/v(xdut.drive_p0)
 let tau_p = (real(y_high) - $g_p_siemens)/(2*pi*5e6*imag(y_high))
 set tau_p_s = $&tau_p
-alter @vrefp[acmag] = 0
-alter @vrefn[acmag] = 1
+alter Itest_p acmag=0
+alter Itest_n acmag=1
 ac lin 1 10k 10k
 let y_low = i(voutn)/v(xdut.drive_n0)
 let cd_n = abs(imag(y_low))/(2*pi*10e3)

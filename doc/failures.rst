@@ -334,3 +334,33 @@ switches on every bit change, puts a charge error into INT2 comparable in
 band to the main DAC's (78.3 dB with the compensating taps held still). The
 model keeps the shared edge, because that is the circuit, and the test stays
 a listed expected failure. The locked 72 dB row holds by 4.5 dB.
+
+Compensating DAC layout
+-----------------------
+
+These came up while drawing the compensating DAC and signing it off
+extracted.
+
+Fill blockage hid the resistors from LVS
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A ``NoFillerStack`` over the whole block made Magic lose every rppd and split
+each tap inverter's gate into two nets, so LVS failed. Active blockage
+(``Activ.nofill``) alone does this, while blockage on the metals does not.
+The kit's deck also limits a GatPoly blockage to 400 by 400 µm (GFil.i), and
+the block is 872 µm tall. The block is drawn without fill blockage.
+
+KLU stalled the bench on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The extracted block needs KLU (13 s for the ``comp_dac`` bench at typ against
+50 s without it), but with KLU the schematic stopped at the first tap 0 edge
+with "timestep too small", whatever the tolerances. A shunt of 1e15 ohm on
+every node (``rshunt``) lets both run and moves the weight error by about
+1e-6 %.
+
+Cd read 10 fF high on the drawn block
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The bench drove its ac test from vrefp, which also moves the n strings of
+taps 1 to 10, and in the drawn block their wires and bodies couple to outp.
+Cd read 507 fF against 497 fF on the schematic, and tap 0's delay, which has
+Cd's charge taken out, read 1.68 ns instead of 0.71 ns. Test currents into
+the tap 0 drivers alone now read 499 fF.

@@ -110,7 +110,7 @@ class Column:
 # Row, left to right: dummies, the first half of every string from tap 10 in
 # to tap 1 (p beside n), Rd and tap 0 of each side about the centre, the
 # mirror image of the first half, dummies. Every string of taps 1 to 10 has
-# its centroid at the centre of the row, and the lengths fall towards it.
+# its centroid at the centre of the row, and tap 10, the longest, stands outermost.
 strings = {}                    # (tap, side) -> first-half and second-half columns
 left = []
 for tap in range(len(TAPS) - 1, 0, -1):
