@@ -119,44 +119,87 @@ def test_missing_simulator_fails(tmp_path):
         logic.run([tmp_path / "no_such_simulator"], tmp_path, "missing.log")
 
 
-# reset test on the register and on broken copies
+# reset test on the digital block and on broken copies
 
-def broken_copy(tmp_path, old, new):
-    text = (ROOT / "rtl" / "firdac_sr.sv").read_text()
+def broken_copy(tmp_path, name, old, new):
+    """A copy of rtl/ with one text of one file replaced."""
+    copy = tmp_path / "rtl"
+    shutil.copytree(ROOT / "rtl", copy)
+    text = (copy / name).read_text()
     assert old in text
-    return write(tmp_path / "firdac_sr.sv", text.replace(old, new))
+    write(copy / name, text.replace(old, new))
+    return copy
 
 
 def test_reset_leaves_nothing_unknown(tmp_path):
     assert logic.reset_unknowns(tmp_path) == 0
 
 
-@pytest.mark.parametrize("old, new, unknowns", [
-    ("negedge clk or negedge rst_n", "negedge clk", 24),
-    ("12'b1010_1010_1010", "12'b1010_1010_xxxx", 8),
-    ("assign qn = ~q;", "assign qn[11:1] = ~q[11:1];", 1),
+# Unknown register bits shift through every stage and reach the decimator's word through q[0].
+@pytest.mark.parametrize("name, old, new, unknowns", [
+    ("firdac_sr.sv", "negedge clk or negedge rst_n", "negedge clk", 24),
+    ("firdac_sr.sv", "12'b1010_1010_1010", "12'b1010_1010_xxxx", 24 + 17),
+    ("firdac_sr.sv", "assign qn = ~q;", "assign qn[11:1] = ~q[11:1];", 1),
+    ("firdac_decimator.sv", "            word <= '0;\n", "", 17),
+    ("firdac_decimator.sv", "            integrator2 <= '0;\n", "", 17),
+    ("firdac_decimator.sv", "            delay3 <= '0;\n", "", 17),
+    ("firdac_decimator.sv", "            phase <= '0;\n", "", 1),
 ])
-def test_reset_counts_unknown_outputs(tmp_path, old, new, unknowns):
-    assert logic.reset_unknowns(tmp_path, broken_copy(tmp_path, old, new)) == unknowns
+def test_reset_counts_unknown_outputs(tmp_path, name, old, new, unknowns):
+    assert logic.reset_unknowns(tmp_path, broken_copy(tmp_path, name, old, new)) == unknowns
 
 
 def test_reset_of_unreadable_rtl_fails(tmp_path):
     with pytest.raises(logic.LogicError):
-        logic.reset_unknowns(tmp_path, broken_copy(tmp_path, "endmodule", ""))
+        logic.reset_unknowns(tmp_path, broken_copy(tmp_path, "firdac_decimator.sv", "endmodule", ""))
 
 
-# self-checking bench against the planted stage fault
+# self-checking benches against the planted faults
 
-def test_bench_catches_stage_fault(tmp_path):
+def patched_copy(tmp_path, patch_name):
     copy = tmp_path / "copy"
     shutil.copytree(ROOT / "rtl", copy / "rtl")
-    patch = ROOT / "tests" / "faults" / "logic_stage7.patch"
+    patch = ROOT / "tests" / "faults" / patch_name
     subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=copy, check=True)
-    failures, output = logic.bench(tmp_path, copy / "rtl" / "firdac_sr.sv")
+    return copy / "rtl"
+
+
+def test_bench_catches_stage_fault(tmp_path):
+    failures, output = logic.bench(tmp_path, patched_copy(tmp_path, "logic_stage7.patch"))
     assert failures > 0
     assert re.search(r"stage 7 ", output)
 
 
 def test_bench_of_unreadable_rtl_fails(tmp_path):
     with pytest.raises(logic.LogicError):
-        logic.bench(tmp_path, broken_copy(tmp_path, "endmodule", ""))
+        logic.bench(tmp_path, broken_copy(tmp_path, "firdac_sr.sv", "endmodule", ""))
+
+
+def test_decimator_bench_passes_and_reaches_full_scale(tmp_path):
+    failures, output = logic.decimator_bench(tmp_path)
+    assert failures == 0
+    assert logic.figure(output, "decimator_words") > 1000
+    assert logic.figure(output, "decimator_runs") >= 128
+
+
+def test_decimator_bench_catches_width_fault(tmp_path):
+    failures, output = logic.decimator_bench(tmp_path, patched_copy(tmp_path, "decimator_width.patch"))
+    assert failures > 0
+    # only +32768 wraps in 16 bits
+    assert "word -32768 valid 1, expected word 32768" in output
+    assert "expected word -32768" not in output
+
+
+@pytest.mark.parametrize("old, new, shown", [
+    ("valid <= (phase == LAST_PHASE);", "valid <= (phase == '0);", "valid 1, expected word 0 valid 0"),
+    ("assign sample = din ? WORD_WIDTH'(1) : '1;", "assign sample = din ? '1 : WORD_WIDTH'(1);", "mismatch"),
+])
+def test_decimator_bench_catches_broken_copies(tmp_path, old, new, shown):
+    failures, output = logic.decimator_bench(tmp_path, broken_copy(tmp_path, "firdac_decimator.sv", old, new))
+    assert failures > 0
+    assert shown in output
+
+
+def test_decimator_bench_of_unreadable_rtl_fails(tmp_path):
+    with pytest.raises(logic.LogicError):
+        logic.decimator_bench(tmp_path, broken_copy(tmp_path, "firdac_decimator.sv", "endmodule", ""))
