@@ -9,7 +9,7 @@ JOBS ?= 2
 COSIM := build/cosim/firdac_sr_cosim.vvp
 RTL := rtl/firdac_sr.sv rtl/firdac_sr_cosim.sv
 
-.PHONY: all cosim test signoff typ loop corners gds layout logic synth flow model-bin model jitter datasheet clean
+.PHONY: all cosim test signoff typ loop corners gds layout logic synth flow decimate model-bin model jitter datasheet clean
 
 # drawn blocks: one klayout.db script each in layout/, drawn into build/layout/
 DRAWN := $(filter-out render,$(basename $(notdir $(wildcard layout/*.py))))
@@ -62,17 +62,21 @@ gds: $(GDS)
 layout: gds
 	@status=0; for block in $(DRAWN); do $(SIGNOFF) run signoff/$$block.toml -j $(JOBS) || status=1; done; exit $$status
 
-# shift register: self-checking bench and reset test, synthesis, OpenROAD flow
+# digital block: testbenches and reset test, synthesis, OpenROAD flow
 logic:
 	$(PYTHON) -m firdac.logic
 
 synth:
 	mkdir -p build/synth/tmp
 	TMPDIR=build/synth/tmp yosys -q -l build/synth/yosys.log -c flow/synth.tcl
-	@awk '/ cells$$/ && !cells {print "cells = " $$1; cells = 1} /Chip area/ {print "area_um2 = " $$NF}' build/synth/firdac_sr.stat
+	@awk '/ cells$$/ && !cells {print "cells = " $$1; cells = 1} /Chip area/ {print "area_um2 = " $$NF}' build/synth/firdac_digital.stat
 
 flow:
 	$(PYTHON) -m firdac.flow
+
+# decimator: the ideal loop's bitstream through the RTL, its SNDR and the datasheet plots
+decimate: model-bin
+	$(PYTHON) -m firdac.decimator --plots doc
 
 # real-number model in Verilator; the stamp lets firdac/model.py refuse a stale binary
 MODEL_DIR := build/model

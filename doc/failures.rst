@@ -334,3 +334,19 @@ switches on every bit change, puts a charge error into INT2 comparable in
 band to the main DAC's (78.3 dB with the compensating taps held still). The
 model keeps the shared edge, because that is the circuit, and the test stays
 a listed expected failure. The locked 72 dB row holds by 4.5 dB.
+
+Decimator
+---------
+
+These came up while adding the decimator to the digital block and taking the
+block through the flow.
+
+Routing off the cells' grid
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first flow run of ``firdac_digital`` took 617 s. Pin access in global
+routing took 2.5 minutes and five detailed routing passes 6.5 minutes,
+because the platform's Metal1 to Metal5 tracks miss the cells' 0.48 µm site
+and 0.42 µm row pitch. ``flow/make_tracks.tcl`` now puts those tracks on the
+cells' grid and ``flow/fastroute.tcl`` sets a layer adjustment of 0.3. The
+same run then took 283 s, with the slack within 25 ps of the first run and no
+route violations.

@@ -1,10 +1,11 @@
-"""Stock OpenROAD flow of the shift register on ihp-sg13g2, then its routed slack and route violations."""
+"""Stock OpenROAD flow of the digital block on ihp-sg13g2, then its routed slack and route violations."""
 
 import argparse
 import math
 import os
 import re
 import shutil
+import signal
 import subprocess
 import sys
 import time
@@ -13,7 +14,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
 CORNERS = ("slow", "fast")
-STAGES = ("ihp-sg13g2", "firdac_sr", "base")
+STAGES = ("ihp-sg13g2", "firdac_digital", "base")
+
+# Synthesis of the digital block takes 8 to 12 s; a run that reaches the limit has hung.
+SYNTH_LIMIT_S = 300
+SYNTH_ATTEMPTS = 3
 
 
 class FlowError(RuntimeError):
@@ -72,14 +77,56 @@ def read_area(path):
     return float(area), float(utilization)
 
 
-def run_flow(work):
+def run_in_group(command, log, limit_s, environment=None):
+    """Exit status of a command run in its own process group, or None when it reached the limit,
+    in which case the whole group is killed."""
+    process = subprocess.Popen([str(part) for part in command], stdout=log, stderr=subprocess.STDOUT,
+                               env=environment, start_new_session=True)
+    try:
+        return process.wait(timeout=limit_s)
+    except subprocess.TimeoutExpired:
+        return None
+    finally:
+        if process.poll() is None:
+            os.killpg(process.pid, signal.SIGKILL)
+            process.wait()
+
+
+def synthesize(command, log_path, limit_s=SYNTH_LIMIT_S, attempts=SYNTH_ATTEMPTS, environment=None,
+               before_attempt=None, out=sys.stdout):
+    """Runs the synthesis command until it ends within its limit, at most `attempts` times.
+    Yosys and its ABC process can sleep on their pipes for good, so a hung attempt is killed
+    and rerun, and each rerun is logged in the flow log and on `out`. Returns the attempt
+    that ended and its time."""
+    for attempt in range(1, attempts + 1):
+        if before_attempt is not None:
+            before_attempt()
+        with open(log_path, "a") as log:
+            start = time.monotonic()
+            status = run_in_group(command, log, limit_s, environment)
+            seconds = time.monotonic() - start
+            if status is not None:
+                if status != 0:
+                    raise FlowError(f"synthesis exited with {status}, see {log_path}")
+                return attempt, seconds
+            message = f"synthesis attempt {attempt} of {attempts} hung for its {limit_s:g} s limit and was killed"
+            if attempt < attempts:
+                message += ", rerunning"
+            log.write(f"\nflow: {message}\n")
+        print(f"flow: {message}", file=out, flush=True)
+    raise FlowError(f"synthesis hung {attempts} times, see {log_path}")
+
+
+def clear_run(work):
+    """Removes every result of an earlier or hung run, so that none is read or reused."""
+    for folder in ("logs", "objects", "reports", "results"):
+        shutil.rmtree(work / folder, ignore_errors=True)
+
+
+def run_flow(work, synth_limit_s=SYNTH_LIMIT_S, out=sys.stdout):
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not Path(flow_home, "Makefile").is_file():
         raise FlowError("FLOW_HOME does not hold OpenROAD-flow-scripts")
-
-    # a fresh run, so that no report of an earlier one is read
-    for folder in ("logs", "objects", "reports", "results"):
-        shutil.rmtree(work / folder, ignore_errors=True)
 
     # Yosys caches Liberty in TMPDIR and the OpenROAD GUI, which saves the final images,
     # wants XDG_RUNTIME_DIR, so both are kept inside the run folder.
@@ -89,14 +136,27 @@ def run_flow(work):
     runtime.mkdir(mode=0o700, exist_ok=True)
     environment = dict(os.environ, TMPDIR=str(scratch), XDG_RUNTIME_DIR=str(runtime))
 
-    command = ["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
-               f"FIRDAC_ROOT={ROOT}", "finish"]
+    make = ["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", f"FIRDAC_ROOT={ROOT}"]
+    log_path = work / "flow.log"
+    log_path.write_text("")
+
+    # synthesis on its own, under its limit
     start = time.monotonic()
-    with open(work / "flow.log", "w") as log:
-        result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, env=environment)
+    attempt, synth_seconds = synthesize(make + ["synth"], log_path, synth_limit_s, environment=environment,
+                                        before_attempt=lambda: clear_run(work), out=out)
+    netlist = work.joinpath("results", *STAGES, "1_2_yosys.v")
+    if not netlist.is_file():
+        raise FlowError(f"synthesis wrote no {netlist.name}, see {log_path}")
+    synthesized = netlist.stat().st_mtime_ns
+
+    # the rest of the flow from the synthesized netlist
+    with open(log_path, "a") as log:
+        result = subprocess.run(make + ["finish"], stdout=log, stderr=subprocess.STDOUT, env=environment)
     if result.returncode != 0:
-        raise FlowError(f"the flow exited with {result.returncode}, see {work / 'flow.log'}")
-    return time.monotonic() - start
+        raise FlowError(f"the flow exited with {result.returncode}, see {log_path}")
+    if netlist.stat().st_mtime_ns != synthesized:
+        raise FlowError("the flow synthesized again outside the synthesis limit")
+    return {"attempt": attempt, "synth_seconds": synth_seconds, "seconds": time.monotonic() - start}
 
 
 def results(work):
@@ -112,12 +172,17 @@ def results(work):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow")))
+    parser.add_argument("--synth-limit", type=float, default=SYNTH_LIMIT_S,
+                        help="seconds after which a synthesis run counts as hung")
     arguments = parser.parse_args(argv)
     work = arguments.out.resolve()
     work.mkdir(parents=True, exist_ok=True)
 
+    # Synthesis runs in its own process group, so a stop of this script must kill it on the way out.
+    signal.signal(signal.SIGTERM, lambda number, frame: sys.exit(128 + number))
+
     try:
-        seconds = run_flow(work)
+        run = run_flow(work, arguments.synth_limit)
         figures = results(work)
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
@@ -127,8 +192,8 @@ def main(argv=None):
     for corner in CORNERS:
         print(f"flow: {corner} corner, setup slack {slack[(corner, 'setup')]:.3f} ns, "
               f"hold slack {slack[(corner, 'hold')]:.3f} ns")
-    print(f"flow: cell area {figures['area']:.0f} um2 at {figures['utilization']:.0f} % of the core, "
-          f"{seconds:.0f} s")
+    print(f"flow: synthesis {run['synth_seconds']:.0f} s on attempt {run['attempt']}, whole flow {run['seconds']:.0f} s")
+    print(f"flow: cell area {figures['area']:.0f} um2 at {figures['utilization']:.0f} % of the core")
     print(f"setup_slack_ns = {figures['setup']:.4f}")
     print(f"hold_slack_ns = {figures['hold']:.4f}")
     print(f"route_violations = {figures['violations']}")

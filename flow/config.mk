@@ -1,9 +1,10 @@
-# OpenROAD flow settings of firdac_sr on ihp-sg13g2
-export DESIGN_NAME = firdac_sr
-export DESIGN_NICKNAME = firdac_sr
+# OpenROAD flow settings of firdac_digital on ihp-sg13g2
+export DESIGN_NAME = firdac_digital
+export DESIGN_NICKNAME = firdac_digital
 export PLATFORM = ihp-sg13g2
 
-export VERILOG_FILES = $(FIRDAC_ROOT)/rtl/firdac_sr.sv
+export VERILOG_FILES = $(FIRDAC_ROOT)/rtl/firdac_digital_pkg.sv $(FIRDAC_ROOT)/rtl/firdac_sr.sv \
+                      $(FIRDAC_ROOT)/rtl/firdac_decimator.sv $(FIRDAC_ROOT)/rtl/firdac_digital.sv
 export SDC_FILE = $(FIRDAC_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
@@ -12,9 +13,13 @@ export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 
 # The power ring needs a core of 100 um or more and 20 um between core and die.
-export DIE_AREA = 0 0 140 140
-export CORE_AREA = 20 20 120 120
-export PLACE_DENSITY = 0.3
+export DIE_AREA = 0 0 210 210
+export CORE_AREA = 20 20 190 190
+export PLACE_DENSITY = 0.55
+
+# routing tracks on the cells' grid
+export MAKE_TRACKS = $(FIRDAC_ROOT)/flow/make_tracks.tcl
+export FASTROUTE_TCL = $(FIRDAC_ROOT)/flow/fastroute.tcl
 
 # Liberty's fanout limit of 8 binds the clock tree too.
 export CTS_CLUSTER_SIZE = 8

@@ -1,5 +1,5 @@
-# firdac_sr timing, 6.144 MHz
-current_design firdac_sr
+# firdac_digital timing, 6.144 MHz
+current_design firdac_digital
 
 set period 162.76
 create_clock -name clk -period $period [get_ports clk]
@@ -14,11 +14,19 @@ set_input_delay -clock clk -clock_fall -min 2 [get_ports rst_n]
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {d rst_n}]
 
 # every tap must have switched a fifth of a period after the falling edge
-set_output_delay -clock clk -clock_fall -max [expr {0.8 * $period}] [all_outputs]
-set_output_delay -clock clk -clock_fall -min 0 [all_outputs]
+set taps [get_ports {q[*] qn[*]}]
+set_output_delay -clock clk -clock_fall -max [expr {0.8 * $period}] $taps
+set_output_delay -clock clk -clock_fall -min 0 $taps
 
-# each output drives two tap inverters and their route
-set_load 0.03 [all_outputs]
+# each tap output drives two tap inverters and their route
+set_load 0.03 $taps
+
+# The microcontroller takes word and valid on the rising edge after the decimator's,
+# and we leave it a fifth of a period for its setup and route.
+set words [get_ports {word[*] valid}]
+set_output_delay -clock clk -max [expr {0.2 * $period}] $words
+set_output_delay -clock clk -min 0 $words
+set_load 0.02 $words
 
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

@@ -1,6 +1,9 @@
+import io
 import re
 import shutil
 import subprocess
+import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -99,6 +102,69 @@ def test_flow_without_flow_home_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("FLOW_HOME", str(tmp_path / "nowhere"))
     with pytest.raises(flow.FlowError):
         flow.run_flow(tmp_path)
+
+
+# synthesis that hangs
+
+# Stand-in for the synthesis step: a hung attempt starts a child, as yosys starts ABC, and both sleep.
+STAND_IN = """\
+import subprocess, sys, time
+from pathlib import Path
+folder, returning = Path(sys.argv[1]), int(sys.argv[2])
+attempt = len(list(folder.glob("attempt*"))) + 1
+if attempt < returning:
+    child = subprocess.Popen(["sleep", "600"])
+    (folder / f"attempt{attempt}").write_text(str(child.pid))
+    time.sleep(600)
+(folder / f"attempt{attempt}").write_text("")
+sys.exit(int(sys.argv[3]))
+"""
+
+
+def stand_in(tmp_path, returning, status=0):
+    script = write(tmp_path / "synthesis.py", STAND_IN)
+    return [sys.executable, script, tmp_path, returning, status]
+
+
+def running(pid):
+    try:
+        return Path(f"/proc/{pid}/stat").read_text().split()[2] != "Z"
+    except OSError:
+        return False
+
+
+def test_synthesis_that_never_returns_is_rerun_twice_then_fails(tmp_path):
+    log = tmp_path / "flow.log"
+    out = io.StringIO()
+    cleared = []
+    with pytest.raises(flow.FlowError, match="hung 3 times"):
+        flow.synthesize(stand_in(tmp_path, 99), log, limit_s=0.5, before_attempt=lambda: cleared.append(1), out=out)
+    assert out.getvalue().count("rerunning") == 2
+    assert log.read_text().count("rerunning") == 2
+    assert "attempt 3 of 3 hung" in out.getvalue() and "attempt 3 of 3 hung" in log.read_text()
+    assert len(cleared) == 3
+
+    # the whole process group went, the sleeping children too
+    children = [int((tmp_path / f"attempt{n}").read_text()) for n in (1, 2, 3)]
+    time.sleep(0.2)
+    assert not any(running(pid) for pid in children)
+
+
+def test_synthesis_that_returns_on_the_second_attempt_passes(tmp_path):
+    log = tmp_path / "flow.log"
+    out = io.StringIO()
+    attempt, _ = flow.synthesize(stand_in(tmp_path, 2), log, limit_s=0.5, out=out)
+    assert attempt == 2
+    assert out.getvalue().count("rerunning") == 1
+    assert "attempt 1 of 3 hung" in log.read_text()
+
+
+def test_synthesis_that_fails_is_not_rerun(tmp_path):
+    out = io.StringIO()
+    with pytest.raises(flow.FlowError, match="exited with 1"):
+        flow.synthesize(stand_in(tmp_path, 1, status=1), tmp_path / "flow.log", limit_s=5, out=out)
+    assert out.getvalue() == ""
+    assert list(tmp_path.glob("attempt*")) == [tmp_path / "attempt1"]
 
 
 # simulator output
