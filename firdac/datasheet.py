@@ -126,6 +126,7 @@ SOURCES = {
     "agreement": "transistors and model",
     "logic": "RTL",
     "flow": "routed layout",
+    "decimator": "ideal model and RTL",
 }
 
 
@@ -372,7 +373,96 @@ Ports
 """
 
 
-def write_datasheet(out, rows, values, plots, facts):
+DECIMATOR = """\
+Decimator
+---------
+
+The digital block ``firdac_digital`` contains the tap shift register and a
+sinc-cubed (third-order CIC) decimator of the modulator bit dout = q[0]. The
+decimator takes each decision on the rising clock edge as +1 or -1, runs
+three integrators at 6.144 MHz and three combs at 192 kHz, and puts out a
+17-bit word every 32 clocks. The final low-pass filter is left to the
+microcontroller.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Notes
+   * - clk
+     - in
+     - 1
+     - 6.144 MHz, shift register on the falling edge, decimator on the rising edge
+   * - rst_n
+     - in
+     - 1
+     - asynchronous, active low, loads 1010_1010_1010 into the register and clears the decimator
+   * - d
+     - in
+     - 1
+     - comparator decision, taken on the falling edge
+   * - q, qn
+     - out
+     - 12 each
+     - tap drives, q[0] is dout
+   * - word
+     - out
+     - 17
+     - decimated word, two's complement
+   * - valid
+     - out
+     - 1
+     - high for one clock when a new word appears
+
+The word is the sum of the last 94 decisions weighted by the sinc-cubed
+coefficients, which add up to 32^3 = 32768. A bitstream of all ones reads
++32768 and all zeros -32768, so a DC input of x FS reads 32768 x (+0.5 FS
+gives +16384). The word changes on the rising edge that raises valid and
+holds for 32 clocks. It sums the decisions taken up to three rising edges
+earlier, and the first word after a reset release comes with the 32nd
+rising edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Response
+     - Value
+   * - droop at 24 kHz
+     - {droop:.2f} dB
+   * - attenuation at 168 kHz, the nearest frequency that folds into the band
+     - {alias:.1f} dB
+   * - output rate
+     - 192 kS/s
+
+The decimator's own sign-off rows are below. The SNDR row runs the ideal loop
+of the model at -3 dBFS and feeds its bitstream through the RTL.
+
+{rows}
+
+.. image:: decimator_spectrum.png
+   :width: 600
+
+Decimated spectrum of the -3 dBFS tone, 2048 words from 2^16 decisions of the
+ideal loop of the model (seed 1), periodic Hann window, from ``make decimate``.
+The dashed line is the band edge at 24 kHz.
+
+.. image:: cic_response.png
+   :width: 600
+
+Sinc-cubed response, the droop over the band and the folding bands around
+multiples of 192 kHz, from ``make decimate``.
+"""
+
+
+def decimator_section(rows, values):
+    from firdac import decimator
+    table = row_table([row for row in rows if row.name.startswith("decimator")], values)
+    return DECIMATOR.format(droop=decimator.droop_db(), alias=decimator.alias_attenuation_db(), rows=table)
+
+
+def write_datasheet(out, rows, values, plots, facts, sections=()):
     text = [PREAMBLE]
     text.append("Sign-off figures\n----------------\n")
     text.append(
@@ -387,6 +477,7 @@ def write_datasheet(out, rows, values, plots, facts):
         text.append(f"{title}\n{'-' * len(title)}\n")
         text.append(f".. image:: {name}\n   :width: 600\n")
         text.append(caption + "\n")
+    text.extend(sections)
     Path(out).write_text("\n".join(text))
 
 
@@ -453,7 +544,7 @@ def main(argv=None):
          "The tap array as drawn by ``make gds``, rendered by layout/render.py."),
     ]
     facts = {"signoff_command": "make signoff", "commit": arguments.commit}
-    write_datasheet(out / "datasheet.rst", rows, values, plots, facts)
+    write_datasheet(out / "datasheet.rst", rows, values, plots, facts, [decimator_section(rows, values)])
     print(f"datasheet: wrote {out / 'datasheet.rst'} and five plots; SNDR {sndr:.1f} dB at typ, seed 1")
     return 0
 

@@ -115,3 +115,14 @@ def test_source_names_the_netlist_of_each_row():
     assert datasheet.source(Row("mean_pos", "modulator.mean_error_fs", ""), value) == "schematic, extracted tap array"
     assert datasheet.source(Row("ota1_gain", "int1_loop.dc_gain_db", ""), value) == "schematic"
     assert datasheet.source(Row("fir", "taps.attenuation_db", "", config="tap_array"), value) == "extracted"
+
+
+def test_decimator_section_carries_its_rows_and_response():
+    rows = datasheet.read_rows("signoff/firdac.toml")
+    values = [Value("decimator_sndr", "typ", -0.69, "dB", "configured"),
+              Value("decimator_bench", "typ", 0.0, "", "configured")]
+    text = datasheet.decimator_section(rows, values)
+    assert "0.67 dB" in text and "51.3 dB" in text
+    assert "   * - decimator_sndr" in text and "-0.69" in text and "ideal model and RTL" in text
+    assert "   * - decimator_bench" in text
+    assert "   * - sndr\n" not in text
