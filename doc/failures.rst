@@ -418,3 +418,19 @@ taps 1 to 10, and in the drawn block their wires and bodies couple to outp.
 Cd read 507 fF against 497 fF on the schematic, and tap 0's delay, which has
 Cd's charge taken out, read 1.68 ns instead of 0.71 ns. Test currents into
 the tap 0 drivers alone now read 499 fF.
+
+Decimator
+---------
+
+These came up while adding the decimator to the digital block and taking the
+block through the flow.
+
+Routing off the cells' grid
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first flow run of ``firdac_digital`` took 617 s. Pin access in global
+routing took 2.5 minutes and five detailed routing passes 6.5 minutes,
+because the platform's Metal1 to Metal5 tracks miss the cells' 0.48 µm site
+and 0.42 µm row pitch. ``flow/make_tracks.tcl`` now puts those tracks on the
+cells' grid and ``flow/fastroute.tcl`` sets a layer adjustment of 0.3. The
+same run then took 283 s, with the slack within 25 ps of the first run and no
+route violations.
