@@ -43,10 +43,14 @@ def main():
                  transistors["y2"])
 
     try:
+        params = model.read_params(params_path)
+
         # without noise, as the transistor transient has none
-        record = model.run(model.read_params(params_path), CLOCKS, vin_fs=vin_fs, noise=False, from_reset=True)
+        def run_model(forced):
+            return model.run(params, CLOCKS, vin_fs=vin_fs, noise=False, from_reset=True, forced=forced)
+
+        figures, record = agreement_figures(run_model, transistors)
         write_record(extraction.folder / "model_record.txt", record.bits, record.y1, record.y2)
-        figures = agreement_figures(record, transistors)
     except (MeasurementError, model.ModelError, ValueError) as error:
         return fail(str(error))
     for name, value in figures.items():

@@ -14,7 +14,8 @@ VIN_FS = 0.5
 
 # A differing decision counts only where both loops' y2 lies more than this
 # many times the y2 RMS difference from zero; nearer than that, the two
-# decisions part on the loops' own small disagreement.
+# decisions part on the loops' own small disagreement, and the model is made
+# to follow the transistors' bit.
 MARGIN_FACTOR = 3.0
 TRACE_COLUMNS = ["time", "v(clk)", "v(rst_n)", "v(dout)", "v(vdd)",
                  "v(xdut.y1p)", "v(xdut.y1n)", "v(xdut.y2p)", "v(xdut.y2n)"]
@@ -99,37 +100,58 @@ def y2_rms_difference_v(first, second, until, clocks=CLOCKS):
     return float(np.sqrt(np.mean(difference ** 2)))
 
 
-def first_clear_difference_clock(first, second, y2_first, y2_second, margin_v, clocks=CLOCKS):
-    """First clock (from 1) at which the bitstreams differ while neither loop's
-    y2 lies within margin_v of zero; clocks + 1 if none does."""
-    first, second = paired_bits(first, second, clocks)
-    y2 = []
-    for samples in (y2_first, y2_second):
-        samples = np.asarray(samples, float)
-        if samples.shape != (clocks,) or not np.all(np.isfinite(samples)):
-            raise MeasurementError(f"y2 must hold {clocks} finite samples")
-        y2.append(samples)
+def follow_ties(run_model, transistors, margin_v, clocks=CLOCKS):
+    """First clock (from 1) at which the model clearly takes another decision
+    than the transistors, and the clocks that it was made to follow.
+
+    run_model(forced) returns a model record whose register takes the bits of
+    `forced` (clock to bit) in place of its comparator's. Where the first
+    difference is a tie, with either loop's y2 within margin_v of zero, the
+    model is run again with the transistors' bit forced there, so a tie and
+    the different trajectory it starts never count. clocks + 1 if no clear
+    difference is left."""
+    bits = transistors["bits"]
+    y2 = np.asarray(transistors["y2"], float)
+    if y2.shape != (clocks,) or not np.all(np.isfinite(y2)):
+        raise MeasurementError(f"transistor y2 must hold {clocks} finite samples")
     if not margin_v >= 0:
         raise MeasurementError(f"margin {margin_v} V is not a voltage")
-    clear = (first != second) & (np.abs(y2[0]) > margin_v) & (np.abs(y2[1]) > margin_v)
-    counted = np.nonzero(clear)[0]
-    return int(counted[0] + 1) if len(counted) else clocks + 1
+    forced = {}
+    for _ in range(clocks + 1):
+        record = run_model(dict(forced))
+        model_y2 = np.asarray(record.y2, float)
+        if model_y2.shape != (clocks,) or not np.all(np.isfinite(model_y2)):
+            raise MeasurementError(f"model y2 must hold {clocks} finite samples")
+        clock = first_difference_clock(record.bits, bits, clocks)
+        if clock > clocks:
+            return clock, forced
+        index = clock - 1
+        if abs(model_y2[index]) > margin_v and abs(y2[index]) > margin_v:
+            return clock, forced
+        if clock in forced:
+            raise MeasurementError(f"the model did not take the bit forced at clock {clock}")
+        forced[clock] = int(bits[index])
+    raise MeasurementError("ties did not end")
 
 
-def agreement_figures(record, transistors, clocks=CLOCKS, window=WINDOW):
-    """The agreement bench's figures from a model record and a transistor record.
+def agreement_figures(run_model, transistors, clocks=CLOCKS, window=WINDOW):
+    """The agreement bench's figures from a model and a transistor record.
 
-    y2 is compared up to the first clock at which the bits differ at all, and
-    that RMS difference sets the margin within which a differing decision is
-    taken as a near-zero tie rather than a disagreement of the loops."""
+    run_model(forced) runs the model, as for follow_ties. The means and y2 are
+    those of the free model run. y2 is compared up to the first clock at which
+    the bits differ at all, and that RMS difference sets the margin within
+    which a differing decision is taken as a tie."""
+    record = run_model({})
     first_any = first_difference_clock(record.bits, transistors["bits"], clocks)
     y2_rms = y2_rms_difference_v(record.y2, transistors["y2"], first_any, clocks)
     margin = MARGIN_FACTOR * y2_rms
-    return {
+    first_clear, forced = follow_ties(run_model, transistors, margin, clocks)
+    figures = {
         "mean_difference_fs": mean_difference_fs(record.bits, transistors["bits"], clocks, window),
         "first_any_difference_clock": first_any,
         "y2_rms_difference_v": y2_rms,
         "y2_margin_v": margin,
-        "first_difference_clock": first_clear_difference_clock(record.bits, transistors["bits"], record.y2,
-                                                               transistors["y2"], margin, clocks),
+        "ties_followed": len(forced),
+        "first_difference_clock": first_clear,
     }
+    return figures, record

@@ -214,15 +214,16 @@ class Record:
     y2: np.ndarray
 
 
-def settings_text(params, settings):
+def settings_text(params, settings, forced=None):
     lines = [f"{name} {float(placed_value(name, params[name]))!r}" for name in NAMES]
     lines += [f"{name} {float(value)!r}" for name, value in settings.items()]
+    lines += [f"force {int(clock)} {int(bit)}" for clock, bit in sorted((forced or {}).items())]
     return "\n".join(lines) + "\n"
 
 
-def call(params, settings, arguments=()):
+def call(params, settings, arguments=(), forced=None):
     check_params(params)
-    result = subprocess.run([str(binary()), *arguments], input=settings_text(params, settings).encode(),
+    result = subprocess.run([str(binary()), *arguments], input=settings_text(params, settings, forced).encode(),
                             capture_output=True)
     if result.returncode != 0:
         message = result.stderr.decode(errors="replace").strip()
@@ -262,14 +263,19 @@ def run_settings(params, clocks, vin_fs=None, tone=None, seed=1, jitter_s=0.0, n
 
 
 def run(params, clocks, vin_fs=None, tone=None, seed=1, jitter_s=0.0, noise=True, from_reset=True,
-        steps_per_clock=STEPS_PER_CLOCK, edge_shift=None):
+        steps_per_clock=STEPS_PER_CLOCK, edge_shift=None, forced=None):
     """Decisions from the first rising edge after the reset release, with y1
     and y2 in volts at each decision instant. tone is (amplitude_fs, cycles,
     record_clocks), optionally with a start phase in radians. edge_shift
-    (clock, seconds) moves the falling edge that takes that clock's decision."""
+    (clock, seconds) moves the falling edge that takes that clock's decision.
+    forced maps clocks (from 1) to the bit that the register takes there in
+    place of the comparator's."""
+    for clock, bit in (forced or {}).items():
+        if int(clock) != clock or not 1 <= clock <= clocks or bit not in (0, 1):
+            raise ValueError(f"cannot force clock {clock!r} to {bit!r}")
     settings = run_settings(params, clocks, vin_fs, tone, seed, jitter_s, noise, from_reset, steps_per_clock,
                             edge_shift)
-    samples = np.frombuffer(call(params, settings), dtype=np.float64)
+    samples = np.frombuffer(call(params, settings, forced=forced), dtype=np.float64)
     if samples.size != 3 * clocks:
         raise ModelError(f"model returned {samples.size // 3} clocks, expected {clocks}")
     samples = samples.reshape(clocks, 3)

@@ -57,6 +57,11 @@ module firdac_model
     input  int          shift_fall,
     input  real         shift_s,
 
+    // A forced decision replaces the comparator's at the next falling edge,
+    // so that the model can follow another run's bit where the two tie.
+    input  logic        force_decision,
+    input  logic        forced_bit,
+
     output logic        decided,
     output logic        dout,
     output real         y1_sample,
@@ -73,7 +78,7 @@ module firdac_model
     real         vin, noise_v;
     real         y1, y1_next, y2, y2_next;
     real         main_charge, main_conductance, comp_charge, comp_conductance;
-    logic        d, taken, counted;
+    logic        d, d_taken, taken, counted;
     logic [11:0] q, qn;
 
     // parameters and settings
@@ -171,7 +176,9 @@ module firdac_model
         .d, .decided(taken), .y2_sample
     );
 
-    firdac_sr register (.clk, .rst_n, .d, .q, .qn);
+    assign d_taken = force_decision ? forced_bit : d;
+
+    firdac_sr register (.clk, .rst_n, .d(d_taken), .q, .qn);
 
     assign dout = q[0];
 

@@ -1,8 +1,9 @@
 // Runs the Verilated modulator model: settings on stdin, samples on stdout
 //
 // stdin holds 'name value' lines: every model parameter and every run
-// setting, each exactly once. stdout gets three doubles a clock (bit, y1, y2),
-// or with --describe the placed OTA poles as text.
+// setting, each exactly once, and any number of 'force CLOCK BIT' lines.
+// stdout gets three doubles a clock (bit, y1, y2), or with --describe the
+// placed OTA poles as text.
 
 #include "Vfirdac_model.h"
 #include "verilated.h"
@@ -29,6 +30,7 @@ namespace {
 struct Settings {
     std::map<std::string, std::function<void(double)>> setters;
     std::map<std::string, bool> seen;
+    std::map<long, bool> forced;
 
     void add(const std::string& name, std::function<void(double)> setter) {
         setters[name] = std::move(setter);
@@ -43,6 +45,14 @@ struct Settings {
             std::istringstream fields(line);
             std::string name, value, extra;
             if (!(fields >> name)) continue;
+            if (name == "force") {
+                long clock = 0;
+                int bit = -1;
+                if (!(fields >> clock >> bit) || (fields >> extra) || clock < 1 || (bit != 0 && bit != 1))
+                    fail("line " + std::to_string(number) + " is not 'force CLOCK BIT'");
+                if (!forced.emplace(clock, bit == 1).second) fail("clock " + std::to_string(clock) + " forced twice");
+                continue;
+            }
             if (!(fields >> value) || (fields >> extra))
                 fail("line " + std::to_string(number) + " is not 'name value'");
             auto setter = setters.find(name);
@@ -124,6 +134,8 @@ int main(int argc, char** argv) {
     settings.read(std::cin);
 
     if (clocks < 1 || clocks != std::floor(clocks)) fail("clocks must be a positive whole number");
+    if (!settings.forced.empty() && settings.forced.rbegin()->first > static_cast<long>(clocks))
+        fail("a forced clock lies past the last clock");
     if (model.steps_per_clock < 4 || model.steps_per_clock % 2) fail("steps_per_clock must be even and at least 4");
 
     auto advance = [&]() {
@@ -136,6 +148,8 @@ int main(int argc, char** argv) {
     // power-up: parameters, initial state, then the reset word and settled taps
     model.step = 0;
     model.start = 1;
+    model.force_decision = 0;
+    model.forced_bit = 0;
     model.eval();
     advance();
     advance();
@@ -155,6 +169,7 @@ int main(int argc, char** argv) {
     samples.reserve(3 * count);
     double y1 = 0.0, y2 = 0.0;
     bool pending = false;
+    long taken = 0;
     const uint64_t limit = (count + 8 + static_cast<uint64_t>(model.release_s * model.clock_hz)) *
                            static_cast<uint64_t>(model.steps_per_clock);
     for (uint64_t n = 0; samples.size() < 3 * count; ++n) {
@@ -169,6 +184,11 @@ int main(int argc, char** argv) {
         y1 = model.y1_sample;
         y2 = model.y2_sample;
         pending = true;
+
+        // the register takes this decision at the coming falling edge
+        auto force = settings.forced.find(++taken);
+        model.force_decision = force != settings.forced.end();
+        model.forced_bit = model.force_decision && force->second;
     }
     if (std::fwrite(samples.data(), sizeof(double), samples.size(), data) != samples.size()) fail("cannot write the samples");
     return std::fclose(data) == 0 ? 0 : 1;

@@ -119,66 +119,131 @@ def test_y2_comparison_refuses_short_or_non_finite_records():
             agreement.y2_rms_difference_v(good, good, until)
 
 
-def test_first_clear_difference_skips_near_zero_ties_in_both_orders():
-    other = ALTERNATING.copy()
-    other[[40, 90]] = 1 - other[[40, 90]]
-    y2 = np.full(160, 0.2)
-    near = y2.copy()
-    near[40] = 0.01
-    assert agreement.first_clear_difference_clock(other, ALTERNATING, y2, y2, 0.03) == 41
-    assert agreement.first_clear_difference_clock(other, ALTERNATING, near, y2, 0.03) == 91
-    assert agreement.first_clear_difference_clock(ALTERNATING, other, y2, near, 0.03) == 91
-    assert agreement.first_clear_difference_clock(ALTERNATING, ALTERNATING, near, near, 0.03) == 161
+# A stand-in loop: a first-order modulator whose register takes forced bits
+# where asked, as the model's does. y2 is its state at each decision.
+
+def first_order(level, threshold=0.0, step=0.5, forced=None, clocks=160):
+    state, bits, y2 = 0.013, [], []
+    for clock in range(1, clocks + 1):
+        bit = (forced or {}).get(clock, int(state > threshold))
+        bits.append(bit)
+        y2.append(state)
+        state += level - step * (2 * bit - 1)
+    return SimpleNamespace(bits=np.array(bits), y1=np.zeros(clocks), y2=np.array(y2))
 
 
-def test_first_clear_difference_margin_is_a_bound_on_either_side():
-    other = ALTERNATING.copy()
-    other[40] = 1 - other[40]
-    y2 = np.full(160, 0.2)
-    for value, expected in ((0.025, 161), (-0.025, 161), (0.035, 41), (-0.035, 41)):
-        tied = y2.copy()
-        tied[40] = value
-        assert agreement.first_clear_difference_clock(other, ALTERNATING, tied, y2, 0.03) == expected
-        assert agreement.first_clear_difference_clock(ALTERNATING, other, y2, tied, 0.03) == expected
-    # half the margin counts the same decision
-    tied = y2.copy()
-    tied[40] = 0.025
-    assert agreement.first_clear_difference_clock(other, ALTERNATING, tied, y2, 0.015) == 41
+def stand_in(**options):
+    return lambda forced: first_order(forced=forced, **options)
 
 
-def test_first_clear_difference_refuses_garbled_records():
-    y2 = np.full(160, 0.2)
+def transistor_side(**options):
+    record = first_order(**options)
+    return {"bits": record.bits, "y2": record.y2}
+
+
+def test_follow_ties_a_model_equal_to_the_transistors():
+    transistors = transistor_side(level=0.21)
+    assert agreement.follow_ties(stand_in(level=0.21), transistors, 0.03) == (161, {})
+
+
+def test_follow_ties_skips_a_tie_and_the_trajectory_it_starts():
+    # the model's threshold sits 4 mV off, so it parts from the transistors
+    # only on decisions within 4 mV of zero
+    transistors = transistor_side(level=0.21)
+    model = stand_in(level=0.21, threshold=0.004)
+    free = model({})
+    first = agreement.first_difference_clock(free.bits, transistors["bits"])
+    assert first < 160 and abs(transistors["y2"][first - 1]) < 0.004
+    # counted naively, the next differing clock comes right after the tie
+    later = np.nonzero(free.bits[first:] != transistors["bits"][first:])[0]
+    assert len(later) and abs(transistors["y2"][first + later[0]]) > 0.03
+
+    clock, forced = agreement.follow_ties(model, transistors, 0.01)
+    assert clock == 161
+    assert first in forced and forced[first] == transistors["bits"][first - 1]
+
+
+def test_follow_ties_counts_a_difference_outside_the_margin():
+    transistors = transistor_side(level=0.21)
+    model = stand_in(level=0.21, threshold=0.004)
+    first = agreement.first_difference_clock(model({}).bits, transistors["bits"])
+    size = abs(transistors["y2"][first - 1])
+
+    # a margin below the tie's y2 counts it; twice that margin does not
+    assert agreement.follow_ties(model, transistors, size / 2) == (first, {})
+    assert agreement.follow_ties(model, transistors, 2 * size)[0] > first
+
+
+def test_follow_ties_needs_both_loops_clear_of_zero_in_either_order():
+    transistors = transistor_side(level=0.21)
+    model_side = stand_in(level=0.21, threshold=0.004)
+    first = agreement.first_difference_clock(model_side({}).bits, transistors["bits"])
+
+    # the transistors near zero and the model not, then the other way round
+    for near_model in (False, True):
+        def shifted(forced, near_model=near_model):
+            record = model_side(forced)
+            if not near_model:
+                record.y2 = record.y2 + np.where(np.arange(160) == first - 1, 0.5, 0.0)
+            return record
+        tied = dict(transistors)
+        if near_model:
+            tied["y2"] = transistors["y2"] + np.where(np.arange(160) == first - 1, 0.5, 0.0)
+        assert agreement.follow_ties(shifted, tied, 0.01)[0] > first
+
+
+def test_follow_ties_finds_a_gross_error_at_once():
+    transistors = transistor_side(level=0.21)
+    model = stand_in(level=0.21, step=0.3)
+    first = agreement.first_difference_clock(model({}).bits, transistors["bits"])
+    assert agreement.follow_ties(model, transistors, 0.01) == (first, {})
+
+
+def test_follow_ties_refuses_garbled_records_or_a_model_that_ignores_the_force():
+    transistors = transistor_side(level=0.21)
+    short = lambda forced: SimpleNamespace(bits=transistors["bits"][:150], y2=transistors["y2"][:150])
     with pytest.raises(MeasurementError):
-        agreement.first_clear_difference_clock(ALTERNATING, ALTERNATING, y2[:150], y2, 0.03)
+        agreement.follow_ties(short, transistors, 0.01)
+    broken = dict(transistors, y2=np.where(np.arange(160) == 3, np.nan, transistors["y2"]))
     with pytest.raises(MeasurementError):
-        agreement.first_clear_difference_clock(ALTERNATING, ALTERNATING, y2, np.where(y2 > 0, np.nan, 0), 0.03)
+        agreement.follow_ties(stand_in(level=0.21), broken, 0.01)
     with pytest.raises(MeasurementError):
-        agreement.first_clear_difference_clock(ALTERNATING, ALTERNATING, y2, y2, -0.01)
-    with pytest.raises(MeasurementError):
-        agreement.first_clear_difference_clock(ALTERNATING[:150], ALTERNATING, y2, y2, 0.03)
+        agreement.follow_ties(stand_in(level=0.21), transistors, -0.01)
+    deaf = stand_in(level=0.21, threshold=0.004)
+    with pytest.raises(MeasurementError, match="forced"):
+        agreement.follow_ties(lambda forced: deaf({}), transistors, 0.01)
 
 
-def test_agreement_figures_compare_a_model_record_with_the_transistors():
+def test_agreement_figures_compare_a_model_with_the_transistors():
     bits = known_bits()
     swing = np.where(np.arange(160) % 2 == 0, 0.3, -0.3)
     transistors = {"bits": bits, "y2": swing}
     model_bits = bits.copy()
     model_bits[100] = 1 - model_bits[100]
     y2 = np.where(np.arange(160) < 101, swing - 0.03, 1.0)
-    record = SimpleNamespace(bits=model_bits, y1=np.zeros(160), y2=y2)
-    figures = agreement.agreement_figures(record, transistors)
+
+    def run_model(forced):
+        record_bits = model_bits.copy()
+        for clock, bit in forced.items():
+            record_bits[clock - 1] = bit
+        return SimpleNamespace(bits=record_bits, y1=np.zeros(160), y2=y2)
+
+    figures, record = agreement.agreement_figures(run_model, transistors)
+    assert np.array_equal(record.bits, model_bits)
     assert figures["first_any_difference_clock"] == 101
     assert figures["first_difference_clock"] == 101
+    assert figures["ties_followed"] == 0
     assert figures["mean_difference_fs"] == pytest.approx(2 * 60 / 4160, rel=1e-9)
     assert figures["y2_rms_difference_v"] == pytest.approx(0.03)
     assert figures["y2_margin_v"] == pytest.approx(agreement.MARGIN_FACTOR * 0.03)
 
     # the same flip on a decision near zero in the transistor run is a tie
     tied = dict(transistors, y2=np.where(np.arange(160) == 100, 0.05, swing))
-    record.y2 = np.where(np.arange(160) == 100, 0.02, y2)
-    figures = agreement.agreement_figures(record, tied)
+    y2 = np.where(np.arange(160) == 100, 0.02, y2)
+    figures, _ = agreement.agreement_figures(run_model, tied)
     assert figures["first_any_difference_clock"] == 101
     assert figures["first_difference_clock"] == 161
+    assert figures["ties_followed"] == 1
 
     with pytest.raises(MeasurementError):
-        agreement.agreement_figures(SimpleNamespace(bits=model_bits[:150], y2=record.y2), transistors)
+        agreement.agreement_figures(lambda forced: SimpleNamespace(bits=model_bits[:150], y2=y2), transistors)
