@@ -56,16 +56,18 @@ close a finding.
        its corner through signoff's netlist (``firdac/extract.py``), and
        nothing comes from the loop script. ``tests/test_extract.py`` flips one
        compensating tap in a copy and sees only its weight change sign. Under
-       ``make signoff`` the fault ``comp_crosswired`` fails ``sndr``; run by
-       hand at typ it printed ``sndr_db = -100`` (a latched loop) before the
-       model clipped at the OTA swing, and the model test on the design
-       parameters gives below 40 dB.
+       ``make signoff`` the fault ``comp_crosswired`` fails ``sndr``. Since
+       the compensating DAC is drawn, that fault is a patch to its layout
+       script that takes the strings of taps 1 to 10 to the other side's
+       output rail; run by hand at typ the model printed ``sndr_db = 9.0``,
+       and ``signoff/comp_dac.toml`` catches the same patch in LVS.
    * - DR5
      - One tap string two units short gives 41.7 dB and passes, so it is no
        fault; a schematic patch cannot reach an extracted array.
      - CI fails
      - The circuit faults are OTA1's Miller capacitor to the wrong output and
-       cross-wired compensating taps; the layout fault is a string four units
+       cross-wired compensating taps (drawn into the compensating DAC's
+       layout since it is drawn); the layout fault is a string four units
        short.
      - ``tests/test_measure.py`` checks that such a string gives 33.8 dB. The
        faults ``miller_cap_wrong_output`` and ``comp_crosswired`` are caught
@@ -231,3 +233,128 @@ plan was fixed.
      - Each source's delivered power counts as positive.
      - ``tests/test_waveform.py``: 20 uA more into vrefn raises the figure by
        4 uW; ``power`` in CI.
+
+Third round
+-----------
+
+With the specification signed off, the landed design was read again (the
+netlists, the typ waveforms, the drawn tap array and its extraction, the
+sign-off reports of a clean-clone run), the drawn layout and the model were
+checked against the circuit, and the plan for the later work (the sinc-cubed
+decimator, the chopped first integrator and further drawn blocks) was read
+against the specification. DR21, DR22 and the chopper parts of DR25 and DR27
+belong to the chopped first integrator, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR18
+     - In a clean-clone CI run yosys and its ABC process slept on their
+       pipes for the whole time limit, and the flow rows had no value.
+     - CI fails at random
+     - ``firdac/flow.py`` runs the synthesis stage on its own in a process
+       group with a 300 s limit (it takes 8 to 12 s), kills the group on a
+       hang, reruns it at most twice with each rerun logged and fails on a
+       third hang.
+     - ``tests/test_logic.py``: a stand-in synthesis that never returns is
+       rerun twice and fails, one that returns on its second attempt passes,
+       one that fails is not rerun. The ``flow`` bench in CI.
+   * - DR19
+     - The two outermost link tracks of the drawn tap array saw a vss guard
+       while the others coupled to their neighbours, so taps 0 and 11 led
+       by 2.2 to 2.9 ns and the timed nulls were 49.7 dB deep.
+     - degrades margin; a false claim
+     - A vss shield between every pair of link tracks at a 2 um pitch, and
+       every link's Metal2 climb run up to the highest track, so every link
+       carries the same wiring.
+     - Own row ``timed_attenuation`` in ``signoff/tap_array.toml`` (at least
+       55 dB, 20 samples at every corner), 63.5 dB at worst. The extracted
+       delays at typ lie between 21.5 and 21.8 ns.
+   * - DR20
+     - Nothing checked the common-centroid placement, the port texts were on
+       the pin layers only, and the row had substrate ties under half its
+       length, one dummy at each end and no fill blockage.
+     - degrades matching silently
+     - Port texts on the text layers too, a substrate ring, two dummies at
+       each end and a GatPoly fill blockage over the row and its tracks.
+       The Activ and metal blockages are not drawn, because Magic reads them
+       as obstructions that remove the resistors or the sidewall capacitance
+       from the extraction (``signoff/pending``).
+     - ``tests/test_layout.py`` traces every string through the drawn GDS
+       and checks its centroid; a copy with the right halves of p0 and p1
+       exchanged (``tests/cases/tap_array_halves_exchanged.patch``) reads
+       offsets of ±8.4 um and fails. The same test checks the blockage. The
+       comparator and compensating DAC have placement tests of their own.
+   * - DR21
+     - The chopper switches in series with OTA1's inputs and first-stage
+       outputs form poles inside INT1's loop.
+     - misses int1_pm_diff
+     - With the chopped first integrator.
+     - pending
+   * - DR22
+     - A drawn ``ota`` would extract flat, and the loop benches would keep
+       simulating the schematic halves.
+     - a row that reports the wrong source
+     - With the chopped first integrator.
+     - pending
+   * - DR23
+     - The SNDR function used the symmetric Hann window, whose leakage reads
+       a clean coherent tone on 2048 points as 73.7 dB.
+     - a row that fails a correct design
+     - The periodic Hann window, and a one-sided decimator row.
+     - ``tests/test_measure.py``: a clean coherent tone on 2048 points reads
+       above 100 dB, a tone with flat noise of 70 dB SNDR reads within
+       0.3 dB. ``decimator_sndr``.
+   * - DR24
+     - New drawn blocks and chopped runs push CI past 30 minutes.
+     - CI time
+     - ``make signoff`` runs the configurations side by side, the
+       modulator's on every core and each drawn block's on two.
+     - CI wall time in the README.
+   * - DR25
+     - All-ones runs of 97 clocks reach full scale in only 5 of 32
+       alignments of the decimator; the compensating DAC cannot be built
+       from whole 50 kOhm units; the chopper fault and the mode change are
+       planned wrongly.
+     - minor
+     - Decimator testbench runs of at least 125 ones and zeros, each
+       alignment reached; compensating taps drawn with their own segment
+       lengths. The chopper parts come with the chopped integrator.
+     - ``benches/firdac_decimator_tb.sv`` counts a phase that never reaches
+       full scale as a failure; ``signoff/comp_dac.toml``. Chopper parts
+       pending.
+   * - DR26
+     - Against the typ transistor run at -0.5 FS the model first differed at
+       clock 12, on a decision a few mV from zero, so agreement_first_clock
+       rested on ties.
+     - a row that fails a correct model
+     - The agreement runs at +0.5 and -0.5 FS at typ. A differing decision
+       with either loop's y2 within three times the y2 RMS difference of
+       zero is a tie: the model is run again with the transistors' bit
+       forced there, so neither the tie nor the trajectory it starts counts.
+     - Own rows ``agreement_neg``, ``agreement_first_clock_neg`` and
+       ``agreement_y2_neg``; ``tests/test_agreement.py`` with a stand-in
+       loop whose only difference is a 4 mV threshold.
+   * - DR27
+     - The jitter rows rest on the model alone, the taps are timed on rising
+       edges only, and clock_hz and full_scale_v were written as extracted
+       though they were constants of the Python code.
+     - the model's main claims are not correlated
+     - The clock and full scale are now read from the modulator deck
+       (``.param tclk`` and ``full_scale``). The edge comparison and the
+       falling-edge timing come with the chopped integrator.
+     - ``tests/test_extract.py``; the rest pending.
+   * - DR28
+     - The agreement's model ran with INT1 noise against a noiseless
+       transient, and seven model errors worth up to 1 dB pass the
+       agreement.
+     - minor
+     - The agreement's model runs without noise, and the README says what
+       the 160-clock agreement resolves.
+     - ``agreement``; the README's model section.
