@@ -118,8 +118,17 @@ def worst(row, values):
     return min(mine, key=lambda value: margin(row, value.value))
 
 
-# benches whose deck contains the drawn tap array, simulated from its extraction
-WITH_TAP_ARRAY = {"modulator", "taps", "shift_register"}
+# the drawn blocks in each bench's deck, simulated from their extraction
+DRAWN_IN = {
+    "modulator": "tap array, comparator and compensating DAC",
+    "taps": "tap array",
+    "shift_register": "tap array and compensating DAC",
+    "comparator": "comparator",
+    "comparator_offset": "comparator",
+    "startup": "comparator",
+    "comp_dac": "compensating DAC",
+}
+DRAWN_CONFIGS = ("tap_array", "comparator", "comp_dac")
 
 SOURCES = {
     "model": "model",
@@ -133,10 +142,10 @@ SOURCES = {
 def source(row, value):
     if row.bench in SOURCES:
         return SOURCES[row.bench]
-    if row.config == "tap_array" or value.netlist == "extracted":
+    if row.config in DRAWN_CONFIGS or value.netlist in ("extracted", "layout"):
         return "extracted"
-    if row.bench in WITH_TAP_ARRAY:
-        return "schematic, extracted tap array"
+    if row.bench in DRAWN_IN:
+        return f"schematic, extracted {DRAWN_IN[row.bench]}"
     return "schematic"
 
 
@@ -468,9 +477,10 @@ def write_datasheet(out, rows, values, plots, facts, sections=()):
     text.append(
         "Each figure is the worst over the three corners, every mismatch sample and every\n"
         f"crossing that its row runs, from ``{facts['signoff_command']}`` at commit\n"
-        f"{facts['commit']}. Schematic rows simulate every block from its schematic and the\n"
-        "tap array from its extracted layout wherever the bench contains it. Model rows\n"
-        "run the real-number model with parameters taken from the block benches at the same corner.\n")
+        f"{facts['commit']}. Schematic rows simulate every block from its schematic, and the\n"
+        "tap array, the comparator and the compensating DAC from their extracted layouts wherever\n"
+        "the bench contains them. Model rows run the real-number model with parameters taken from\n"
+        "the block benches at the same corner.\n")
     text.append(row_table(rows, values))
     text.append("")
     for title, name, caption in plots:
@@ -484,7 +494,9 @@ def write_datasheet(out, rows, values, plots, facts, sections=()):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--signoff", default="build/signoff/firdac", help="sign-off run folder of the modulator")
-    parser.add_argument("--tap-array", default="build/signoff/tap_array", help="sign-off run folder of the tap array")
+    for block in DRAWN_CONFIGS:
+        parser.add_argument(f"--{block.replace('_', '-')}", default=f"build/signoff/{block}",
+                            help=f"sign-off run folder of the drawn {block}")
     parser.add_argument("--params", default="build/model/typ/params.txt")
     parser.add_argument("--jitter", default="build/model/jitter.csv")
     parser.add_argument("--out", default="doc")
@@ -497,9 +509,11 @@ def main(argv=None):
     out = Path(arguments.out)
     signoff = Path(arguments.signoff)
     try:
-        rows = read_rows("signoff/firdac.toml") + read_rows("signoff/tap_array.toml")
-        values = (read_values_csv(signoff / "spec" / "values.csv")
-                  + read_values_csv(Path(arguments.tap_array) / "spec" / "values.csv"))
+        rows = read_rows("signoff/firdac.toml")
+        values = read_values_csv(signoff / "spec" / "values.csv")
+        for block in DRAWN_CONFIGS:
+            rows += read_rows(f"signoff/{block}.toml")
+            values += read_values_csv(Path(getattr(arguments, block)) / "spec" / "values.csv")
         params = model.read_params(arguments.params)
         jitter_rows = jitter.read_csv(arguments.jitter)
         penalty = jitter.penalty_at(jitter_rows, 1.0)
@@ -542,6 +556,11 @@ def main(argv=None):
          "extracted tap array at typ in the sign-off run. The nulls sit at multiples of fs/12."),
         ("Tap array layout", "tap_array.png",
          "The tap array as drawn by ``make gds``, rendered by layout/render.py."),
+        ("Comparator layout", "comparator.png",
+         "The StrongARM comparator and its set-reset latch as drawn by ``make gds``, rendered by layout/render.py."),
+        ("Compensating DAC layout", "comp_dac.png",
+         "The compensating FIR DAC as drawn by ``make gds``, rendered by layout/render.py up to Metal3, so Cd "
+         "and its Metal4 straps do not show."),
     ]
     facts = {"signoff_command": "make signoff", "commit": arguments.commit}
     write_datasheet(out / "datasheet.rst", rows, values, plots, facts, [decimator_section(rows, values)])

@@ -112,7 +112,12 @@ def test_missing_configuration_fails(tmp_path):
 def test_source_names_the_netlist_of_each_row():
     value = Value("x", "typ", 1.0, "", "schematic")
     assert datasheet.source(Row("sndr", "model.sndr_db", ""), value) == "model"
-    assert datasheet.source(Row("mean_pos", "modulator.mean_error_fs", ""), value) == "schematic, extracted tap array"
+    assert datasheet.source(Row("mean_pos", "modulator.mean_error_fs", ""), value) == \
+        "schematic, extracted tap array, comparator and compensating DAC"
+    assert datasheet.source(Row("offset", "comparator_offset.offset_mv", ""), value) == \
+        "schematic, extracted comparator"
+    assert datasheet.source(Row("weights", "comp_dac.comp_weight_ratio_max_err_pct", "", config="comp_dac"),
+                            value) == "extracted"
     assert datasheet.source(Row("ota1_gain", "int1_loop.dc_gain_db", ""), value) == "schematic"
     assert datasheet.source(Row("fir", "taps.attenuation_db", "", config="tap_array"), value) == "extracted"
 
