@@ -20,12 +20,12 @@ Cdn dn 0 10f
 set num_threads=1
 option method=gear reltol=1e-4
 
-* 14 halvings of +-40 mV leave a 5 uV bracket; the control language cannot
-* read vcm, which every corner sets to 0.6 V
+* 11 halvings of +-40 mV leave a 39 uV bracket, 0.2 % of the 20 mV budget;
+* the control language cannot read vcm, which every corner sets to 0.6 V
 let lo = -0.04
 let hi = 0.04
 let n = 0
-while n < 14
+while n < 11
   let mid = (lo + hi)/2
   let vp = 0.6 + mid/2
   let vn = 0.6 - mid/2

@@ -53,7 +53,8 @@ set num_threads=1
 
 * An output pair has recovered from the last time either output leaves vcm by
 * more than 50 mV. A pair still outside at the end prints no time, and then
-* recover_ns, the worst of the four, is not printed either.
+* recover_ns, the worst of the four, is not printed either. The run is 6 us,
+* past the 5 us that the row allows, so a slow start fails either way.
 let recovered = 0
 let worst_ns = 0
 let run = 0
@@ -62,7 +63,7 @@ while run < 2
     alterparam start_share = 1
     reset
   end
-  tran 1n 10u 0 5n
+  tran 1n 6u 0 5n
   let last = length(time) - 1
   let pair = 1
   while pair < 3

@@ -135,9 +135,10 @@ close a finding.
        ``ota1_offset``. The ``comparator_offset`` bench does the same for the
        comparator, held to its 20 mV budget, and the model must take the
        sampled comparator offset from it.
-     - ``ota1_offset`` and ``comparator_offset``. The model takes the signed
-       offsets of OTA1 and the comparator from ``int1_offset`` and
-       ``comparator_offset`` at its corner and sample.
+     - ``ota1_offset``, and ``comparator_offset``, which since the comparator
+       is drawn runs in ``signoff/comparator.toml`` on the extracted block.
+       The model takes the signed offsets of OTA1 and the comparator from
+       ``int1_offset`` and ``comparator_offset`` at its corner and sample.
 
 Second round
 ------------

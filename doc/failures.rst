@@ -349,13 +349,25 @@ Each link track between a string's halves coupled about 33 fF to the tracks
 of its neighbours, while the two outermost tracks saw a vss guard instead. The
 taps with those tracks arrived 2.2 to 2.9 ns early at every corner, and with
 the measured delays the FIR nulls were only 49.7 dB deep. A vss shield now
-runs between every pair of tracks at a 2 um pitch. With the shields in place
+runs between every pair of tracks. At a 1 um track pitch each link carried
+157 fF, more than twice its former load, so the shields went to a 2 um pitch,
+where each link carries 64 to 67 fF. With the shields in place
 the outermost links still carried 9 fF more than the inner ones, because
 each link's Metal2 climbed only to its own track, and their taps ran 1.3 ns
 late (57.2 dB). Every climb now runs up to the highest track, the delays at
 typ lie between 21.5 and 21.8 ns, and the timed nulls are 63.5 dB deep at
 worst over 20 samples at every corner (``signoff run
 signoff/tap_array.toml``, slow_cold sample 13).
+
+Synthesis hung on every attempt in a clean-clone run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the reruns in place, a clean-clone CI run with an empty environment had
+all three synthesis attempts hang in ABC for their 300 s limits. The flow
+script gave Yosys the run folder as TMPDIR, 66 characters long, and TERM was
+unset; with a 7-character TMPDIR the same synthesis passed in 12 s. Synthesis
+now gets a private scratch folder under /tmp with a short name, removed
+afterwards, and the whole flow passed there with TERM unset in a folder of
+the same length (setup slack 31.26 ns, hold slack 0.145 ns, no violations).
 
 Fill blockage and Magic's extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -369,6 +381,17 @@ the extraction 64 fF of coupling between neighbouring resistor bodies, 2 % of
 the body capacitance that Magic leaves on floating nodes. Activ fill keeps
 1.1 um from poly, so none lands between the units, but metal fill over the
 tracks is not blocked.
+
+Agreement counted the trajectory after a tie
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first version of the tie rule skipped a differing decision taken within
+three times the y2 RMS difference of zero and counted the next one. After a
+tie the two loops have fed back different bits, so the next decision differs
+clearly as a consequence, and the figure only moved by one clock (17 and 19
+at typ, 8 at slow_cold and -0.5 FS, where the tie fell at clock 7). The
+model now takes a forced bit at any clock, and at a tie the agreement runs
+it again with the transistors' bit forced there. The first clear difference
+then lay at clock 36 or later at typ and slow_cold for both inputs.
 
 Comparator layout
 -----------------

@@ -1,6 +1,7 @@
 """Stock OpenROAD flow of the digital block on ihp-sg13g2, then its routed slack and route violations."""
 
 import argparse
+import contextlib
 import math
 import os
 import re
@@ -8,6 +9,7 @@ import shutil
 import signal
 import subprocess
 import sys
+import tempfile
 import time
 from pathlib import Path
 
@@ -128,13 +130,27 @@ def run_flow(work, synth_limit_s=SYNTH_LIMIT_S, out=sys.stdout):
     if not flow_home or not Path(flow_home, "Makefile").is_file():
         raise FlowError("FLOW_HOME does not hold OpenROAD-flow-scripts")
 
-    # Yosys caches Liberty in TMPDIR and the OpenROAD GUI, which saves the final images,
-    # wants XDG_RUNTIME_DIR, so both are kept inside the run folder.
-    scratch = work / "tmp"
+    # The OpenROAD GUI, which saves the final images, wants XDG_RUNTIME_DIR, kept in the run folder.
     runtime = work / "runtime"
-    scratch.mkdir(parents=True, exist_ok=True)
-    runtime.mkdir(mode=0o700, exist_ok=True)
-    environment = dict(os.environ, TMPDIR=str(scratch), XDG_RUNTIME_DIR=str(runtime))
+    runtime.mkdir(mode=0o700, parents=True, exist_ok=True)
+    with short_scratch() as scratch:
+        environment = dict(os.environ, TMPDIR=scratch, XDG_RUNTIME_DIR=str(runtime))
+        return flow_stages(work, flow_home, environment, synth_limit_s, out)
+
+
+@contextlib.contextmanager
+def short_scratch():
+    """A private TMPDIR with a short path, removed afterwards. Yosys's ABC hangs for good
+    on its pipes when TMPDIR is long and TERM unset (as in CI): the run folder as TMPDIR
+    hung all three synthesis attempts, while /tmp/ft passed in 12 s."""
+    scratch = tempfile.mkdtemp(prefix="firdac-", dir="/tmp")
+    try:
+        yield scratch
+    finally:
+        shutil.rmtree(scratch, ignore_errors=True)
+
+
+def flow_stages(work, flow_home, environment, synth_limit_s, out):
 
     make = ["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", f"FIRDAC_ROOT={ROOT}"]
     log_path = work / "flow.log"

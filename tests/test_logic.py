@@ -269,3 +269,13 @@ def test_decimator_bench_catches_broken_copies(tmp_path, old, new, shown):
 def test_decimator_bench_of_unreadable_rtl_fails(tmp_path):
     with pytest.raises(logic.LogicError):
         logic.decimator_bench(tmp_path, broken_copy(tmp_path, "firdac_decimator.sv", "endmodule", ""))
+
+
+def test_synthesis_scratch_is_short_private_and_removed():
+    # ABC hangs on a long TMPDIR with TERM unset; the run folder's path is far longer
+    with flow.short_scratch() as scratch:
+        assert len(scratch) < 30 and Path(scratch).is_dir()
+        (Path(scratch) / "liberty.cache").write_text("x")
+        with flow.short_scratch() as other:
+            assert other != scratch
+    assert not Path(scratch).exists()
