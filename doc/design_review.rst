@@ -262,10 +262,14 @@ belong to the chopped first integrator, which is not built yet.
      - ``firdac/flow.py`` runs the synthesis stage on its own in a process
        group with a 300 s limit (it takes 8 to 12 s), kills the group on a
        hang, reruns it at most twice with each rerun logged and fails on a
-       third hang.
+       third hang. A clean-clone run with an empty environment then hung on
+       all three attempts: ABC hangs when TMPDIR is long and TERM unset, and
+       the script had set TMPDIR to the run folder. Synthesis now gets a
+       short private TMPDIR under /tmp.
      - ``tests/test_logic.py``: a stand-in synthesis that never returns is
        rerun twice and fails, one that returns on its second attempt passes,
-       one that fails is not rerun. The ``flow`` bench in CI.
+       one that fails is not rerun, and the scratch folder is short and
+       removed. The ``flow`` bench in CI.
    * - DR19
      - The two outermost link tracks of the drawn tap array saw a vss guard
        while the others coupled to their neighbours, so taps 0 and 11 led
