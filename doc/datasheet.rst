@@ -84,9 +84,10 @@ Sign-off figures
 
 Each figure is the worst over the three corners, every mismatch sample and every
 crossing that its row runs, from ``make signoff`` at commit
-71e33e6. Schematic rows simulate every block from its schematic and the
-tap array from its extracted layout wherever the bench contains it. Model rows
-run the real-number model with parameters taken from the block benches at the same corner.
+ee95a85. Schematic rows simulate every block from its schematic, and the
+tap array, the comparator and the compensating DAC from their extracted layouts wherever
+the bench contains them. Model rows run the real-number model with parameters taken from
+the block benches at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -97,6 +98,36 @@ run the real-number model with parameters taken from the block benches at the sa
      - Worst
      - Where
      - Source
+   * - agreement_first_clock
+     - first clock at which the model's and the transistors' bitstreams differ from reset at +0.5 FS, counting only decisions where both loops' y2 lies more than three times the y2 RMS difference from zero (at a closer one the model is run again with the transistors' bit forced there); halving the compensating weights, dropping compensating tap 0 or Cd, or doubling k2 in the model each flip the first 0 decision at clock 13
+     - ≥ 14
+     - 50
+     - slow_cold
+     - transistors and model
+   * - agreement_y2
+     - RMS difference of y2 at the decisions up to the first clock at which the bits differ at all, where both loops have fed back the same bits; first run at typ: 22 mV as extracted against 72 mV with Cd dropped and 350 to 410 mV with halved compensating weights, compensating tap 0 dropped or k2 doubled
+     - ≤ 0.05 V
+     - 0.02556
+     - fast_hot
+     - transistors and model
+   * - agreement_neg
+     - |model mean - transistor mean| at -0.5 FS, both from reset, over the same window
+     - ≤ 0.02 FS
+     - 0.002404
+     - typ vin=-0.5
+     - transistors and model
+   * - agreement_first_clock_neg
+     - first clearly differing clock, as agreement_first_clock, from reset at -0.5 FS
+     - ≥ 14
+     - 44
+     - typ vin=-0.5
+     - transistors and model
+   * - agreement_y2_neg
+     - RMS difference of y2 at the decisions up to the first differing clock, as agreement_y2, from reset at -0.5 FS
+     - ≤ 0.05 V
+     - 0.007807
+     - typ vin=-0.5
+     - transistors and model
    * - ota1_offset
      - OTA1 input offset under fixed-seed mismatch; it reaches the input doubled (1 + Rin/Rdac), and 7.5 mV is what the bitstream mean budget leaves after gain, on-resistance, source and window errors
      - ≤ 7.5 mV
@@ -108,19 +139,13 @@ run the real-number model with parameters taken from the block benches at the sa
      - ≤ 32
      - 27
      - fast_hot vin=0.5
-     - schematic, extracted tap array
+     - schematic, extracted tap array, comparator and compensating DAC
    * - comparator_delay
      - rising clock to a resolved SR latch output at 1 mV overdrive, which leaves 70 ns to the falling edge
      - ≤ 10 ns
-     - 1.652
+     - 2.854
      - slow_cold
-     - schematic
-   * - comparator_offset
-     - comparator input offset under fixed-seed mismatch; both integrators shape it, and the model takes it from this bench
-     - ≤ 20 mV
-     - 8.152
-     - fast_hot sample 13
-     - schematic
+     - schematic, extracted comparator
    * - bias_outputs
      - largest change of a bias output current over its compliance range, 0.3 V to vdd - 0.35 V
      - ≤ 5 %
@@ -130,9 +155,9 @@ run the real-number model with parameters taken from the block benches at the sa
    * - comp_weights
      - largest error of a compensating tap's weight, relative to tap 0, against the loop script's ratio
      - ≤ 1 %
-     - 0.1467
+     - 0.1466
      - slow_cold
-     - schematic
+     - schematic, extracted compensating DAC
    * - ota1_gain_crossed
      - first-integrator OTA DC gain with its integrator load at ss and ff, 1.08 V, 125 C
      - ≥ 60 dB
@@ -178,13 +203,13 @@ run the real-number model with parameters taken from the block benches at the sa
    * - int2_pm_diff_crossed
      - second integrator, differential loop at ss and ff, 1.08 V, 125 C
      - ≥ 55 deg
-     - 78.22
+     - 78.09
      - fast_hot temp=125 vdd=1.08
      - schematic
    * - int2_pm_cm_crossed
      - second integrator, common-mode loop at ss and ff, 1.08 V, 125 C
      - ≥ 45 deg
-     - 69.2
+     - 69.18
      - fast_hot temp=125 vdd=1.08
      - schematic
    * - int2_range
@@ -202,9 +227,9 @@ run the real-number model with parameters taken from the block benches at the sa
    * - y2_peak
      - largest differential y2 in the mean window at +0.5 FS, 80 % of the 0.45 V OTA2 range that int2_range and int2_range_crossed hold
      - ≤ 0.36 V
-     - 0.3396
+     - 0.3387
      - fast_hot vin=0.5
-     - schematic, extracted tap array
+     - schematic, extracted tap array, comparator and compensating DAC
    * - bias_saturation
      - least vds - vdsat of the bias mirror's copies and cascodes at the nominal load, from the device operating point
      - ≥ 50 mV
@@ -222,49 +247,61 @@ run the real-number model with parameters taken from the block benches at the sa
      - ≤ 1 %
      - 0.1851
      - slow_cold temp=125 vdd=1.08
-     - schematic
+     - schematic, extracted compensating DAC
+   * - startup
+     - slowest of both integrators, reset closed, both outputs forced to 0 V and to vdd and released: time until both stay within 50 mV of vcm; the datasheet asks for rst_n held 5 us after power-up
+     - ≤ 5000 ns
+     - 1400
+     - typ
+     - schematic, extracted comparator
+   * - startup_crossed
+     - integrator start-up from both outputs forced low and high at ss and ff, 1.08 V, 125 C
+     - ≤ 5000 ns
+     - 979.5
+     - slow_cold temp=125 vdd=1.08
+     - schematic, extracted comparator
    * - shift_register_cosim
      - reset word and twelve-stage shift seen at the buffered outputs, Icarus in d_cosim
      - ≤ 0
      - 0
      - typ
-     - schematic, extracted tap array
+     - schematic, extracted tap array and compensating DAC
    * - noise_resistors
      - the rppd resistors make their thermal noise in .noise, so the noise estimate counts them
      - ≥ 1
      - 1
      - typ
      - schematic
-   * - agreement_first_clock
-     - first clock at which the model's and the transistors' bitstreams differ from reset at +0.5 FS; the first 0 decision comes at clock 13, and halving the compensating weights, dropping compensating tap 0 or Cd, or doubling k2 in the model each flip it (first run at typ: 18 as extracted, 13 for each of those errors)
-     - ≥ 14
-     - 14
-     - slow_cold
-     - transistors and model
-   * - agreement_y2
-     - RMS difference of y2 at the decisions up to the first differing clock, where both loops have fed back the same bits; first run at typ: 22 mV as extracted against 72 mV with Cd dropped and 350 to 410 mV with halved compensating weights, compensating tap 0 dropped or k2 doubled
-     - ≤ 0.05 V
-     - 0.01261
-     - fast_hot
-     - transistors and model
+   * - decimator_bench
+     - self-checking testbench of the sinc-cubed decimator against a direct sum of the decisions, every word and strobe compared
+     - ≤ 0
+     - 0
+     - typ
+     - RTL
+   * - decimator_sndr
+     - bitstream SNDR less decimated SNDR, 0 to 24 kHz, on the same -3 dBFS record of the ideal loop; the decimated figure reads higher because the droop removes band-edge noise
+     - ≤ 0.5 dB
+     - -0.691
+     - typ
+     - ideal model and RTL
    * - mean_pos
      - |bitstream mean - input| at +0.5 FS from reset, triangular window over the last 128 of 160 clocks, transistors
      - ≤ 0.03 FS
-     - 0.0009615
-     - fast_hot vin=0.5
-     - schematic, extracted tap array
+     - 0.001442
+     - typ vin=0.5
+     - schematic, extracted tap array, comparator and compensating DAC
    * - mean_neg
      - |bitstream mean - input| at -0.5 FS from reset, same window, transistors
      - ≤ 0.03 FS
-     - 0.0004808
+     - 0.001442
      - typ vin=-0.5
-     - schematic, extracted tap array
+     - schematic, extracted tap array, comparator and compensating DAC
    * - power
      - vdd, vrefp and vrefn sources and the bias current, averaged over the last 128 clocks, transistors
      - ≤ 600 uW
-     - 333.6
+     - 334.2
      - typ vin=0.5
-     - schematic, extracted tap array
+     - schematic, extracted tap array, comparator and compensating DAC
    * - ota1_gain
      - first-integrator OTA differential DC gain with its integrator load
      - ≥ 60 dB
@@ -286,20 +323,20 @@ run the real-number model with parameters taken from the block benches at the sa
    * - int2_pm_diff
      - second integrator, differential loop in its feedback network
      - ≥ 55 deg
-     - 77.95
+     - 77.82
      - fast_hot
      - schematic
    * - int2_pm_cm
      - second integrator, common-mode feedback loop
      - ≥ 45 deg
-     - 69.55
+     - 69.53
      - fast_hot
      - schematic
    * - fir_attenuation
      - least attenuation relative to DC at k fs/12, k = 1 to 6, from the tap weights of the array under fixed-seed mismatch
      - ≥ 40 dB
-     - 67.94
-     - fast_hot sample 10
+     - 68.26
+     - slow_cold sample 13
      - schematic, extracted tap array
    * - tap_ron
      - largest inverter on-resistance as a share of its tap resistance
@@ -310,31 +347,31 @@ run the real-number model with parameters taken from the block benches at the sa
    * - sndr
      - -3 dBFS tone nearest 997 Hz, on the model with parameters from block benches at the same corner
      - ≥ 80 dB
-     - 83.17
+     - 83.36
      - slow_cold
      - model
    * - sndr_jitter_1ns
      - -3 dBFS with 1 ns rms white clock jitter, on the model
      - ≥ 72 dB
-     - 76.51
+     - 76.22
      - slow_cold
      - model
    * - nrz_penalty
      - SNDR of the FIR loop minus that of a loop redesigned around a one-tap NRZ DAC, both at 1 ns rms jitter, on the model
      - ≥ 15 dB
-     - 20.28
+     - 19.99
      - slow_cold
      - model
    * - agreement
      - |model mean - transistor mean| at +0.5 FS, both from reset, over the same window
      - ≤ 0.02 FS
-     - 0.001923
-     - fast_hot
+     - 0.002404
+     - typ
      - transistors and model
    * - sndr_jitter_2ns
      - -3 dBFS with 2 ns rms white clock jitter, on the model
      - ≥ 68 (stretch) dB
-     - 71.11
+     - 71.16
      - slow_cold
      - model
    * - inband_noise
@@ -358,13 +395,13 @@ run the real-number model with parameters taken from the block benches at the sa
    * - flow_setup_slack
      - worst setup slack of slow and fast corners, routed
      - ≥ 0 ns
-     - 31.66
+     - 31.26
      - typ
      - routed layout
    * - flow_hold_slack
      - worst hold slack of slow and fast corners, routed
      - ≥ 0 ns
-     - 0.1428
+     - 0.1448
      - typ
      - routed layout
    * - flow_violations
@@ -373,17 +410,29 @@ run the real-number model with parameters taken from the block benches at the sa
      - 0
      - typ
      - routed layout
-   * - fir_attenuation_corners
-     - least attenuation at k fs/12 from the extracted array's tap weights, 20 fixed-seed mismatch samples at every corner
-     - ≥ 40 dB
-     - 67.94
-     - fast_hot sample 10
+   * - timed_attenuation
+     - least attenuation at k fs/12 from the extracted array's tap weights and delays, 20 fixed-seed mismatch samples at every corner
+     - ≥ 55 dB
+     - 63.46
+     - slow_cold sample 13
      - extracted
    * - fir_attenuation
      - least attenuation relative to DC at k fs/12 (k = 1 to 6), from the twelve tap weights of the extracted array under fixed-seed mismatch
      - ≥ 40 dB
-     - 67.94
-     - fast_hot sample 10
+     - 68.26
+     - slow_cold sample 13
+     - extracted
+   * - comparator_offset
+     - input offset of the drawn comparator under fixed-seed mismatch, which both integrators shape
+     - ≤ 20 mV
+     - 6.699
+     - fast_hot sample 14
+     - extracted
+   * - comp_weights
+     - largest error of a compensating tap's weight, relative to tap 0, against the loop script's ratio, on the extracted block
+     - ≤ 1 %
+     - 0.1466
+     - slow_cold
      - extracted
 
 Output spectrum
@@ -416,7 +465,7 @@ SNDR against clock jitter
 .. image:: jitter.png
    :width: 600
 
-White rms clock jitter, one draw per clock edge shared by every DAC tap, -3 dBFS, eight seeds a point, from ``make jitter`` on the parameters of ``make model`` at typ. The NRZ loop is the same modulator redesigned around a one-tap NRZ DAC with the same NTF. At 1 ns the FIR loop leads by 20.8 dB.
+White rms clock jitter, one draw per clock edge shared by every DAC tap, -3 dBFS, eight seeds a point, from ``make jitter`` on the parameters of ``make model`` at typ. The NRZ loop is the same modulator redesigned around a one-tap NRZ DAC with the same NTF. At 1 ns the FIR loop leads by 20.2 dB.
 
 Integrator outputs
 ------------------
@@ -441,3 +490,119 @@ Tap array layout
    :width: 600
 
 The tap array as drawn by ``make gds``, rendered by layout/render.py.
+
+Comparator layout
+-----------------
+
+.. image:: comparator.png
+   :width: 600
+
+The StrongARM comparator and its set-reset latch as drawn by ``make gds``, rendered by layout/render.py.
+
+Compensating DAC layout
+-----------------------
+
+.. image:: comp_dac.png
+   :width: 600
+
+The compensating FIR DAC as drawn by ``make gds``, rendered by layout/render.py up to Metal3, so Cd and its Metal4 straps do not show.
+
+Decimator
+---------
+
+The digital block ``firdac_digital`` contains the tap shift register and a
+sinc-cubed (third-order CIC) decimator of the modulator bit dout = q[0]. The
+decimator takes each decision on the rising clock edge as +1 or -1, runs
+three integrators at 6.144 MHz and three combs at 192 kHz, and puts out a
+17-bit word every 32 clocks. The final low-pass filter is left to the
+microcontroller.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Notes
+   * - clk
+     - in
+     - 1
+     - 6.144 MHz, shift register on the falling edge, decimator on the rising edge
+   * - rst_n
+     - in
+     - 1
+     - asynchronous, active low, loads 1010_1010_1010 into the register and clears the decimator
+   * - d
+     - in
+     - 1
+     - comparator decision, taken on the falling edge
+   * - q, qn
+     - out
+     - 12 each
+     - tap drives, q[0] is dout
+   * - word
+     - out
+     - 17
+     - decimated word, two's complement
+   * - valid
+     - out
+     - 1
+     - high for one clock when a new word appears
+
+The word is the sum of the last 94 decisions weighted by the sinc-cubed
+coefficients, which add up to 32^3 = 32768. A bitstream of all ones reads
++32768 and all zeros -32768, so a DC input of x FS reads 32768 x (+0.5 FS
+gives +16384). The word changes on the rising edge that raises valid and
+holds for 32 clocks. It sums the decisions taken up to three rising edges
+earlier, and the first word after a reset release comes with the 32nd
+rising edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Response
+     - Value
+   * - droop at 24 kHz
+     - 0.67 dB
+   * - attenuation at 168 kHz, the nearest frequency that folds into the band
+     - 51.3 dB
+   * - output rate
+     - 192 kS/s
+
+The decimator's own sign-off rows are below. The SNDR row runs the ideal loop
+of the model at -3 dBFS and feeds its bitstream through the RTL.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Worst
+     - Where
+     - Source
+   * - decimator_bench
+     - self-checking testbench of the sinc-cubed decimator against a direct sum of the decisions, every word and strobe compared
+     - ≤ 0
+     - 0
+     - typ
+     - RTL
+   * - decimator_sndr
+     - bitstream SNDR less decimated SNDR, 0 to 24 kHz, on the same -3 dBFS record of the ideal loop; the decimated figure reads higher because the droop removes band-edge noise
+     - ≤ 0.5 dB
+     - -0.691
+     - typ
+     - ideal model and RTL
+
+.. image:: decimator_spectrum.png
+   :width: 600
+
+Decimated spectrum of the -3 dBFS tone, 2048 words from 2^16 decisions of the
+ideal loop of the model (seed 1), periodic Hann window, from ``make decimate``.
+The dashed line is the band edge at 24 kHz.
+
+.. image:: cic_response.png
+   :width: 600
+
+Sinc-cubed response, the droop over the band and the folding bands around
+multiples of 192 kHz, from ``make decimate``.

@@ -321,7 +321,8 @@ belong to the chopped first integrator, which is not built yet.
      - CI time
      - ``make signoff`` runs the configurations side by side, the
        modulator's on every core and each drawn block's on two.
-     - CI wall time in the README.
+     - CI wall time in the README: 2,081 s on a clean clone, about five
+       minutes over the aim, which stays open in ``signoff/pending``.
    * - DR25
      - All-ones runs of 97 clocks reach full scale in only 5 of 32
        alignments of the decimator; the compensating DAC cannot be built

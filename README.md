@@ -12,13 +12,16 @@ the loop that the FIR delay would otherwise break (a CIFF-B loop).
 
 Every block exists as a hand-written SPICE subcircuit and the whole modulator
 runs in ngspice, with the shift register's SystemVerilog co-simulated through
-`d_cosim` and Icarus. The FIR DAC tap array is drawn, and every simulation of
-the modulator uses its extracted netlist. The corners, the mismatch runs and
-the crossings of the supply and temperature ranges are closed on transistors.
-A real-number SystemVerilog model, run in Verilator with its parameters taken
-from the block benches at each corner, gives the SNDR and jitter figures, and
-the shift register has its own testbench, reset test and OpenROAD flow.
-`doc/datasheet.rst` collects the figures and plots.
+`d_cosim` and Icarus. Three blocks are drawn: the FIR DAC tap array, the
+comparator and the compensating DAC. Every simulation that contains them uses
+their extracted netlists. The corners, the mismatch runs and the crossings of
+the supply and temperature ranges are closed on transistors. A real-number
+SystemVerilog model, run in Verilator with its parameters taken from the
+block benches at each corner, gives the SNDR and jitter figures. The digital
+block `firdac_digital` holds the shift register and a sinc-cubed decimator
+that turns the bitstream into 17-bit words at 192 kS/s, with their
+testbenches, reset test and OpenROAD flow. `doc/datasheet.rst` collects the
+figures and plots.
 
 ## Block diagram
 
@@ -30,73 +33,88 @@ the shift register has its own testbench, reset test and OpenROAD flow.
        │        └── main FIR DAC: 12 taps ◄──┼────────────── tap k driven by q[k], qn[k] ◄───────────────────────────┤
        │            (inverters on vrefp/vrefn, 12 Ru each)                                                         │
        └──/\/\ Rff (input feedforward) ─────►┤                                                                     │
-                                             └── comp FIR DAC: 11 weighted taps + Cd direct path ◄─────────────────┘
- ibias ──►[ cascode bias mirror ]──► OTA1, OTA2            rst_n ──► reset switches, shift register (loads 0101...)
+                                             └── comp FIR DAC: 11 weighted taps + Cd direct path ◄─────────────────┤
+ ibias ──►[ cascode bias mirror ]──► OTA1, OTA2            rst_n ──► reset switches, shift register (loads 0101...)  │
+                                                                                                                   │
+                                              word[16:0], valid ◄──[ sinc-cubed decimator, R = 32 ]◄── clk rising ──┘
 ```
+
+The shift register and the decimator form the digital block `firdac_digital`.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/firdac.toml` and
-`signoff run signoff/tap_array.toml` as `.ci/run` calls them, which run each
-bench at the three corners typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V,
--40 C, passives wcs) and fast_hot (ff, 1.32 V, 125 C, passives bcs). The
-worst value over the corners and mismatch samples is given, with the corner
-where it occurred. The tap array is extracted from its layout; every other
-block is its schematic with estimated wire loads. Model rows run the
-real-number model on parameters that the block benches measure at the same
-corner, and the logic rows run once, without corners.
+Every figure below comes from `make signoff` as `.ci/run` calls it, which
+runs `signoff run` whole on the four configurations in `signoff/` side by
+side. Each bench runs at the three corners typ (tt, 1.2 V, 27 C), slow_cold
+(ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 125 C, passives
+bcs). The worst value over the corners and mismatch samples is given, with
+the corner where it occurred. The tap array, the comparator and the
+compensating DAC are extracted from their layouts in every bench that
+contains them; every other block is its schematic with estimated wire loads.
+Model rows run the real-number model on parameters that the block benches
+measure at the same corner, and the digital rows run once, without corners.
 
 | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| bitstream mean error at +0.5 FS, from reset (FS) | ≤ 0.03 | 0.00096 | fast_hot | schematic, extracted tap array |
-| bitstream mean error at -0.5 FS, from reset (FS) | ≤ 0.03 | 0.00048 | typ | schematic, extracted tap array |
-| supply power, every source counted positive (µW) | ≤ 600 | 333.6 | typ | schematic, extracted tap array |
+| bitstream mean error at +0.5 FS, from reset (FS) | ≤ 0.03 | 0.0014 | typ | schematic, three drawn blocks extracted |
+| bitstream mean error at -0.5 FS, from reset (FS) | ≤ 0.03 | 0.0014 | typ | schematic, three drawn blocks extracted |
+| supply power, every source counted positive (µW) | ≤ 600 | 334.2 | typ | schematic, three drawn blocks extracted |
 | OTA1 DC gain with its integrator load (dB) | ≥ 60 | 76.3 | fast_hot | schematic |
-| INT1 phase margin, differential / common mode (deg) | ≥ 55 / ≥ 45 | 63.0 / 58.5 | fast_hot | schematic |
-| INT2 phase margin, differential / common mode (deg) | ≥ 55 / ≥ 45 | 77.9 / 69.6 | fast_hot | schematic |
-| FIR attenuation at k fs/12, 20 mismatch samples (dB) | ≥ 40 | 67.9 | fast_hot | extracted |
-| tap inverter on-resistance share (%) | ≤ 1 | 0.23 | typ | extracted |
+| INT1 phase margin, differential / common mode (deg) | ≥ 55 / ≥ 45 | 63.0 / 58.5 | fast_hot / fast_hot | schematic |
+| INT2 phase margin, differential / common mode (deg) | ≥ 55 / ≥ 45 | 77.8 / 69.5 | fast_hot / fast_hot | schematic |
+| FIR attenuation at k fs/12, 20 mismatch samples a corner (dB) | ≥ 40 | 68.3 | slow_cold sample 13 | extracted |
+| tap inverter on-resistance share (%) | ≤ 1 | 0.225 | typ | extracted |
 | in-band input noise, estimate from .noise (µVrms) | ≤ 15 (stretch) | 14.9 | fast_hot | schematic |
-| SNDR at -3 dBFS, tone near 997 Hz (dB) | ≥ 80 | 83.2 | slow_cold | model |
-| SNDR with 1 ns rms clock jitter (dB) | ≥ 72 | 76.5 | slow_cold | model |
-| SNDR with 2 ns rms clock jitter (dB) | ≥ 68 (stretch) | 71.1 | slow_cold | model |
-| NRZ penalty at 1 ns, FIR loop minus NRZ loop (dB) | ≥ 15 | 20.3 | slow_cold | model |
-| model against transistors, mean at +0.5 FS (FS) | ≤ 0.02 | 0.0019 | fast_hot | model and schematic, extracted tap array |
+| SNDR at -3 dBFS, tone near 997 Hz (dB) | ≥ 80 | 83.4 | slow_cold | model |
+| SNDR with 1 ns rms clock jitter (dB) | ≥ 72 | 76.2 | slow_cold | model |
+| SNDR with 2 ns rms clock jitter (dB) | ≥ 68 (stretch) | 71.2 | slow_cold | model |
+| NRZ penalty at 1 ns, FIR loop minus NRZ loop (dB) | ≥ 15 | 20.0 | slow_cold | model |
+| model against transistors, mean at +0.5 FS (FS) | ≤ 0.02 | 0.0024 | typ | model and transistors |
 | shift register testbench failures | 0 | 0 | no corners | RTL, Verilator |
-| outputs unknown after reset | 0 | 0 | no corners | RTL, Icarus |
-| setup / hold slack, slow and fast libraries, 5 % derate (ns) | ≥ 0 | 31.66 / 0.143 | routed | OpenROAD flow |
+| digital block outputs unknown after reset | 0 | 0 | no corners | RTL, Icarus |
+| setup / hold slack of `firdac_digital`, slow and fast libraries, 5 % derate (ns) | ≥ 0 | 31.3 / 0.145 | routed | OpenROAD flow |
 | detailed-route violations | 0 | 0 | routed | OpenROAD flow |
 
-The tap array's own configuration also shows DRC clean in the kit's KLayout
-deck, LVS matched (336 devices, 30 ports), 57,847 µm² of area, 4.8 pF of
-extracted wiring capacitance, and the
-planted short string caught by LVS.
+The drawn blocks' own configurations show each block DRC clean in the kit's
+KLayout deck and matched by LVS (their sections below give areas and wiring
+capacitance). Five planted faults are caught: in the modulator's
+configuration `miller_cap_wrong_output` (int1_pm_diff), `comp_crosswired`
+(sndr), `logic_stage7` (logic_bench) and `decimator_width` (decimator_bench),
+and in the tap array's `short_string` (lvs). The compensating DAC's
+configuration also catches `comp_crosswired` by LVS.
 
 The project adds rows of its own, from the same runs. Those marked crossed
 run slow_cold and fast_hot at 1.08 V and 125 C (ss and ff at low supply and
 high temperature), which lie inside the specified ranges and which no
-sign-off corner covers.
+sign-off corner covers. Their sources follow the same rule: every bench
+that contains the tap array, the comparator or the compensating DAC
+simulates it extracted, and the drawn blocks' own configurations run on the
+extracted block alone.
 
 | Figure | Limit | Worst | Where |
 |---|---|---|---|
 | OTA1 DC gain, crossed (dB) | ≥ 60 | 71.1 | ss, 1.08 V, 125 C |
-| INT1 phase margin, crossed, differential / common mode (deg) | ≥ 55 / ≥ 45 | 63.8 / 58.4 | ff, 1.08 V, 125 C |
+| INT1 phase margin, crossed, differential / common mode (deg) | ≥ 55 / ≥ 45 | 63.8 / 58.4 | ff, 1.08 V, 125 C / ff, 1.08 V, 125 C |
 | INT2 DC gain, corners / crossed (dB) | ≥ 60 | 71.0 / 69.0 | fast_hot / ff, 1.08 V, 125 C |
-| INT2 phase margin, crossed, differential / common mode (deg) | ≥ 55 / ≥ 45 | 78.2 / 69.2 | ff, 1.08 V, 125 C |
-| OTA1 output range, corners / crossed (V) | ≥ 0.45 | 0.65 / 0.53 | slow_cold / ss, 1.08 V, 125 C |
+| INT2 phase margin, crossed, differential / common mode (deg) | ≥ 55 / ≥ 45 | 78.1 / 69.2 | ff, 1.08 V, 125 C / ff, 1.08 V, 125 C |
+| OTA1 output range, corners / crossed (V) | ≥ 0.45 | 0.65 / 0.535 | slow_cold / ss, 1.08 V, 125 C |
 | OTA2 output range, corners / crossed (V) | ≥ 0.45 | 0.62 / 0.53 | slow_cold / ss, 1.08 V, 125 C |
-| y2 peak in the mean window at +0.5 FS (V) | ≤ 0.36 | 0.34 | fast_hot |
+| y2 peak in the mean window at +0.5 FS (V) | ≤ 0.36 | 0.339 | fast_hot |
 | y1 settled from reset at +0.5 FS (clock) | ≤ 32 | 27 | fast_hot |
-| OTA1 input offset, 20 mismatch samples a corner (mV) | ≤ 7.5 | 0.74 | slow_cold |
-| comparator offset, 20 mismatch samples a corner (mV) | ≤ 20 | 8.2 | fast_hot |
-| comparator delay at 1 mV overdrive (ns) | ≤ 10 | 1.65 | slow_cold |
-| bias output change over compliance (%) | ≤ 5 | 0.13 | fast_hot |
-| bias mirror saturation margin, corners / crossed (mV) | ≥ 50 | 84 / 77 | fast_hot / ff, 1.08 V, 125 C |
-| compensating weight ratio error, corners / crossed (%) | ≤ 1 | 0.15 / 0.19 | slow_cold / ss, 1.08 V, 125 C |
-| FIR attenuation of the drawn array, 20 samples at every corner (dB) | ≥ 40 | 67.9 | fast_hot |
+| integrator start-up from outputs forced low and high, corners / crossed (ns) | ≤ 5000 | 1399.9 / 979.5 | typ / ss, 1.08 V, 125 C |
+| OTA1 input offset, 20 mismatch samples a corner (mV) | ≤ 7.5 | 0.736 | slow_cold sample 3 |
+| comparator offset, 20 mismatch samples a corner, the comparator's configuration (mV) | ≤ 20 | 6.70 | fast_hot sample 14 |
+| comparator delay at 1 mV overdrive (ns) | ≤ 10 | 2.85 | slow_cold |
+| bias output change over compliance (%) | ≤ 5 | 0.127 | fast_hot |
+| bias mirror saturation margin, corners / crossed (mV) | ≥ 50 | 84.2 / 77.1 | fast_hot / ff, 1.08 V, 125 C |
+| compensating weight ratio error, corners / crossed / the block's configuration (%) | ≤ 1 | 0.147 / 0.185 / 0.147 | slow_cold / ss, 1.08 V, 125 C / slow_cold |
+| FIR attenuation of the drawn array with each tap's delay, 20 samples a corner (dB) | ≥ 55 | 63.5 | slow_cold sample 13 |
 | co-simulated shift register errors | 0 | 0 | typ |
-| first clock where model and transistor bits differ, +0.5 FS | ≥ 14 | 14 | slow_cold |
-| RMS y2 difference, model against transistors, up to that clock (V) | ≤ 0.05 | 0.013 | fast_hot |
+| model against transistors, mean at -0.5 FS (FS) | ≤ 0.02 | 0.0024 | typ |
+| first clear clock where model and transistor bits differ, +0.5 / -0.5 FS | ≥ 14 | 50 / 44 | slow_cold / typ |
+| RMS y2 difference, model against transistors, +0.5 / -0.5 FS (V) | ≤ 0.05 | 0.0256 / 0.0078 | fast_hot / typ |
+| decimator testbench failures | 0 | 0 | no corners |
+| bitstream SNDR less decimated SNDR, ideal loop at -3 dBFS (dB) | ≤ 0.5 | -0.691 | no corners |
 | rppd thermal noise present in .noise | 1 | 1 | every corner |
 
 `make corners` runs every block bench at the three corners (20 mismatch
@@ -105,35 +123,39 @@ mismatch seeds at typical (worst mean error 0.0019 FS), and the short
 benches at five more crossings: ss at 1.08 V and 125 C with bcs passives,
 ff at 1.08 V and 125 C with bcs passives, ff at 1.32 V and -40 C with wcs
 passives, sf at 1.08 V and -40 C, and fs at 1.32 V and 125 C. Its record is
-`doc/corners.rst`. Every row holds there except the noise stretch goal,
-which reaches 15.4 µVrms at ss, 1.08 V, 125 C with bcs passives and at fs,
-1.32 V, 125 C. The largest tap on-resistance share, 0.30 %, is at the first
-of those crossings.
+`doc/corners.rst`, written before the comparator and the compensating DAC
+were drawn and not rerun since. Every row held there except the noise
+stretch goal, which reached 15.4 µVrms at ss, 1.08 V, 125 C with bcs
+passives and at fs, 1.32 V, 125 C. The largest tap on-resistance share,
+0.30 %, was at the first of those crossings.
 
 ## Open points
 
 - The noise estimate meets the 15 µVrms stretch goal at the three corners
   but not at four crossings (15.0 to 16.1 µVrms). A larger OTA1 input pair
   needs its compensation retuned first (`doc/failures.rst`).
-- The extracted tap delays are 31 to 33 ns at typ, and the two outermost
-  taps lead the others by up to 2.8 ns. Counting those delays, the FIR nulls
-  sit at 49.7 dB or deeper over the mismatch samples (`timed_attenuation_db`
-  of the `taps` bench), against 67.9 dB from the DC weights alone.
 - The loop script's ideal SQNR at the low end of the RC span (gain 0.81) is
-  3.6 dB below nominal, so the aim of staying within 3 dB is missed by
-  0.6 dB. On the model the lowest SNDR is 83.2 dB at slow_cold, 3.2 dB
-  above the limit.
+  3.6 dB below nominal, and 2.4 dB with the measured delays, so the aim of
+  staying within 3 dB is missed on the ideal loop. On the model the lowest
+  SNDR is 83.4 dB at slow_cold, 3.36 dB above the limit.
 - The model test that holds the ideal FIR loop at 1 ns of jitter within 1 dB
   of the design review's 78.7 dB gives 77.3 dB and stays a listed expected
   failure (`signoff/pending`). The compensating taps and Cd share the jittered
   edge and add their own charge error (78.3 dB without it). The NRZ loop gives
   56.1 dB against 55.8 dB.
-- The first clock at which model and transistor bitstreams differ sits at its
-  own limit at slow_cold (14). From then on the two loops decide on y2 values
-  a few mV apart near zero, so the clock is a coarse figure, and the RMS y2
-  difference up to it (13 mV at most) is the finer one.
-- The shift register's hold slack is 0.143 ns at the fast corner, positive but
-  small, on an output path.
+- Fill blockage is drawn on GatPoly only, over the tap array's row and
+  tracks. Magic, which extracts every drawn block for sign-off, reads the
+  Activ and metal blockage layers as obstructions that remove the resistors
+  or the sidewall capacitance from the extraction (`signoff/pending`). The
+  compensating DAC and the comparator have no fill blockage.
+- The compensating DAC's own row runs without mismatch samples, so its
+  matching rests on the centroid test of its drawn strings.
+- The digital block's hold slack is 0.145 ns at the fast corner, positive but
+  small, inside the shift register.
+- The chopped first integrator is not built, and with it the leaf cells of
+  OTA1, the chopper fault, the mode change, the edge comparison of model and
+  transistors and the falling-edge timing of the taps (the design review's
+  DR21, DR22 and the rest of DR25 and DR27).
 
 ## Ports
 
@@ -147,9 +169,16 @@ of those crossings.
 | vcm | bias in | 0.6 V | output common mode of both OTAs |
 | ibias | current in | 10 µA | into the cascode bias mirror |
 | vdd, vss | supply | 1.08 to 1.32 V | |
+| word[16:0] | digital out | 0 / vdd | decimated output of `firdac_digital`, two's complement, 192 kS/s |
+| valid | digital out | 0 / vdd | high for one clock when a new word appears |
 
-Hold `rst_n` low for at least two clocks and release it just after a falling
-clock edge. A 1 (dout high) means the input was above the feedback.
+Hold `rst_n` low for at least two clocks, and for 5 µs after power-up, and
+release it just after a falling clock edge. With reset closed, each OTA has a
+second stable state with both outputs near 0 V, which a detector in its
+common-mode loop breaks. The `startup` bench forces both outputs of both
+integrators to 0 V and to vdd and releases them with reset held; they settle
+within 50 mV of vcm in 1399.9 ns at worst (typ). A 1 (dout
+high) means the input was above the feedback.
 
 ## Loop
 
@@ -187,11 +216,11 @@ compensating taps) and the main strings as their twelve drawn units. The
 `taps` and `comp_dac` benches measure each tap's weight and line delay by
 charge integration.
 
-| Delay at typ (T = 162.8 ns) | Value |
+| Delay at typ (T = 162.8 ns), extracted | Value |
 |---|---|
-| main taps, extracted | 31.0 to 33.4 ns (0.20 T) |
-| compensating taps 0 to 10 | 0.6 ns to 337 ns (0.004 T to 2.07 T) |
-| Cd behind Rd | 25.5 ns (0.16 T) |
+| main taps | 21.5 to 21.8 ns (0.13 T) |
+| compensating taps 0 to 10 | 0.7 ns to 364 ns (0.004 T to 2.24 T) |
+| Cd behind Rd | 26.2 ns (0.16 T) |
 
 `make loop` at typ gives these figures, with the SQNR at -3 dBFS and a
 coherent tone nearest 997 Hz taken as the power mean of eight records whose
@@ -199,14 +228,14 @@ tone starts at spread phases (a single record scatters by about 1 dB):
 
 | Integrator gain | Pole radius, ideal / measured | SQNR, ideal / measured (dB) |
 |---|---|---|
-| 0.81 | 0.836 / 0.842 | 82.3 / 82.6 |
-| 1.00 | 0.583 / 0.837 | 85.9 / 85.3 |
-| 1.25 | 0.826 / 0.864 | 87.5 / 87.6 |
+| 0.81 | 0.836 / 0.847 | 82.3 / 82.9 |
+| 1.00 | 0.583 / 0.837 | 86.0 / 85.3 |
+| 1.25 | 0.826 / 0.863 | 87.6 / 87.4 |
 
-The measured delays cost 0.6 dB at nominal and keep every pole within 0.87,
+The measured delays cost 0.7 dB at nominal and keep every pole within 0.87,
 so the loop was not reshaped. Started from the reset word, the loop with the
 measured delays takes y1 into a 0.15 V band by clock 25 at +0.5 FS and by
-clock 15 at -0.5 FS, as the transistor runs do.
+clock 14 at -0.5 FS, as the transistor runs do.
 
 ## Model
 
@@ -228,14 +257,44 @@ and the shift register is `rtl/firdac_sr.sv` itself.
 
 The `model` bench (`benches/model.py`, `firdac/extract.py`) runs the block
 benches at its corner through the netlist that signoff hands it, with the
-extracted tap array, and writes every parameter with its source bench into
-`params.txt` in its run folder. Nothing comes from the loop script, so a
-wiring error in a block reaches the model. The planted fault that exchanges
-the compensating DAC's outputs turns every compensating weight and Cd's
-charge over, and the model's SNDR collapses (the `faults` check). The
-`agreement` bench runs the 160-clock transistor modulator and the model from
-the same reset at +0.5 FS and compares the windowed means, the first
-differing clock and y2 at the decisions up to it.
+extracted tap array, comparator and compensating DAC, and writes every
+parameter with its source bench into `params.txt` in its run folder. The
+clock and the full scale are read from the modulator deck (`.param tclk` and
+`full_scale`). Nothing comes from the loop script, so a wiring error in a
+block reaches the model. The planted fault that takes the compensating DAC's
+strings to the wrong output rail in its layout turns their weights over, and
+the model's SNDR collapses (9.0 dB at typ, run by hand).
+
+The `agreement` bench runs the 160-clock transistor modulator and the model,
+without its noise because the transient has none, from the same reset at
++0.5 FS at every corner and at -0.5 FS at typ. It compares the windowed
+means, y2 at the decisions up to the first clock at which the bits differ at
+all, and the first clock at which they differ clearly. A differing decision
+with either loop's y2 within three times that y2 RMS difference of zero is a
+tie: the model is run again with the transistors' bit forced there, so
+neither the tie nor the different trajectory that it starts counts.
+
+The 160-clock agreement resolves errors that move y2 by tens of mV at the
+decisions, or that move decisions taken clear of zero. We checked this by
+hand at typ, running the model with one parameter changed against the
+transistor records of `signoff sim signoff/firdac.toml agreement --corner
+typ` at +0.5 and -0.5 FS:
+
+| Model error | SNDR at typ (dB) | Caught by |
+|---|---|---|
+| none, as extracted | 84.7 | |
+| compensating weights halved | 34.6 | y2 RMS (648 mV) |
+| compensating tap 0 removed | 34.9 | y2 RMS (693 mV), mean (0.095 FS) |
+| Cd removed | 70.7 | y2 RMS (98 mV) |
+| R2 halved (k2 doubled) | 88.1 | y2 RMS (412 mV) |
+| comparator offset 40 mV | 84.9 | first clear difference at clock 8 at -0.5 FS |
+| Cd × 1.2, Cff × 0.5, Cff × 2, every delay zeroed, compensating tap 9 or 10 removed | 84.0 to 84.7 | nothing |
+
+So the agreement catches the gross loop errors, but the seven errors in the
+last line, each worth at most 0.7 dB of SNDR, pass every agreement row
+(first clear difference at clock 33 or later, y2 within 36 mV, means within
+0.003 FS). Errors of that size rest on the block benches that measure each
+parameter, not on the agreement.
 
 `make model` extracts the parameters at typ and prints the model's figures,
 `make jitter` draws SNDR against rms jitter for the FIR loop and for the same
@@ -245,10 +304,10 @@ modulator redesigned around a one-tap NRZ DAC with the same NTF:
 
 | Jitter (rms), typ | FIR loop (dB) | NRZ loop (dB) |
 |---|---|---|
-| 0 | 84.5 | 85.0 |
-| 1 ns | 76.8 | 56.0 |
-| 2 ns | 71.5 | 50.3 |
-| 3 ns | 68.0 | 46.9 |
+| 0 | 84.7 | 85.2 |
+| 1 ns | 76.7 | 56.5 |
+| 2 ns | 71.7 | 50.0 |
+| 3 ns | 68.3 | 46.8 |
 
 The model runs 155,000 to 190,000 decisions a second on one core (200,000
 decisions with noise, 1 ns jitter and a tone in 1.05 to 1.29 s of user time,
@@ -259,24 +318,84 @@ and the `model` bench takes about 3 minutes at a corner, most of it in the
 block benches.
 
 At +0.95 FS at typ (`signoff sim signoff/firdac.toml agreement --corner typ
---at vin=0.95`), where y2 rails, the model's mean is within 0.0024 FS of the
-transistors', the bitstreams first differ at clock 114, and y2 agrees within
-44 mV RMS up to there.
+--at vin=0.95`), where y2 rails, the model's mean was within 0.0024 FS of the
+transistors', the bitstreams first differed at clock 114, and y2 agreed
+within 44 mV RMS up to there. That run was made before the comparator and
+the compensating DAC were drawn, with the model's noise on, and has not been
+repeated.
 
-## Logic and flow
+## Digital block and flow
 
-`benches/firdac_sr_tb.sv` checks `rtl/firdac_sr.sv` in Verilator against a
+The digital block `firdac_digital` (`rtl/firdac_digital.sv`) holds the tap
+shift register `rtl/firdac_sr.sv` and a sinc-cubed decimator
+`rtl/firdac_decimator.sv` of the modulator bit dout = q[0]. The decimator is a
+third-order CIC with R = 32. It takes each decision on the rising clock edge
+as +1 or -1, half a clock after the shift register moved it, runs three
+integrators at 6.144 MHz and three combs at 192 kHz, and puts out a 17-bit
+word with a one-clock `valid` strobe every 32 clocks. The integrators wrap
+modulo 2^17, which is exact because the word holds the whole output range.
+The final low-pass filter is left to the microcontroller. Transistor runs
+co-simulate only the shift register, the part that acts on the circuit.
+
+| Port | Direction | Width | Notes |
+|---|---|---|---|
+| clk | in | 1 | 6.144 MHz, shift register on the falling edge, decimator on the rising edge |
+| rst_n | in | 1 | asynchronous, active low, loads 1010_1010_1010 and clears the decimator |
+| d | in | 1 | comparator decision, taken on the falling edge |
+| q, qn | out | 12 each | tap drives, q[0] is dout |
+| word | out | 17 | decimated word, two's complement |
+| valid | out | 1 | high for one clock when a new word appears |
+
+The word is the sum of the last 94 decisions weighted by the sinc-cubed
+coefficients, which add up to 32768. All ones read +32768 and all zeros
+-32768, so a DC input of x FS reads 32768 x (+0.5 FS gives +16384). The word
+changes on the rising edge that raises `valid` and holds for 32 clocks. It
+sums the decisions taken up to three rising edges earlier. The droop at
+24 kHz is 0.67 dB, and the attenuation at 168 kHz, the nearest frequency
+that folds into the band, is 51.3 dB.
+
+`benches/firdac_sr_tb.sv` checks the shift register in Verilator against a
 reference model of its own over 20,000 clocks with random bits and resets at
-random points (fixed seed, 132,657 comparisons of every output), and
-`benches/firdac_sr_reset.sv` drives every input unknown in Icarus, asserts
-reset and counts unknown outputs. `firdac/logic.py` runs both as the `logic`
-bench. `make synth` maps the register onto sg13g2_stdcell with Yosys
-(`read_slang`), 31 cells and 702 µm². `firdac/flow.py` runs the kit's stock
-OpenROAD flow (`flow/config.mk`) at 6.144 MHz with the slow and fast Liberty
-and a 5 % derate, on a 100 µm core, and prints the routed slack and
-violations. The worst hold path, 0.143 ns at the fast corner, is an output
-path through a timing-repair buffer. The planted fault that makes stage 7
-take stage 5's output fails the testbench with 357,314 mismatches.
+random points. `benches/firdac_decimator_tb.sv` checks the decimator against
+a direct sinc-cubed sum over 80,000 clocks with a fixed seed: random bits at
+random densities, 216 runs of ones and zeros of at least 125 clocks whose
+starts step through all 32 phases (a phase that never reaches full scale
+fails), and 78 resets at random points, 160,120 comparisons over 2,460
+words. `benches/firdac_digital_reset.sv` drives every input of the whole
+block unknown in Icarus, asserts reset, counts unknown outputs and runs three
+words of known data after the release. `firdac/logic.py` runs all three as
+the `logic` bench (`make logic`). The planted stage-7 fault fails the shift
+register's testbench, and the planted 16-bit word width reads -32768 at full
+scale and fails the decimator's with 13,237 mismatches.
+
+`make decimate` runs the ideal loop of the model (`firdac.model.ideal_params`)
+at -3 dBFS with the coherent tone nearest 997 Hz (1031.25 Hz, 11 cycles of
+the 2048-word record), 2^16 decisions after 4,096 settling clocks with seed
+1, feeds them through the RTL block in Verilator, and draws the two plots
+below. The `decimator` bench does the same in sign-off.
+
+| Figure (`make decimate`) | Value |
+|---|---|
+| bitstream SNDR, 0 to 24 kHz | 86.50 dB |
+| decimated SNDR, 0 to 24 kHz, 2048 words | 87.19 dB |
+| bitstream less decimated (row: at most 0.5 dB) | -0.69 dB |
+
+The decimated figure reads higher because the droop removes band-edge noise.
+
+![decimated spectrum](doc/decimator_spectrum.png)
+![sinc-cubed response](doc/cic_response.png)
+
+`make synth` maps the block onto sg13g2_stdcell with Yosys (`read_slang`),
+720 cells and 13,065 µm². `firdac/flow.py` runs the kit's stock OpenROAD
+flow (`flow/config.mk`) at 6.144 MHz with the slow and fast Liberty and a
+5 % derate on a 170 µm core, with the routing tracks set on the cells' grid
+(`flow/make_tracks.tcl`), and prints the routed slack and violations. It
+runs synthesis on its own under a 300 s limit (it takes 8 to 12 s). Yosys
+and its ABC process once slept on their pipes for a whole CI run, so a
+synthesis that reaches the limit has its process group killed and is rerun,
+at most twice, each rerun logged, and a third hang fails the bench. The
+worst setup path is the qn[0] output at the slow corner and the worst hold
+path q[9] to q[10] at the fast corner.
 
 ## Tap array layout
 
@@ -284,75 +403,205 @@ take stage 5's output fails the testbench with 357,314 mismatches.
 
 `make gds` draws the array with one klayout.db script (`layout/tap_array.py`)
 from the kit's PCells, and `make layout` signs it off with
-`signoff/tap_array.toml`. The 290 rppd units stand in one row at a 1.4 µm
+`signoff/tap_array.toml`. The 292 rppd units stand in one row at a 1.4 µm
 pitch. The left half holds six units of every string, tap 0 outermost and the
 p and n strings side by side, and the right half is its mirror image, so a
-linear gradient of sheet resistance cancels between taps. A dummy unit on vss
-closes each end. The 24 inverters sit under the left half, each below the
+linear gradient of sheet resistance cancels between taps. Two dummy units on
+vss close each end. The 24 inverters sit under the left half, each below the
 first unit of its string, between the vrefp and vrefn rails. The outp and
 outn rails run along the top on Metal3, and above them each string's halves
-are joined by a Metal3 track. Every track runs the full width between two
-vss guard tracks, so each string carries the same capacitance at its middle
-and every tap the same delay. Every port and every inverter output
-(drive_p0 to drive_n11) is labelled on metal in the top cell, so that a
-bench can probe them on a faulty layout too.
+are joined by a Metal3 track. The tracks stand at a 2 µm pitch with a vss
+shield between every two and outside the outermost, every track runs the
+full width of the outermost link, and every link's Metal2 climbs to the
+highest track. A substrate ring on vss surrounds the block, and a GatPoly
+fill blockage covers the row and its tracks. Every port is labelled on its
+pin layer and its text layer, and every inverter output (drive_p0 to
+drive_n11) on Metal2, so that a bench can probe them on a faulty layout too.
+
+The extraction shows what the layout promises. At typ every tap's delay lies
+between 21.5 and 21.8 ns, and the nulls with each tap's weight and delay are
+63.5 dB deep at worst over 20 mismatch samples at every
+corner (slow_cold sample 13). Before the shields the two outermost taps ran
+2.2 to 2.9 ns early and those nulls were 49.7 dB deep. The link node in the
+middle of each string carries 64 to 67 fF. LVS cannot see placement, so
+`tests/test_layout.py` traces every string from its inverter output to its
+output rail through the drawn GDS and checks that its units' centroid lies
+at the centre of the row; a copy with the right halves of p0 and p1
+exchanged reads ±8.4 µm and fails.
+
+| Item (`signoff run signoff/tap_array.toml`) | Result |
+|---|---|
+| area | 72,776 µm² |
+| DRC, kit's KLayout deck | clean (density and antenna rules not run) |
+| LVS | match |
+| extracted wiring capacitance | 5.2 pF, of which 3.3 pF on the floating rppd body nodes that Magic leaves and 1.9 pF on the wires |
+| planted fault `short_string` | LVS fails |
+
+The kit's rppd model already carries each body's capacitance, so the 3.3 pF
+on the floating body nodes is Magic's second count of it, coupled to the
+wires nearby; those nodes are why the decks need KLU. The split was taken
+from the netlist of `signoff extract signoff/tap_array.toml` by summing the
+capacitors on nodes that no device terminal touches.
+
+## Comparator layout
+
+![comparator layout](doc/comparator.png)
+
+`make gds` draws the StrongARM comparator and its set-reset latch from the
+kit's PCells with `layout/comparator.py`, and `signoff/comparator.toml` signs
+it off. Every device is built from single-finger units at a 1.6 µm pitch. The
+input row holds the input pair, with the tail split into two units at its
+ends. The next row holds the NMOS latch pair, and the third, inside the
+n-well, the PMOS latch pair with the four precharge devices at its ends. Each
+pair is four units a side in the order A B B A B A A B, with a dummy of the
+same size at each end whose terminals all sit on vss (vdd for the PMOS). Both
+sides of a pair therefore share one centroid, and the right half of the block
+is the left half mirrored with p and n exchanged. The three pairs stand in the
+same columns. Above the well tie, the set path is on the left and the reset
+path on the right, with the NAND pair in the middle.
+
+Gates drop to Metal2 tracks below their row, and sources and drains run to
+tracks above it. Metal3 lines at the sides join the tracks of one net. Every
+group of tracks reads the same from both ends with p and n exchanged, and
+every strip runs to the far end of its group, so the two nets of a pair see
+the same wiring. A ring of ptap1 strips ties the substrate, and an ntap1
+strip across the n-well carries vdd. Every port is labelled on the pin and
+text layers, and tail, mid_p, mid_n, latch_p and latch_n on Metal2.
+`tests/test_comparator_layout.py` reads the drawn GDS back and checks the
+centroids, the dummies and the mirrored halves, which LVS cannot see.
+
+| Item | Result |
+|---|---|
+| area | 1,072.6 µm² (30.3 µm × 35.4 µm) |
+| DRC, kit's KLayout deck | clean (density and antenna rules not run) |
+| LVS | match: 52 drawn transistors against 27 schematic devices, after the units merge and the six dummies drop out |
+| extracted wiring capacitance | 121.7 fF, about 30 fF on each latch node and 16 fF on each pair drain, p and n within 1.2 % |
+| offset, 20 samples at every corner (`signoff run signoff/comparator.toml`) | 6.70 mV at worst (fast_hot sample 14) |
+| delay at 1 mV overdrive (`signoff sim signoff/firdac.toml comparator`, each corner) | 1.89 / 2.85 / 1.70 ns at typ / slow_cold / fast_hot, against 1.16 / 1.65 ns on the schematic at typ / slow_cold |
+
+The offset row, 20 fixed-seed mismatch samples at every corner, is held in
+the comparator's own configuration, on the extracted block. Drawing a device
+as four units averages the kit's per-device width and length mismatch over four
+draws, while the threshold spread stays the same. The wiring on the latch
+nodes slows the decision at slow_cold from 1.65 to 2.85 ns, well inside the
+10 ns limit.
+
+## Compensating DAC layout
+
+![compensating DAC layout](doc/comp_dac.png)
+
+`make gds` draws the compensating DAC with `layout/comp_dac.py` from the kit's
+PCells, and `signoff/comp_dac.toml` signs it off. Each tap keeps the
+schematic's segments: tap 0 is one rppd of 231.5 µm, taps 1 to 8 are four
+segments each and taps 9 and 10 eight, all 0.5 µm wide. Every segment is its
+own straight PCell, so the extracted netlist keeps the line capacitance that
+sets each tap's delay. The 98 segments, the two 1 µm wide Rd and four dummies
+on vss stand in one row at a 1.4 µm pitch.
+
+Each string of taps 1 to 10 is split into two halves placed as mirror images
+about the centre of the row, p beside n, with tap 10 outermost, so every
+string has its centroid at the centre and a linear gradient of sheet
+resistance cancels between taps to first order. Tap 0 and Rd of each side
+stand at the centre, either side of two Metal4 straps that carry outp and
+outn up to Cd, a pair of 18.15 µm cap_cmim above the short centre columns.
+Every string enters and leaves at the bottom, with its inverter below its
+first segment. The halves of a string are joined by a Metal3 track that runs
+only as far as the string itself; the tracks nest, so no link crosses another
+string's track, and a vss shield between every two links gives each link the
+same neighbours. Every port and every drive node (drive_p0 to drive_n10) is
+labelled on the pin and text layers; q11 and qn11 are pins only, because tap
+11 is not built. A substrate ring on vss surrounds the block. The picture
+shows the layers up to Metal3, so Cd and its straps do not appear.
+`tests/test_comp_dac_layout.py` follows each string through the drawn GDS and
+checks its segment lengths and that its centroid lies within 0.01 µm of the
+centre, and it finds exchanged halves, which LVS passes.
+
+| Item | Result |
+|---|---|
+| size, area | 153.7 × 871.6 µm, 133,935 µm² |
+| DRC, kit's KLayout deck | clean (density and antenna rules not run) |
+| LVS | 146 devices and 30 ports match |
+| extracted wiring capacitance | 6.76 pF, of which 6.14 pF on the 104 floating rppd body nodes |
+| Cd, extracted / schematic, typ | 499.2 / 497.0 fF |
+| weight ratio error, every corner (`signoff run signoff/comp_dac.toml`) | 0.147 % at worst (slow_cold) |
+| planted fault `comp_crosswired` | LVS fails; the model's SNDR at typ falls to 9.0 dB |
+
+The extracted taps are 8 to 18 % slower than the schematic's, mostly from
+the link tracks and the joins between segments: at typ tap 10 takes 364 ns
+against 337 ns and tap 0 0.71 ns against 0.62 ns
+(`signoff sim signoff/comp_dac.toml comp_dac --corner typ`, with and without
+`--schematic`). The model reads these delays and gave 84.57 dB at typ against
+84.58 dB with the schematic. The route from the block to INT2, which the
+block's extraction leaves out, is estimated in `spice/int2.sp` (10 fF a
+side).
 
 ## Use
 
 ```
 make typ      # whole modulator on transistors at typical, +0.5 FS and -0.5 FS
-make test     # unit tests of the measurement, loop and bench code
+make test     # unit tests of the measurement, loop, layout and bench code
 make loop     # tap weights and delays, loop fit and SQNR over the RC span
-make gds      # draw the tap array into build/layout/tap_array.gds
-make layout   # draw and sign off the tap array
+make gds      # draw every block under layout/ into build/layout/
+make layout   # draw and sign off every drawn block
 make corners  # corners, mismatch and crossings, written to doc/corners.rst
 make model    # model parameters from the block benches at typ, and the model's figures
 make jitter   # SNDR against jitter, FIR and NRZ loops, on the typ parameters (doc/jitter.png)
-make logic    # shift register testbench and reset test
-make synth    # Yosys mapping onto sg13g2_stdcell
-make flow     # OpenROAD flow of the shift register, slow and fast corners
-make signoff  # every configuration in signoff/, whole
+make logic    # digital block testbenches and reset test
+make decimate # decimator bench, decimated spectrum and response (doc/decimator_spectrum.png, doc/cic_response.png)
+make synth    # Yosys mapping of firdac_digital onto sg13g2_stdcell
+make flow     # OpenROAD flow of firdac_digital, slow and fast corners
+make signoff  # every configuration in signoff/, side by side, each whole
 make datasheet # doc/datasheet.rst and its plots, from the last make signoff, model and jitter
 ```
 
-`.ci/run` installs the Python packages of `requirements.txt` (and `patch` and
-`g++` from Debian where missing), builds the co-simulated shift register and
-the model, runs `make test`, draws the tap array and runs
-`signoff run` whole on `signoff/firdac.toml` and `signoff/tap_array.toml`,
-and prints `signoff/pending`.
+Every target that simulates a drawn block draws it first. `.ci/run` installs
+the Python packages of `requirements.txt` (and `patch` and `g++` from Debian
+where missing), builds the co-simulated shift register and the model, runs
+`make test`, draws the three blocks, runs `signoff run` whole on the four
+configurations side by side (`signoff/firdac.toml` on every core, the drawn
+blocks' on two each), and prints `signoff/pending`.
 
 The project needs these tools on the machine: `signoff`, the project's
 sign-off command, ngspice 45 with XSPICE, KLU, `d_cosim` and its Icarus bridge
 (`ivlng`), Icarus Verilog, Verilator 5, Yosys with `read_slang`, OpenROAD with
-OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, GNU Make, g++, Python 3 and
-the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run that ends in `SIGNOFF PASS` is signed off.
-While rows stand in `signoff/pending`, the verdict is `SIGNOFF OPEN`.
+OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout and its Python module, GNU
+Make, g++, Python 3 and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run that
+ends in `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending`,
+the verdict is `SIGNOFF OPEN`.
 
 ## Run time
 
-One 160-clock modulator run at typical with the extracted tap array
-(`signoff sim signoff/firdac.toml modulator --corner typ --at vin=0.5`) takes
-315 s of CPU time and 18,890 time points on one thread, with `maxstep` at
-8 ns, gear integration and KLU. KLU is needed: the extracted array's
-coupling capacitors on the floating rppd body nodes make the default sparse
-solver about 30 times slower. The whole of `.ci/run` took 1,319 s of wall
-time on a clean clone on an 8-core machine. Of that, the modulator's
-configuration took 859 s for its rows (the `agreement` bench, which runs the
-block benches, the 160-clock transistor modulator and the model, is the
-longest at about 8 minutes a corner) and 164 s for its three faults, and the
-tap array's 158 s for its rows.
+One 160-clock modulator run at typical with the three drawn blocks extracted
+(`signoff sim signoff/firdac.toml modulator --corner typ --at vin=0.5`) took
+342 to 360 s of analysis time and about 18,600 to 18,800 time points on one
+thread, on a machine loaded with other runs (315 s and 18,890 points with the
+tap array alone drawn, unloaded), with `maxstep` at 8 ns, gear integration
+and KLU. KLU is needed: the extracted blocks' coupling capacitors on the
+floating rppd body nodes make the default sparse solver about 30 times
+slower.
+
+The whole of `.ci/run` took 2,081 s of wall time on a clean clone with an
+empty environment on an 8-core machine, of which 319 s went to building the
+model and `make test` before the sign-off. Side by side, the modulator's
+configuration took 1,764 s (1,495 s for its rows, 267 s for its four faults),
+the tap array's 1,048 s, the comparator's 892 s and the compensating DAC's
+136 s. That misses the 30-minute aim by about five minutes
+(`signoff/pending`). signoff starts a configuration's runs in the order of its
+rows, so the locked rows' 60 `taps` runs and the modulator runs go ahead of
+the agreement, whose four runs (block benches, a 160-clock transistor run and
+the model, 7 to 11 minutes each under that load) end the configuration.
 
 ## Layout of the repository
 
 | Path | Content |
 |---|---|
 | `spice/` | one block a file: `ota`, `ota2`, `int1`, `int2`, `comparator`, `bias`, `tap_array`, `comp_dac`, `shift_register`, and the top level `firdac` |
-| `layout/` | the tap array's klayout.db script and the script that renders `doc/tap_array.png` |
-| `rtl/` | the shift register `firdac_sr` and its co-simulation wrapper |
+| `layout/` | the klayout.db scripts of the tap array, the comparator and the compensating DAC, and the script that renders their pictures |
+| `rtl/` | the digital block `firdac_digital`: the shift register `firdac_sr`, the decimator `firdac_decimator`, their package, and the shift register's co-simulation wrapper |
 | `model/` | the real-number model, one module a block, and its Verilator harness |
-| `flow/` | Yosys script, OpenROAD flow settings and constraints of the shift register |
-| `benches/` | one ngspice deck a bench, with post scripts, and the crossed corners for `make corners` |
-| `firdac/` | loop fit (`loop.py`), measurements (`measure.py`, `waveform.py`), corner runs (`corners.py`), model driver, parameter extraction and agreement (`model.py`, `extract.py`, `agreement.py`), jitter sweep, logic and flow benches, datasheet writer |
-| `tests/` | unit tests of the Python code and the bench measurements, and the planted faults |
-| `signoff/` | the two sign-off configurations, the locked limits and the pending list |
-| `doc/` | the datasheet and its plots (written by `make datasheet` and `make jitter`), the design review table, the design failures, the corner record and the layout picture |
+| `flow/` | Yosys script, OpenROAD flow settings, track and routing settings and constraints of the digital block |
+| `benches/` | one ngspice deck a bench, with post scripts, the digital block's testbenches, and the crossed corners for `make corners` |
+| `firdac/` | loop fit (`loop.py`), measurements (`measure.py`, `waveform.py`), corner runs (`corners.py`), model driver, parameter extraction and agreement (`model.py`, `extract.py`, `agreement.py`), jitter sweep, decimator bench, logic and flow benches, datasheet writer |
+| `tests/` | unit tests of the Python code, the bench measurements and the drawn placements, test cases, and the planted faults |
+| `signoff/` | the four sign-off configurations, the locked limits and the pending list |
+| `doc/` | the datasheet and its plots (written by `make datasheet`, `make jitter` and `make decimate`), the design review table, the design failures, the corner record and the layout pictures |
