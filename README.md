@@ -152,6 +152,8 @@ passives and at fs, 1.32 V, 125 C. The largest tap on-resistance share,
   matching rests on the centroid test of its drawn strings.
 - The digital block's hold slack is 0.145 ns at the fast corner, positive but
   small, inside the shift register.
+- CI takes 2,081 s of wall time on a clean clone, about five minutes over
+  the 30-minute aim (Run time below, `signoff/pending`).
 - The chopped first integrator is not built, and with it the leaf cells of
   OTA1, the chopper fault, the mode change, the edge comparison of model and
   transistors and the falling-edge timing of the taps (the design review's
@@ -177,7 +179,7 @@ release it just after a falling clock edge. With reset closed, each OTA has a
 second stable state with both outputs near 0 V, which a detector in its
 common-mode loop breaks. The `startup` bench forces both outputs of both
 integrators to 0 V and to vdd and releases them with reset held; they settle
-within 50 mV of vcm in 1399.9 ns at worst (typ). A 1 (dout
+within 50 mV of vcm in 1.40 µs at worst (INT1 from vdd at typ). A 1 (dout
 high) means the input was above the feedback.
 
 ## Loop
