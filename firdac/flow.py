@@ -151,7 +151,6 @@ def short_scratch():
 
 
 def flow_stages(work, flow_home, environment, synth_limit_s, out):
-
     make = ["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", f"FIRDAC_ROOT={ROOT}"]
     log_path = work / "flow.log"
     log_path.write_text("")
