@@ -375,7 +375,8 @@ The kit's fill blockage layers (x/23) were first drawn over the whole row and
 its tracks. Magic reads them as obstruction types. Activ's blockage takes the
 plane of the rppd body, so LVS found no resistor at all, and each metal's
 blockage fills the gaps between wires, so the extraction lost their sidewall
-capacitance (1.8 pF of wiring capacitance fell to 0.3 pF, and the timed
+capacitance (on the layout with a 1 um track pitch, the 4.1 pF of wiring
+capacitance off the resistor bodies fell to 0.3 pF, and the timed
 attenuation read high). Only the GatPoly blockage is drawn now, which costs
 the extraction 64 fF of coupling between neighbouring resistor bodies, 2 % of
 the body capacitance that Magic leaves on floating nodes. Activ fill keeps
