@@ -1,6 +1,6 @@
 `timescale 1ns/1ps
 
-// Feeds a file of decisions through firdac_digital and writes every decimated word, for Verilator (--binary --timing)
+// Feeds a file of decisions through firdac_digital and writes every word flagged valid, for Verilator (--binary --timing)
 module firdac_digital_stream;
 
     import firdac_digital_pkg::*;
@@ -9,16 +9,19 @@ module firdac_digital_stream;
 
     logic                         clk = 1'b1;
     logic                         rst_n = 1'b0;
+    logic                         chop_en = 1'b0;
     logic                         d = 1'b0;
-    // the taps are not used here
+    // the taps and the chop clock are not used here
     /* verilator lint_off UNUSEDSIGNAL */
     logic [11:0]                  q;
     logic [11:0]                  qn;
+    logic                         chop;
     /* verilator lint_on UNUSEDSIGNAL */
     logic signed [WORD_WIDTH-1:0] word;
     logic                         valid;
+    logic                         rst_sync_n;
 
-    firdac_digital dut (.clk, .rst_n, .d, .q, .qn, .word, .valid);
+    firdac_digital dut (.clk, .rst_n, .chop_en, .d, .q, .qn, .word, .valid, .rst_sync_n, .chop);
 
     int words_file;
     int words;
@@ -37,6 +40,7 @@ module firdac_digital_stream;
         string words_path;
         int bits_file;
         int character;
+        bit released;
 
         if (!$value$plusargs("bits=%s", bits_path) || !$value$plusargs("words=%s", words_path))
             $fatal(1, "usage: +bits=FILE +words=FILE");
@@ -48,16 +52,24 @@ module firdac_digital_stream;
         if (words_file == 0)
             $fatal(1, "cannot write %s", words_path);
 
-        // two clocks in reset, released just after a falling edge as in the modulator
+        // two clocks in reset, released 30 ns after a rising edge, not timed to the clock
         repeat (2) begin
             #(HALF_PERIOD) clk = 1'b0;
             #(HALF_PERIOD) clk = 1'b1;
         end
-        #(HALF_PERIOD) clk = 1'b0;
-        #2ns rst_n = 1'b1;
-        #(HALF_PERIOD - 2ns) clk = 1'b1;
+        #30ns rst_n = 1'b1;
+        #(HALF_PERIOD - 30ns);
 
-        // each decision reaches d just after its rising edge, as from the comparator
+        // The loop starts with the synchronised release, so the first decision is taken on the rising
+        // edge after rst_sync_n rises. Each decision reaches d just after its rising edge, as from the
+        // comparator.
+        do begin
+            clk = 1'b0;
+            #1ns released = rst_sync_n;
+            #(HALF_PERIOD - 1ns) clk = 1'b1;
+            if (!released)
+                #(HALF_PERIOD);
+        end while (!released);
         forever begin
             character = $fgetc(bits_file);
             if (character < 0)

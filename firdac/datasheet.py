@@ -386,12 +386,12 @@ DECIMATOR = """\
 Decimator
 ---------
 
-The digital block ``firdac_digital`` contains the tap shift register and a
-sinc-cubed (third-order CIC) decimator of the modulator bit dout = q[0]. The
-decimator takes each decision on the rising clock edge as +1 or -1, runs
-three integrators at 6.144 MHz and three combs at 192 kHz, and puts out a
-17-bit word every 32 clocks. The final low-pass filter is left to the
-microcontroller.
+The digital block ``firdac_digital`` contains the reset synchroniser, the tap
+shift register, the chop clock of OTA1 and a sinc-cubed (third-order CIC)
+decimator of the modulator bit dout = q[0]. The decimator takes each decision
+on the rising clock edge as +1 or -1, runs three integrators at 6.144 MHz and
+three combs at 192 kHz, and puts out a 17-bit word every 32 clocks. The final
+low-pass filter is left to the microcontroller.
 
 .. list-table::
    :header-rows: 1
@@ -403,11 +403,15 @@ microcontroller.
    * - clk
      - in
      - 1
-     - 6.144 MHz, shift register on the falling edge, decimator on the rising edge
+     - 6.144 MHz, shift register and reset synchroniser on the falling edge, chop clock and decimator on the rising edge
    * - rst_n
      - in
      - 1
-     - asynchronous, active low, loads 1010_1010_1010 into the register and clears the decimator
+     - active low, any timing, asserted at once and released through a two-flop synchroniser
+   * - chop_en
+     - in
+     - 1
+     - high chops OTA1 at fs/24 = 256 kHz, low holds both choppers straight, any timing
    * - d
      - in
      - 1
@@ -415,7 +419,15 @@ microcontroller.
    * - q, qn
      - out
      - 12 each
-     - tap drives, q[0] is dout
+     - tap drives, q[0] is dout, 1010_1010_1010 in reset
+   * - rst_sync_n
+     - out
+     - 1
+     - synchronised reset, releases the integrators' reset switches with the register
+   * - chop
+     - out
+     - 1
+     - chop state of OTA1 (low is straight), toggles every 12 rising edges while chopping
    * - word
      - out
      - 17
@@ -423,15 +435,15 @@ microcontroller.
    * - valid
      - out
      - 1
-     - high for one clock when a new word appears
+     - high for one clock when a new word appears, from the fourth word after reset
 
 The word is the sum of the last 94 decisions weighted by the sinc-cubed
 coefficients, which add up to 32^3 = 32768. A bitstream of all ones reads
 +32768 and all zeros -32768, so a DC input of x FS reads 32768 x (+0.5 FS
 gives +16384). The word changes on the rising edge that raises valid and
-holds for 32 clocks. It sums the decisions taken up to three rising edges
-earlier, and the first word after a reset release comes with the 32nd
-rising edge.
+holds for 32 clocks, and it sums the decisions taken up to three rising edges
+earlier. The word interface below gives the timing from a reset release to
+the first flagged word.
 
 .. list-table::
    :header-rows: 1
@@ -469,6 +481,89 @@ def decimator_section(rows, values):
     from firdac import decimator
     table = row_table([row for row in rows if row.name.startswith("decimator")], values)
     return DECIMATOR.format(droop=decimator.droop_db(), alias=decimator.alias_attenuation_db(), rows=table)
+
+
+WORD_INTERFACE = """\
+Word interface
+--------------
+
+The digital block releases its reset through a synchroniser, so rst_n may come
+from any microcontroller pin or register. Assertion acts at once. The release
+takes effect on the second falling clock edge after it, when rst_sync_n rises
+and opens the integrators' reset switches together with the shift register. The
+loop's first decision is taken on the next rising edge. From there every event
+of the word interface falls on a fixed rising edge, counted below from that
+first decision (edge 0). All outputs change just after a rising edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Rising edge or duration
+     - Notes
+   * - first decision
+     - 0
+     - rst_sync_n rose half a clock earlier, 1 to 2 clocks after rst_n
+   * - decimator's first sample
+     - 1
+     - the first decision, taken from q[0]
+   * - new word
+     - {ratio} n (n = 1, 2, ...)
+     - word changes and valid rises on the same edge
+   * - first flagged word
+     - {first_edge}
+     - the first {partial} words still count the cleared filter, so valid stays low for them
+   * - valid high
+     - one clock
+     - then low for the next {hold_low} clocks
+   * - word held
+     - {ratio} clocks ({hold_us:.2f} µs)
+     - until the next new word
+
+The microcontroller may take the word on the rising edge where it sees valid
+high, or at any time in the {hold_low} clocks after it. A new word every
+{ratio} clocks gives {rate:.0f} kS/s.
+
+The word is {width}-bit two's complement. The sinc-cubed gain is {ratio}^3 =
+{full_scale}, so full scale spans -{full_scale} to +{full_scale}, and +{full_scale}
+does not fit a 16-bit signed integer, where it would read -{full_scale}. Bit {sign_bit}
+is the sign, and the word must be sign-extended from bit {sign_bit} (for example into a
+32-bit integer) before use.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Word
+     - Bits {sign_bit} to 0
+{examples}"""
+
+WORD_EXAMPLES = [("all ones (+1 FS)", 1.0), ("+0.5 FS", 0.5), ("0", 0.0), ("-0.5 FS", -0.5), ("all zeros (-1 FS)", -1.0)]
+
+
+def word_bits(word, width):
+    """Two's complement bits of a word, most significant first, in groups of four from the least."""
+    if not -(1 << (width - 1)) <= word < 1 << (width - 1):
+        raise ValueError(f"{word} does not fit {width} bits")
+    bits = format(word & ((1 << width) - 1), f"0{width}b")
+    head = width % 4 or 4
+    return " ".join([bits[:head]] + [bits[start:start + 4] for start in range(head, width, 4)])
+
+
+def word_interface_section():
+    from firdac import decimator
+
+    # +full scale itself needs one bit above the sign of a power of two
+    width = decimator.FULL_SCALE.bit_length() + 1
+    examples = []
+    for label, level in WORD_EXAMPLES:
+        word = round(level * decimator.FULL_SCALE)
+        shown = f"{word:+d}" if word else "0"
+        examples.append(f"   * - {label}\n     - {shown}\n     - {word_bits(word, width)}\n")
+    return WORD_INTERFACE.format(
+        ratio=decimator.RATIO, partial=decimator.FIRST_WORD - 1, first_edge=decimator.RATIO * decimator.FIRST_WORD,
+        hold_low=decimator.RATIO - 1, hold_us=decimator.RATIO / FS_HZ * 1e6, rate=FS_HZ / decimator.RATIO / 1e3,
+        full_scale=decimator.FULL_SCALE, width=width, sign_bit=width - 1, examples="".join(examples))
 
 
 def write_datasheet(out, rows, values, plots, facts, sections=()):
@@ -563,7 +658,8 @@ def main(argv=None):
          "and its Metal4 straps do not show."),
     ]
     facts = {"signoff_command": "make signoff", "commit": arguments.commit}
-    write_datasheet(out / "datasheet.rst", rows, values, plots, facts, [decimator_section(rows, values)])
+    write_datasheet(out / "datasheet.rst", rows, values, plots, facts,
+                    [decimator_section(rows, values), word_interface_section()])
     print(f"datasheet: wrote {out / 'datasheet.rst'} and five plots; SNDR {sndr:.1f} dB at typ, seed 1")
     return 0
 

@@ -1,4 +1,5 @@
-"""Decimator bench: the ideal loop's bitstream through the RTL decimator, SNDR before and after."""
+"""Decimator bench: the ideal loop's bitstream through the RTL digital block, its words against an exact
+sinc-cubed sum, the SNDR before and after, and the aliasing alone."""
 
 import argparse
 import os
@@ -22,6 +23,16 @@ WORDS = model.RECORD // RATIO
 SEED = 1
 COMMAND = "make decimate"
 
+# The newest decision in a word is three rising edges older than its strobe, and the first three words
+# after the release still hold the cleared state, so the first word flagged valid is the fourth.
+LATENCY = 3
+FIRST_WORD = ORDER + 1
+
+# The aliased noise adds to the in-band noise bin by bin with random phase, so the aliasing figure
+# scatters with the tone phase: 0.15 dB over four phases at 2^18 decisions, 0.05 dB at 2^22.
+ALIASING_RECORD = 1 << 22
+ALIASING_PHASES = 4
+
 
 # sinc-cubed response
 
@@ -41,6 +52,73 @@ def droop_db(fs=FS_HZ, ratio=RATIO):
 def alias_attenuation_db(fs=FS_HZ, ratio=RATIO):
     """Attenuation at the nearest frequency that folds into the band, fs/R less the band edge."""
     return -float(cic_response_db(fs / ratio - fs / (2 * OSR), fs, ratio))
+
+
+def sinc_cubed_weights(ratio=RATIO, order=ORDER):
+    """The 94 integer weights of the sinc-cubed response at fs, which add up to 32768."""
+    weights = np.ones(1, dtype=np.int64)
+    for _ in range(order):
+        weights = np.convolve(weights, np.ones(ratio, dtype=np.int64))
+    return weights
+
+
+def filtered(bits):
+    """The bitstream through the sinc-cubed response at fs without decimation, exact in integers:
+    sample n sums the decisions n - 93 to n, and decisions before the first count as nothing."""
+    levels = measure.as_levels(bits).astype(np.int64)
+    return np.convolve(levels, sinc_cubed_weights())[:len(levels)]
+
+
+def reference_words(bits):
+    """The words that the block must flag valid for decisions fed on d from its release. Word m (from 1)
+    comes with the rising edge that samples decision 32 m and sums the 94 decisions up to 32 m - 3."""
+    samples = filtered(bits)
+    strobes = np.arange(FIRST_WORD, len(samples) // RATIO + 1)
+    return samples[RATIO * strobes - 1 - LATENCY]
+
+
+def word_errors(words, bits):
+    """Words that differ from the exact sum of the block's own input bits; a missing or extra word counts too."""
+    expected = reference_words(bits)
+    words = np.asarray(words)
+    if words.ndim != 1 or (words.size and not np.issubdtype(words.dtype, np.integer)):
+        raise MeasurementError("words must be a one-dimensional list of integers")
+    common = min(len(words), len(expected))
+    return int(np.count_nonzero(words[:common] != expected[:common])) + abs(len(words) - len(expected))
+
+
+# aliasing
+
+def aligned_records(bits, words, count):
+    """The last `count` flagged words and the fs-rate filtered samples of the same span, 32 for each word
+    and ending with the sample that the last word holds."""
+    samples = filtered(bits)
+    words = np.asarray(words)
+    strobes = len(samples) // RATIO
+    if len(words) != strobes - FIRST_WORD + 1:
+        raise MeasurementError(f"{len(words)} words for {len(samples)} decisions, expected {strobes - FIRST_WORD + 1}")
+    if count < 1 or count > len(words):
+        raise MeasurementError(f"{len(words)} words, the record needs {count}")
+    last = RATIO * strobes - 1 - LATENCY
+    return samples[last + 1 - RATIO * count:last + 1].astype(float), words[-count:].astype(float)
+
+
+def aliasing_loss_db(filtered_record, words_record, cycles, ratio=RATIO):
+    """SNDR over 0 to 24 kHz of the filtered bitstream at fs less that of the same span decimated. Both
+    carry the same droop, so only what decimation folds into the band is left."""
+    filtered_record = np.asarray(filtered_record, float)
+    words_record = np.asarray(words_record, float)
+    if filtered_record.ndim != 1 or words_record.ndim != 1 or len(filtered_record) != ratio * len(words_record):
+        raise MeasurementError(f"{len(filtered_record)} filtered samples do not span {len(words_record)} words")
+    return measure.sndr_db(filtered_record, cycles, OSR) - decimated_sndr_db(words_record, cycles, ratio)
+
+
+def spread(values):
+    """Largest and scatter (largest less least) of a few figures."""
+    values = np.asarray(values, float)
+    if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
+        raise MeasurementError("the scatter needs two or more finite figures")
+    return float(values.max()), float(values.max() - values.min())
 
 
 # words
@@ -92,7 +170,7 @@ def build(folder, rtl=RTL):
 
 
 def decimate(bits, folder, binary):
-    """Words of the RTL decimator for a bitstream of 0 and 1."""
+    """Words that the RTL block flags valid for a bitstream of 0 and 1 fed on d from its release."""
     levels = measure.as_levels(bits)
     bits_path = folder / "bits.txt"
     words_path = folder / "words.txt"
@@ -107,22 +185,44 @@ def decimate(bits, folder, binary):
 
 # the bench
 
+def loop_bits(params, cycles, record, phase=0.0):
+    amplitude = 10 ** (model.TONE_DBFS / 20)
+    run = model.run(params, model.SETTLE + record, tone=(amplitude, cycles, record, phase), seed=SEED)
+    return np.asarray(run.bits, int)
+
+
 def figures(folder, rtl=RTL):
     params = model.ideal_params()
-    cycles = model.tone_cycles(params)
-    amplitude = 10 ** (model.TONE_DBFS / 20)
-    record = model.run(params, model.SETTLE + model.RECORD, tone=(amplitude, cycles, model.RECORD), seed=SEED)
-    bits = np.asarray(record.bits[model.SETTLE:], int)
+    binary = build(folder, rtl)
 
-    words = decimate(record.bits, folder, build(folder, rtl))
+    # SNDR before and after on the model's own record
+    cycles = model.tone_cycles(params)
+    bits = loop_bits(params, cycles, model.RECORD)
+    words = decimate(bits, folder, binary)
+    errors = word_errors(words, bits)
     decimated = decimated_record(words)
-    bitstream_sndr = measure.sndr_db(2.0 * bits - 1.0, cycles, OSR)
+    bitstream_sndr = measure.sndr_db(measure.as_levels(bits[model.SETTLE:]), cycles, OSR)
     decimated_sndr = decimated_sndr_db(decimated, cycles)
+
+    # aliasing alone on longer records at evenly spread tone phases
+    aliasing_cycles = measure.coherent_cycles(ALIASING_RECORD, params["clock_hz"], model.TONE_HZ)
+    losses = []
+    for index in range(ALIASING_PHASES):
+        phase = 2 * np.pi * index / ALIASING_PHASES
+        aliasing_bits = loop_bits(params, aliasing_cycles, ALIASING_RECORD, phase)
+        aliasing_words = decimate(aliasing_bits, folder, binary)
+        errors += word_errors(aliasing_words, aliasing_bits)
+        filtered_record, words_record = aligned_records(aliasing_bits, aliasing_words, ALIASING_RECORD // RATIO)
+        losses.append(aliasing_loss_db(filtered_record, words_record, aliasing_cycles))
+    aliasing, scatter = spread(losses)
+
     return {
-        "cycles": cycles, "tone_hz": cycles * params["clock_hz"] / model.RECORD, "decisions": len(record.bits),
+        "cycles": cycles, "tone_hz": cycles * params["clock_hz"] / model.RECORD, "decisions": len(bits),
         "words": len(words), "decimated": decimated,
-        "bitstream_sndr_db": bitstream_sndr, "decimated_sndr_db": decimated_sndr,
+        "aliasing_tone_hz": aliasing_cycles * params["clock_hz"] / ALIASING_RECORD, "aliasing_losses_db": losses,
+        "word_errors": errors, "bitstream_sndr_db": bitstream_sndr, "decimated_sndr_db": decimated_sndr,
         "sndr_loss_db": bitstream_sndr - decimated_sndr,
+        "aliasing_loss_db": aliasing, "aliasing_scatter_db": scatter,
     }
 
 
@@ -204,10 +304,14 @@ def main(argv=None):
 
     print(f"decimator: ideal loop (firdac.model.ideal_params), -3 dBFS at {values['tone_hz']:.1f} Hz, seed {SEED}, "
           f"{values['decisions']} decisions of which {model.SETTLE} settle")
-    print(f"decimator: {values['words']} words from the RTL, the last {WORDS} measured")
+    print(f"decimator: {values['words']} words flagged by the RTL block, the last {WORDS} measured")
     print(f"decimator: sinc-cubed droop {droop_db():.2f} dB at 24 kHz, "
           f"{alias_attenuation_db():.1f} dB at 168 kHz")
-    for name in ("bitstream_sndr_db", "decimated_sndr_db", "sndr_loss_db"):
+    losses = ", ".join(f"{loss:.3f}" for loss in values["aliasing_losses_db"])
+    print(f"decimator: aliasing at {values['aliasing_tone_hz']:.1f} Hz, {ALIASING_RECORD} decisions at "
+          f"{ALIASING_PHASES} tone phases: {losses} dB")
+    print(f"word_errors = {values['word_errors']}")
+    for name in ("bitstream_sndr_db", "decimated_sndr_db", "sndr_loss_db", "aliasing_loss_db", "aliasing_scatter_db"):
         print(f"{name} = {values[name]:.3f}")
 
     if arguments.plots:

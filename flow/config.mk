@@ -4,7 +4,9 @@ export DESIGN_NICKNAME = firdac_digital
 export PLATFORM = ihp-sg13g2
 
 export VERILOG_FILES = $(FIRDAC_ROOT)/rtl/firdac_digital_pkg.sv $(FIRDAC_ROOT)/rtl/firdac_sr.sv \
-                      $(FIRDAC_ROOT)/rtl/firdac_decimator.sv $(FIRDAC_ROOT)/rtl/firdac_digital.sv
+                      $(FIRDAC_ROOT)/rtl/firdac_reset_sync.sv $(FIRDAC_ROOT)/rtl/firdac_chop.sv \
+                      $(FIRDAC_ROOT)/rtl/firdac_loop_logic.sv $(FIRDAC_ROOT)/rtl/firdac_decimator.sv \
+                      $(FIRDAC_ROOT)/rtl/firdac_digital.sv
 export SDC_FILE = $(FIRDAC_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 

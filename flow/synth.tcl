@@ -6,7 +6,8 @@ set out [expr {[info exists ::env(SYNTH_OUT)] ? $::env(SYNTH_OUT) : "build/synth
 file mkdir $out
 
 read_liberty -lib $liberty
-read_slang rtl/firdac_digital_pkg.sv rtl/firdac_sr.sv rtl/firdac_decimator.sv rtl/firdac_digital.sv --top firdac_digital
+read_slang rtl/firdac_digital_pkg.sv rtl/firdac_sr.sv rtl/firdac_reset_sync.sv rtl/firdac_chop.sv \
+    rtl/firdac_loop_logic.sv rtl/firdac_decimator.sv rtl/firdac_digital.sv --top firdac_digital
 synth -top firdac_digital -flatten
 
 # the shift register loads ones at reset, so it needs set flops or inverted reset flops

@@ -3,7 +3,8 @@
 // Sinc-cubed (third-order CIC) decimator that takes the modulator's bitstream from fs down to fs/32.
 // Each decision is sampled on the rising clock edge, half a clock after the shift register moved it, as +1 or -1,
 // and summed by three integrators at fs. Every 32nd clock three combs difference the last integrator, and the new
-// word comes out with a one-clock valid strobe. Every register is as wide as the word, so the integrators may wrap
+// word comes out with a one-clock valid strobe. The first three words after reset still hold the cleared state in
+// their windows, so valid stays low for them. Every register is as wide as the word, so the integrators may wrap
 // and the word is still exact.
 module firdac_decimator
     import firdac_digital_pkg::*;
@@ -17,12 +18,15 @@ module firdac_decimator
 
     localparam int PHASE_WIDTH = $clog2(DECIMATION);
     localparam logic [PHASE_WIDTH-1:0] LAST_PHASE = PHASE_WIDTH'(DECIMATION - 1);
+    localparam int SEEN_WIDTH = $clog2(PARTIAL_WORDS + 1);
+    localparam logic [SEEN_WIDTH-1:0] ALL_SEEN = SEEN_WIDTH'(PARTIAL_WORDS);
 
     logic [WORD_WIDTH-1:0] sample;
     logic [WORD_WIDTH-1:0] integrator1, integrator2, integrator3;
     logic [WORD_WIDTH-1:0] delay1, delay2, delay3;
     logic [WORD_WIDTH-1:0] comb1, comb2, comb3;
     logic [PHASE_WIDTH-1:0] phase;
+    logic [SEEN_WIDTH-1:0] words_seen;
 
     assign sample = din ? WORD_WIDTH'(1) : '1;
 
@@ -40,6 +44,7 @@ module firdac_decimator
             delay2 <= '0;
             delay3 <= '0;
             phase <= '0;
+            words_seen <= '0;
             word <= '0;
             valid <= 1'b0;
         end else begin
@@ -48,8 +53,10 @@ module firdac_decimator
             integrator3 <= integrator3 + integrator2;
 
             phase <= (phase == LAST_PHASE) ? '0 : phase + 1'b1;
-            valid <= (phase == LAST_PHASE);
+            valid <= (phase == LAST_PHASE) && (words_seen == ALL_SEEN);
             if (phase == LAST_PHASE) begin
+                if (words_seen != ALL_SEEN)
+                    words_seen <= words_seen + 1'b1;
                 delay1 <= integrator3;
                 delay2 <= comb1;
                 delay3 <= comb2;

@@ -131,3 +131,27 @@ def test_decimator_section_carries_its_rows_and_response():
     assert "   * - decimator_sndr" in text and "-0.69" in text and "ideal model and RTL" in text
     assert "   * - decimator_bench" in text
     assert "   * - sndr\n" not in text
+
+
+def test_word_interface_table_holds_its_events_and_the_word_format():
+    text = datasheet.word_interface_section()
+    for event in ("first decision", "decimator's first sample", "new word", "first flagged word", "valid high",
+                  "word held"):
+        assert f"   * - {event}\n" in text
+    assert "   * - first flagged word\n     - 128\n" in text
+    assert "   * - word held\n     - 32 clocks (5.21 µs)\n" in text
+    assert "17-bit two's complement" in text and "sign-extended from bit 16" in text
+    assert "   * - all ones (+1 FS)\n     - +32768\n     - 0 1000 0000 0000 0000\n" in text
+    assert "   * - all zeros (-1 FS)\n     - -32768\n     - 1 1000 0000 0000 0000\n" in text
+
+
+@pytest.mark.parametrize("word, bits", [(1, "0 0000 0000 0000 0001"), (-1, "1 1111 1111 1111 1111"),
+                                        (-65536, "1 0000 0000 0000 0000"), (65535, "0 1111 1111 1111 1111")])
+def test_word_bits_known_answers(word, bits):
+    assert datasheet.word_bits(word, 17) == bits
+
+
+@pytest.mark.parametrize("word", [65536, -65537])
+def test_word_bits_out_of_range_fails(word):
+    with pytest.raises(ValueError):
+        datasheet.word_bits(word, 17)

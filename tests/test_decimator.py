@@ -1,3 +1,6 @@
+import shutil
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -5,25 +8,31 @@ from firdac import decimator
 from firdac.loop import FS_HZ
 from firdac.measure import MeasurementError
 
+ROOT = Path(__file__).resolve().parent.parent
+
 WORD_RATE = FS_HZ / decimator.RATIO
 
 
 def sinc_cubed_weights():
-    weights = np.ones(1)
-    for _ in range(3):
-        weights = np.convolve(weights, np.ones(32))
+    """Weight k counts the ways three delays of 0 to 31 add up to k."""
+    weights = np.zeros(94, dtype=np.int64)
+    for a in range(32):
+        for b in range(32):
+            for c in range(32):
+                weights[a + b + c] += 1
     return weights
 
 
 def expected_words(bits):
-    """Words that the stream harness must write: the shift register adds a clock and puts its reset
-    bit (0) first, and each word sums the 94 samples up to the third before its strobe."""
-    samples = np.concatenate([[-1.0], 2.0 * np.asarray(bits) - 1.0])
+    """Words that the block must flag: the nth decision fed after the release is the decimator's nth
+    sample, word m sums the 94 samples up to the third before sample 32 m, and the first flagged word
+    is the fourth, the first whose window holds no sample from before the release."""
+    samples = 2 * np.asarray(bits, dtype=np.int64) - 1
     weights = sinc_cubed_weights()
     words = []
-    for newest in range(32 - 1 - 3, len(samples) - 3, 32):
-        window = samples[max(0, newest - len(weights) + 1):newest + 1][::-1]
-        words.append(int(round(np.dot(weights[:len(window)], window))))
+    for m in range(4, len(samples) // 32 + 1):
+        newest = 32 * m - 1 - 3
+        words.append(int(np.dot(weights, samples[newest - 93:newest + 1][::-1])))
     return np.array(words)
 
 
@@ -31,6 +40,7 @@ def expected_words(bits):
 
 def test_response_matches_the_direct_sum_of_the_94_weights():
     weights = sinc_cubed_weights()
+    assert list(decimator.sinc_cubed_weights()) == list(weights)
     assert len(weights) == 94 and weights.sum() == 32768
     frequency = np.array([0.0, 1e3, 24e3, 100e3, 168e3, 216e3, 1e6])
     direct = np.abs(np.exp(-2j * np.pi * np.outer(frequency, np.arange(94)) / FS_HZ) @ weights) / 32768
@@ -77,6 +87,114 @@ def test_record_is_the_last_2048_words():
         decimator.decimated_record(words[:2047])
 
 
+# words against the exact sum
+
+def test_reference_words_of_full_scale_and_of_one_decision():
+    assert list(decimator.reference_words(np.ones(32 * 6, int))) == [32768] * 3
+    assert list(decimator.reference_words(np.zeros(32 * 6, int))) == [-32768] * 3
+
+    # one +1 among -1 decisions lifts each word by twice its weight there
+    weights = sinc_cubed_weights()
+    bits = np.zeros(32 * 6, int)
+    bits[100] = 1
+    words = decimator.reference_words(bits)
+    assert list(words) == [-32768 + 2 * weights[124 - 100], -32768 + 2 * weights[156 - 100], -32768 + 2 * weights[188 - 100]]
+    assert words[0] != words[1] != words[2]
+
+
+def test_reference_words_match_the_direct_sum():
+    bits = np.random.default_rng(7).integers(0, 2, 32 * 20)
+    assert list(decimator.reference_words(bits)) == list(expected_words(bits))
+
+
+def test_word_errors_count_each_differing_or_missing_word():
+    bits = np.random.default_rng(8).integers(0, 2, 32 * 40)
+    words = expected_words(bits)
+    assert decimator.word_errors(words, bits) == 0
+
+    negated = -words
+    assert decimator.word_errors(negated, bits) == np.count_nonzero(words) > 30
+
+    one_off = words.copy()
+    one_off[5] += 1
+    assert decimator.word_errors(one_off, bits) == 1
+    assert decimator.word_errors(words[:-2], bits) == 2
+    assert decimator.word_errors(np.append(words, 0), bits) == 1
+
+    # a word shifted by one strobe
+    assert decimator.word_errors(np.append(words[1:], 0), bits) > 30
+
+
+@pytest.mark.parametrize("words, bits", [
+    (np.zeros(3), np.ones(192, int)),
+    (np.zeros((1, 3), int), np.ones(192, int)),
+    (np.zeros(3, int), np.full(192, 2)),
+    (np.zeros(3, int), np.ones((2, 96), int)),
+])
+def test_word_errors_of_garbled_input_fail(words, bits):
+    with pytest.raises(MeasurementError):
+        decimator.word_errors(words, bits)
+
+
+# aliasing
+
+def tone(bin_index, amplitude, count, phase=0.3):
+    return amplitude * np.sin(2 * np.pi * bin_index * np.arange(count) / count + phase)
+
+
+@pytest.mark.parametrize("ratio, loss", [(1.0, 3.0103), (0.5, 0.9691)])
+def test_aliasing_loss_of_a_folding_tone(ratio, loss):
+    # 2048 words: the tone at bin 11, in-band noise at bin 200, and a tone at fs-rate bin 2048 + 150
+    # that the filtered band does not hold and that folds onto bin 150 when decimated
+    count = 2048 * 32
+    samples = tone(11, 1000.0, count) + tone(200, 1.0, count, 0.7) + tone(2048 + 150, ratio, count, 1.1)
+    words = samples[31::32]
+    assert decimator.aliasing_loss_db(samples, words, 11) == pytest.approx(loss, abs=0.002)
+
+
+def test_aliasing_loss_without_folding_is_zero():
+    count = 2048 * 32
+    samples = tone(11, 1000.0, count) + tone(200, 1.0, count, 0.7)
+    assert decimator.aliasing_loss_db(samples, samples[7::32], 11) == pytest.approx(0.0, abs=0.001)
+
+
+@pytest.mark.parametrize("filtered, words", [
+    (np.zeros(2048 * 32), np.zeros(2047)),
+    (np.full(2048 * 32, np.nan), np.zeros(2048)),
+    (np.zeros((2, 1024 * 32)), np.zeros(2048)),
+])
+def test_aliasing_loss_of_garbled_records_fails(filtered, words):
+    with pytest.raises(MeasurementError):
+        decimator.aliasing_loss_db(filtered, words, 11)
+
+
+def test_aligned_records_end_with_the_last_word():
+    bits = np.random.default_rng(9).integers(0, 2, 32 * 40)
+    words = expected_words(bits)
+    filtered, record = decimator.aligned_records(bits, words, 30)
+    assert len(filtered) == 30 * 32 and list(record) == list(words[-30:])
+    # every 32nd filtered sample, counted back from the last, is a word
+    assert list(filtered[31::32]) == list(record)
+
+    with pytest.raises(MeasurementError):
+        decimator.aligned_records(bits, words[:-1], 30)
+    with pytest.raises(MeasurementError):
+        decimator.aligned_records(bits, words, len(words) + 1)
+
+
+@pytest.mark.parametrize("values", [[0.1, 0.25, 0.2], [0.25, 0.2, 0.1]])
+def test_spread_is_the_largest_and_the_range_in_either_order(values):
+    largest, scatter = decimator.spread(values)
+    assert largest == 0.25
+    assert scatter == pytest.approx(0.15)
+
+
+@pytest.mark.parametrize("values", [[0.1], [0.1, np.nan], []])
+def test_spread_of_too_few_or_garbled_figures_fails(values):
+    with pytest.raises(MeasurementError):
+        decimator.spread(values)
+
+
 # words file
 
 def test_words_are_read(tmp_path):
@@ -111,14 +229,33 @@ def harness(tmp_path_factory):
     return folder, decimator.build(folder)
 
 
-def test_harness_words_are_the_sinc_cubed_sums(harness):
-    folder, binary = harness
+def runs_and_random_bits():
     bits = np.random.default_rng(5).integers(0, 2, 40 * 32)
     bits[300:500] = 1
     bits[700:900] = 0
+    return bits
+
+
+def test_harness_words_are_the_sinc_cubed_sums(harness):
+    folder, binary = harness
+    bits = runs_and_random_bits()
     words = decimator.decimate(bits, folder, binary)
     assert list(words) == list(expected_words(bits))
     assert 32768 in words and -32768 in words
+    assert decimator.word_errors(words, bits) == 0
+
+
+def test_harness_catches_the_complement_of_the_bit(tmp_path):
+    # the decimator fed from qn[0] negates every word
+    copy = tmp_path / "rtl"
+    shutil.copytree(ROOT / "rtl", copy)
+    top = copy / "firdac_digital.sv"
+    assert ".din  (q[0])," in top.read_text()
+    top.write_text(top.read_text().replace(".din  (q[0]),", ".din  (qn[0]),"))
+    bits = runs_and_random_bits()
+    words = decimator.decimate(bits, tmp_path, decimator.build(tmp_path, copy))
+    assert list(words) == list(-expected_words(bits))
+    assert decimator.word_errors(words, bits) == np.count_nonzero(words) > 30
 
 
 def test_harness_refuses_a_garbled_bitstream(harness):

@@ -4,6 +4,7 @@ import shutil
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -201,18 +202,26 @@ def test_reset_leaves_nothing_unknown(tmp_path):
     assert logic.reset_unknowns(tmp_path) == 0
 
 
-# Unknown register bits shift through every stage and reach the decimator's word through q[0].
+# Unknown register bits shift through every stage. The decimator's first sample is the first
+# decision after the release, so an unknown reset word never reaches its word.
 @pytest.mark.parametrize("name, old, new, unknowns", [
     ("firdac_sr.sv", "negedge clk or negedge rst_n", "negedge clk", 24),
-    ("firdac_sr.sv", "12'b1010_1010_1010", "12'b1010_1010_xxxx", 24 + 17),
+    ("firdac_sr.sv", "12'b1010_1010_1010", "12'b1010_1010_xxxx", 24),
     ("firdac_sr.sv", "assign qn = ~q;", "assign qn[11:1] = ~q[11:1];", 1),
     ("firdac_decimator.sv", "            word <= '0;\n", "", 17),
     ("firdac_decimator.sv", "            integrator2 <= '0;\n", "", 17),
     ("firdac_decimator.sv", "            delay3 <= '0;\n", "", 17),
-    ("firdac_decimator.sv", "            phase <= '0;\n", "", 1),
+    ("firdac_decimator.sv", "            words_seen <= '0;\n", "", 1),
+    ("firdac_chop.sv", "            chop <= 1'b0;\n        end else if", "        end else if", 1),
 ])
 def test_reset_counts_unknown_outputs(tmp_path, name, old, new, unknowns):
     assert logic.reset_unknowns(tmp_path, broken_copy(tmp_path, name, old, new)) == unknowns
+
+
+def test_reset_without_a_flagged_word_fails(tmp_path):
+    # The phase stays unknown, and each test of it reads as false, so valid stays low and known.
+    with pytest.raises(logic.LogicError, match="no flagged word"):
+        logic.reset_unknowns(tmp_path, broken_copy(tmp_path, "firdac_decimator.sv", "            phase <= '0;\n", ""))
 
 
 def test_reset_of_unreadable_rtl_fails(tmp_path):
@@ -230,8 +239,82 @@ def patched_copy(tmp_path, patch_name):
     return copy / "rtl"
 
 
-def test_bench_catches_stage_fault(tmp_path):
-    failures, output = logic.bench(tmp_path, patched_copy(tmp_path, "logic_stage7.patch"))
+STAGE_FAULT = "logic_stage7.patch"
+WIDTH_FAULT = "decimator_width.patch"
+
+DECIMATOR_BREAKS = [
+    ("firdac_decimator.sv", "valid <= (phase == LAST_PHASE) &&", "valid <= (phase == '0) &&",
+     r"valid 1, expected word -?\d+ valid 0"),
+    ("firdac_decimator.sv", "assign sample = din ? WORD_WIDTH'(1) : '1;", "assign sample = din ? '1 : WORD_WIDTH'(1);",
+     "mismatch"),
+    # valid on the third word, which still holds the cleared state, or only on the fifth
+    ("firdac_digital_pkg.sv", "PARTIAL_WORDS = ORDER;", "PARTIAL_WORDS = ORDER - 1;", r"valid 1, expected word -?\d+ valid 0"),
+    ("firdac_digital_pkg.sv", "PARTIAL_WORDS = ORDER;", "PARTIAL_WORDS = ORDER + 1;", r"valid 0, expected word -?\d+ valid 1"),
+    # the decimator released with the register, so its first sample is the register's reset bit
+    ("firdac_digital.sv", ".rst_n(sample_rst_n),", ".rst_n(sample_rst_n | rst_sync_n),", "mismatch"),
+    # the decimator fed the complement of the modulator bit
+    ("firdac_digital.sv", ".din  (q[0]),", ".din  (qn[0]),", "mismatch"),
+]
+
+RESET_SYNC_BREAKS = [
+    # one flop: the register leaves reset a clock early
+    ("falling_sync <= {falling_sync[0], 1'b1};", "falling_sync <= {1'b1, falling_sync[0]};"),
+    # release on the rising edge, half a clock away from the register's edge
+    ("negedge clk or negedge rst_n", "posedge clk or negedge rst_n"),
+]
+
+CHOP_BREAKS = [
+    # divide by 22
+    ("CHOP_DIVISION / 2;", "CHOP_DIVISION / 2 - 1;"),
+    # one synchroniser flop
+    ("enable_sync <= {enable_sync[0], chop_en};", "enable_sync <= {chop_en, enable_sync[0]};"),
+    # the divider keeps its phase while chopping is off, so it restarts with a short half-period
+    ("        end else if (!enable_sync[1]) begin\n            count <= '0;\n", "        end else if (!enable_sync[1]) begin\n"),
+    # chop left high when chopping stops
+    ("        end else if (!enable_sync[1]) begin\n            count <= '0;\n            chop <= 1'b0;\n",
+     "        end else if (!enable_sync[1]) begin\n            count <= '0;\n"),
+]
+
+# Each Verilator run is a C++ build of several seconds and a run of under one, so the fixture below
+# compiles the Verilator runtime once and then starts every run that these tests read, two at a time
+# and in the order of the tests.
+RUNS = [
+    (logic.bench, STAGE_FAULT),
+    (logic.decimator_bench, None),
+    (logic.decimator_bench, WIDTH_FAULT),
+    *[(logic.decimator_bench, (name, old, new)) for name, old, new, _ in DECIMATOR_BREAKS],
+    (logic.bench, None),
+    *[(logic.bench, ("firdac_reset_sync.sv", old, new)) for old, new in RESET_SYNC_BREAKS],
+    *[(logic.bench, ("firdac_chop.sv", old, new)) for old, new in CHOP_BREAKS],
+]
+
+
+def bench_run(folder, runtime, bench, change):
+    """A bench on the RTL (change None), on a copy with a planted fault (a patch name) or on a broken copy."""
+    folder.mkdir()
+    if change is None:
+        rtl = logic.RTL
+    elif isinstance(change, str):
+        rtl = patched_copy(folder, change)
+    else:
+        rtl = broken_copy(folder, *change)
+    return bench(folder, rtl, jobs=1, runtime=runtime)
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("benches")
+    runtime = logic.runtime_library(folder)
+    pool = ThreadPoolExecutor(max_workers=2)
+    futures = {key: pool.submit(bench_run, folder / f"run{index}", runtime, *key) for index, key in enumerate(RUNS)}
+    yield lambda bench, change=None: futures[(bench, change)].result()
+
+    # a test run of a few cases leaves at most the two running builds to wait for
+    pool.shutdown(cancel_futures=True)
+
+
+def test_bench_catches_stage_fault(runs):
+    failures, output = runs(logic.bench, STAGE_FAULT)
     assert failures > 0
     assert re.search(r"stage 7 ", output)
 
@@ -241,29 +324,58 @@ def test_bench_of_unreadable_rtl_fails(tmp_path):
         logic.bench(tmp_path, broken_copy(tmp_path, "firdac_sr.sv", "endmodule", ""))
 
 
-def test_decimator_bench_passes_and_reaches_full_scale(tmp_path):
-    failures, output = logic.decimator_bench(tmp_path)
+def test_decimator_bench_passes_and_reaches_full_scale(runs):
+    failures, output = runs(logic.decimator_bench)
     assert failures == 0
     assert logic.figure(output, "decimator_words") > 1000
     assert logic.figure(output, "decimator_runs") >= 128
 
 
-def test_decimator_bench_catches_width_fault(tmp_path):
-    failures, output = logic.decimator_bench(tmp_path, patched_copy(tmp_path, "decimator_width.patch"))
+def test_decimator_bench_catches_width_fault(runs):
+    failures, output = runs(logic.decimator_bench, WIDTH_FAULT)
     assert failures > 0
     # only +32768 wraps in 16 bits
     assert "word -32768 valid 1, expected word 32768" in output
     assert "expected word -32768" not in output
 
 
-@pytest.mark.parametrize("old, new, shown", [
-    ("valid <= (phase == LAST_PHASE);", "valid <= (phase == '0);", "valid 1, expected word 0 valid 0"),
-    ("assign sample = din ? WORD_WIDTH'(1) : '1;", "assign sample = din ? '1 : WORD_WIDTH'(1);", "mismatch"),
-])
-def test_decimator_bench_catches_broken_copies(tmp_path, old, new, shown):
-    failures, output = logic.decimator_bench(tmp_path, broken_copy(tmp_path, "firdac_decimator.sv", old, new))
+@pytest.mark.parametrize("name, old, new, shown", DECIMATOR_BREAKS)
+def test_decimator_bench_catches_broken_copies(runs, name, old, new, shown):
+    failures, output = runs(logic.decimator_bench, (name, old, new))
     assert failures > 0
-    assert shown in output
+    assert re.search(shown, output)
+
+
+def test_decimator_bench_checks_the_first_flagged_word_after_resets(runs):
+    failures, output = runs(logic.decimator_bench)
+    assert failures == 0
+    assert logic.figure(output, "decimator_first_words") >= logic.figure(output, "decimator_resets") / 2
+
+
+# loop's logic: reset synchroniser and chop clock
+
+def test_bench_passes_with_chopping_and_resets(runs):
+    failures, output = runs(logic.bench)
+    assert failures == 0
+    assert logic.figure(output, "chop_failures") == 0
+    assert logic.figure(output, "chop_toggles") > 500
+    assert logic.figure(output, "chop_enables") > 100
+    assert logic.figure(output, "bench_resets") > 100
+
+
+@pytest.mark.parametrize("old, new", RESET_SYNC_BREAKS)
+def test_bench_catches_reset_synchroniser_faults(runs, old, new):
+    failures, output = runs(logic.bench, ("firdac_reset_sync.sv", old, new))
+    assert failures > 0
+    assert "rst_sync_n" in output
+
+
+@pytest.mark.parametrize("old, new", CHOP_BREAKS)
+def test_bench_catches_chop_faults(runs, old, new):
+    failures, output = runs(logic.bench, ("firdac_chop.sv", old, new))
+    assert logic.figure(output, "chop_failures") > 0
+    assert failures == 0
+    assert "chop 1, expected 0" in output or "chop 0, expected 1" in output
 
 
 def test_decimator_bench_of_unreadable_rtl_fails(tmp_path):

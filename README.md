@@ -34,7 +34,7 @@ figures and plots.
        │            (inverters on vrefp/vrefn, 12 Ru each)                                                         │
        └──/\/\ Rff (input feedforward) ─────►┤                                                                     │
                                              └── comp FIR DAC: 11 weighted taps + Cd direct path ◄─────────────────┤
- ibias ──►[ cascode bias mirror ]──► OTA1, OTA2            rst_n ──► reset switches, shift register (loads 0101...)  │
+ ibias ──►[ cascode bias mirror ]──► OTA1, OTA2         rst_n ──►[ synchroniser ]──► reset switches, shift register  │
                                                                                                                    │
                                               word[16:0], valid ◄──[ sinc-cubed decimator, R = 32 ]◄── clk rising ──┘
 ```
@@ -165,22 +165,30 @@ passives and at fs, 1.32 V, 125 C. The largest tap on-resistance share,
 |---|---|---|---|
 | inp, inn | analog in | vcm ± 0.4 V | full scale is 0.8 V differential peak |
 | clk | digital in | 0 / vdd, 6.144 MHz | comparator on the rising edge, shift register on the falling edge |
-| rst_n | digital in | active low | closes the integrator reset switches and loads 0101... into the shift register |
+| rst_n | digital in | active low, any timing | closes the integrator reset switches and loads 0101... into the shift register at once, released through a synchroniser |
+| chop_en | digital in | 0 / vdd, any timing | low holds both choppers of OTA1 straight, high chops OTA1 at fs/24 = 256 kHz, synchronised inside |
 | dout | digital out | 0 / vdd | the modulator bit q[0], valid after each falling edge |
 | vrefp, vrefn | reference in | 1.0 V, 0.2 V | tap inverter rails, carry the DAC current |
 | vcm | bias in | 0.6 V | output common mode of both OTAs |
 | ibias | current in | 10 µA | into the cascode bias mirror |
 | vdd, vss | supply | 1.08 to 1.32 V | |
 | word[16:0] | digital out | 0 / vdd | decimated output of `firdac_digital`, two's complement, 192 kS/s |
-| valid | digital out | 0 / vdd | high for one clock when a new word appears |
+| valid | digital out | 0 / vdd | high for one clock when a new word appears, from the fourth word after reset |
 
-Hold `rst_n` low for at least two clocks, and for 5 µs after power-up, and
-release it just after a falling clock edge. With reset closed, each OTA has a
-second stable state with both outputs near 0 V, which a detector in its
-common-mode loop breaks. The `startup` bench forces both outputs of both
-integrators to 0 V and to vdd and releases them with reset held; they settle
-within 50 mV of vcm in 1.40 µs at worst (INT1 from vdd at typ). A 1 (dout
-high) means the input was above the feedback.
+Hold `rst_n` low for at least two clocks, and for 5 µs after power-up. It may
+come from any microcontroller pin or register, because the digital block
+asserts the reset at once and releases it through a two-flop synchroniser on
+the falling clock edge. The integrator reset switches open on the same falling
+edge as the shift register, 1 to 2 clocks after `rst_n` rises, and the loop
+takes its first decision on the next rising edge, so the loop starts 1.5 to
+2.5 clocks after the release of `rst_n`. `chop_en` may change at any time as
+well, because it passes through a synchroniser of its own.
+
+With reset closed, each OTA has a second stable state with both outputs near
+0 V, which a detector in its common-mode loop breaks. The `startup` bench
+forces both outputs of both integrators to 0 V and to vdd and releases them
+with reset held; they settle within 50 mV of vcm in 1.40 µs at worst (INT1
+from vdd at typ). A 1 (dout high) means the input was above the feedback.
 
 ## Loop
 
@@ -328,76 +336,162 @@ repeated.
 
 ## Digital block and flow
 
-The digital block `firdac_digital` (`rtl/firdac_digital.sv`) holds the tap
-shift register `rtl/firdac_sr.sv` and a sinc-cubed decimator
-`rtl/firdac_decimator.sv` of the modulator bit dout = q[0]. The decimator is a
-third-order CIC with R = 32. It takes each decision on the rising clock edge
-as +1 or -1, half a clock after the shift register moved it, runs three
-integrators at 6.144 MHz and three combs at 192 kHz, and puts out a 17-bit
-word with a one-clock `valid` strobe every 32 clocks. The integrators wrap
-modulo 2^17, which is exact because the word holds the whole output range.
-The final low-pass filter is left to the microcontroller. Transistor runs
-co-simulate only the shift register, the part that acts on the circuit.
+The digital block `firdac_digital` (`rtl/firdac_digital.sv`) holds a reset
+synchroniser, the tap shift register `rtl/firdac_sr.sv`, the chop clock of
+OTA1 and a sinc-cubed decimator `rtl/firdac_decimator.sv` of the modulator
+bit dout = q[0]. The first three act on the analog loop and form
+`rtl/firdac_loop_logic.sv`. Transistor runs co-simulate only that part,
+through the wrapper `rtl/firdac_sr_cosim.sv`, so they see the same
+synchroniser and chop clock as the block.
 
 | Port | Direction | Width | Notes |
 |---|---|---|---|
-| clk | in | 1 | 6.144 MHz, shift register on the falling edge, decimator on the rising edge |
-| rst_n | in | 1 | asynchronous, active low, loads 1010_1010_1010 and clears the decimator |
+| clk | in | 1 | 6.144 MHz, shift register and reset synchroniser on the falling edge, chop clock and decimator on the rising edge |
+| rst_n | in | 1 | active low, any timing, asserted at once and released through the synchroniser |
+| chop_en | in | 1 | high chops OTA1, low holds both choppers straight, any timing |
 | d | in | 1 | comparator decision, taken on the falling edge |
 | q, qn | out | 12 each | tap drives, q[0] is dout |
+| rst_sync_n | out | 1 | synchronised reset, to the integrator reset switches |
+| chop | out | 1 | chop state of OTA1 (low is straight), to the chop driver |
 | word | out | 17 | decimated word, two's complement |
-| valid | out | 1 | high for one clock when a new word appears |
+| valid | out | 1 | high for one clock when a new word appears, from the fourth word after reset |
+
+We assume that `rst_n` comes from a microcontroller pin or register that is
+not timed to clk. It clears two flops on the falling edge at once, and they
+release `rst_sync_n` on the second falling edge after `rst_n` rises.
+`rst_sync_n` resets the shift register and leaves the block for the
+integrators' reset switches, so the loop and the register start on the same
+falling edge whatever the timing of `rst_n`. One more flop on the next rising
+edge releases the chop clock and the decimator, so the decimator's first
+sample is the loop's first decision. The loop starts 1.5 to 2.5 clocks after
+the release of `rst_n`.
+
+`chop` is a divide-by-24 of clk. It toggles every 12 rising edges, so one
+chop period is 24 clocks and fch = fs/24 = 256 kHz, whose edges at fs/12 fall
+on the nulls of the 12-tap FIR DAC. It comes from a flop on the rising edge
+and changes only just after that edge, and the analog chop driver adds the
+delay that puts the switch edges after the comparator's decision. `chop_en`
+passes a two-flop synchroniser on the rising edge. While it is low, `chop`
+stays low and both choppers are straight. When it rises, the divider starts
+from a whole period, 12 clocks straight and then 12 crossed. Reset holds
+`chop` low.
+
+The decimator is a third-order CIC with R = 32. It takes each decision on
+the rising clock edge as +1 or -1, half a clock after the shift register
+moved it, runs three integrators at 6.144 MHz and three combs at 192 kHz,
+and puts out a 17-bit word every 32 clocks. The integrators wrap modulo 2^17,
+which is exact because the word holds the whole output range. The final
+low-pass filter is left to the microcontroller.
 
 The word is the sum of the last 94 decisions weighted by the sinc-cubed
 coefficients, which add up to 32768. All ones read +32768 and all zeros
--32768, so a DC input of x FS reads 32768 x (+0.5 FS gives +16384). The word
-changes on the rising edge that raises `valid` and holds for 32 clocks. It
-sums the decisions taken up to three rising edges earlier. The droop at
-24 kHz is 0.67 dB, and the attenuation at 168 kHz, the nearest frequency
-that folds into the band, is 51.3 dB.
+-32768, so a DC input of x FS reads 32768 x (+0.5 FS gives +16384). A 16-bit
+word would read +32768 as -32768, which is why the word has 17 bits and must
+be sign-extended from bit 16. The word changes on the rising edge that raises
+`valid` and holds for 32 clocks, and it sums the decisions taken up to three
+rising edges earlier. The first three words after the release still count
+the cleared filter, so `valid` stays low for them. The first flagged word is
+the fourth, on the 128th rising edge after the loop's first decision, and it
+is the first whose window holds only decisions taken after the release. The
+microcontroller may take a word on the rising edge where it sees `valid` high
+or at any time in the 31 clocks after it. The datasheet gives this timing as
+a table in its section "Word interface". The droop at 24 kHz is 0.67 dB, and
+the attenuation at 168 kHz, the nearest frequency that folds into the band,
+is 51.3 dB.
 
-`benches/firdac_sr_tb.sv` checks the shift register in Verilator against a
-reference model of its own over 20,000 clocks with random bits and resets at
-random points. `benches/firdac_decimator_tb.sv` checks the decimator against
-a direct sinc-cubed sum over 80,000 clocks with a fixed seed: random bits at
-random densities, 216 runs of ones and zeros of at least 125 clocks whose
-starts step through all 32 phases (a phase that never reaches full scale
-fails), and 78 resets at random points, 160,120 comparisons over 2,460
-words. `benches/firdac_digital_reset.sv` drives every input of the whole
-block unknown in Icarus, asserts reset, counts unknown outputs and runs three
-words of known data after the release. `firdac/logic.py` runs all three as
-the `logic` bench (`make logic`). The planted stage-7 fault fails the shift
-register's testbench, and the planted 16-bit word width reads -32768 at full
-scale and fails the decimator's with 13,237 mismatches.
+`benches/firdac_sr_tb.sv` checks the loop's logic in Verilator against a
+reference model of its own over 40,000 clocks with a fixed seed: random bits,
+`rst_n` asserted at random points of the clock and on the edges themselves and
+released in every sixteenth of the clock period between the edges, and
+`chop_en` toggled at random points. Every tap, `rst_sync_n` and `chop` are
+compared after every event. `benches/firdac_decimator_tb.sv` checks the
+decimator inside the whole block against a direct sinc-cubed sum of the
+decisions on d over 80,000 clocks with a fixed seed: random bits at random
+densities, runs of ones and zeros of at least 125 clocks whose starts step
+through all 32 phases (a phase that never reaches full scale fails), and
+resets and `chop_en` changes at random points. It compares every word and
+strobe, among them the first flagged word after each release.
+`benches/firdac_digital_reset.sv` drives every input of the whole block
+unknown in Icarus, asserts reset, releases it between the edges, and runs to
+the first flagged word and one more while it counts unknown output bits.
+`firdac/logic.py` runs all three as the `logic` bench (`make logic`).
+
+| Figure (`make logic`, RTL, no corners) | Limit | Value |
+|---|---|---|
+| loop's logic mismatches, 248,759 checks, 246 resets (`logic_bench`) | 0 | 0 |
+| chop mismatches, 1,448 toggles over 239 rises of `chop_en` (`chop_control`) | 0 | 0 |
+| decimator mismatches, 240,252 checks over 2,181 flagged words, 228 full-scale runs, 95 resets, 77 first flagged words after a release (`decimator_bench`) | 0 | 0 |
+| unknown output bits after reset (`logic_reset`) | 0 | 0 |
+
+The planted stage-7 fault fails the loop's logic testbench, and the planted
+16-bit word width reads -32768 at full scale and fails the decimator's with
+21,547 mismatches.
+
+`benches/shift_register.sp` runs the wrapper in ngspice through `d_cosim`
+behind kit output buffers and checks the reset word, the shift, the
+synchronised release and assertion of the reset, and the chop clock at the
+buffered outputs. The typ run
+
+    signoff sim signoff/firdac.toml shift_register --corner typ
+
+counts 0 errors (`shift_register_cosim`). It measures at most 0.337 ns from
+the falling edge to q and qn, 0.311 ns from the falling edge to `rst_sync_n`,
+0.326 ns from `rst_n` low to `rst_sync_n` low, and at most 0.370 ns from the
+rising edge to `chop`.
 
 `make decimate` runs the ideal loop of the model (`firdac.model.ideal_params`)
 at -3 dBFS with the coherent tone nearest 997 Hz (1031.25 Hz, 11 cycles of
 the 2048-word record), 2^16 decisions after 4,096 settling clocks with seed
-1, feeds them through the RTL block in Verilator, and draws the two plots
-below. The `decimator` bench does the same in sign-off.
+1, feeds them through the RTL block in Verilator from its synchronised
+release, and draws the two plots below. Every flagged word is compared with
+an exact sinc-cubed sum of the block's own input bits. The aliasing alone is
+measured on four more records of 2^22 decisions at 997.6 Hz, with the tone
+at phases 0, 90, 180 and 270 degrees. For each, the SNDR from 0 to 24 kHz of
+the bitstream through the same sinc-cubed response at fs without decimation
+is compared with that of the decimated words of the same span, so only what
+decimation folds into the band is left. The `decimator` bench does the same
+in sign-off.
 
-| Figure (`make decimate`) | Value |
-|---|---|
-| bitstream SNDR, 0 to 24 kHz | 86.50 dB |
-| decimated SNDR, 0 to 24 kHz, 2048 words | 87.19 dB |
-| bitstream less decimated (row: at most 0.5 dB) | -0.69 dB |
+| Figure (`make decimate`, ideal loop, no corners) | Limit | Value |
+|---|---|---|
+| words that differ from the exact sum (`decimator_words`) | 0 | 0 |
+| bitstream SNDR, 0 to 24 kHz | | 86.50 dB |
+| decimated SNDR, 0 to 24 kHz, 2048 words | | 87.23 dB |
+| bitstream less decimated (`decimator_sndr`) | ≤ 0.5 dB | -0.73 dB |
+| filtered at fs less decimated, worst of four tone phases (`decimator_aliasing`) | ≤ 0.3 dB | 0.174 dB |
+| largest less least of those four (`decimator_aliasing_scatter`) | ≤ 0.1 dB | 0.047 dB |
 
-The decimated figure reads higher because the droop removes band-edge noise.
+The decimated SNDR reads higher than the bitstream's because the droop
+removes band-edge noise. The four aliasing figures are 0.127, 0.152, 0.138
+and 0.174 dB.
 
 ![decimated spectrum](doc/decimator_spectrum.png)
 ![sinc-cubed response](doc/cic_response.png)
 
-`make synth` maps the block onto sg13g2_stdcell with Yosys (`read_slang`),
-720 cells and 13,065 µm². `firdac/flow.py` runs the kit's stock OpenROAD
-flow (`flow/config.mk`) at 6.144 MHz with the slow and fast Liberty and a
-5 % derate on a 170 µm core, with the routing tracks set on the cells' grid
-(`flow/make_tracks.tcl`), and prints the routed slack and violations. It
-runs synthesis on its own under a 300 s limit (it takes 8 to 12 s). Yosys
-and its ABC process once slept on their pipes for a whole CI run, so a
-synthesis that reaches the limit has its process group killed and is rerun,
-at most twice, each rerun logged, and a third hang fails the bench. The
-worst setup path is the qn[0] output at the slow corner and the worst hold
-path q[9] to q[10] at the fast corner.
+`make synth` maps the block onto sg13g2_stdcell with Yosys (`read_slang`) at
+the typical library, 753 cells and 13,840 µm². `firdac/flow.py` (`make flow`)
+runs the kit's stock OpenROAD flow (`flow/config.mk`) at 6.144 MHz with the
+slow and fast Liberty and a 5 % derate on a 170 µm core, with the routing
+tracks set on the cells' grid (`flow/make_tracks.tcl`), and prints the routed
+slack and violations. The constraints treat `rst_n` and `chop_en` as false
+paths, because each reaches only its synchroniser. `rst_sync_n` is timed like
+the taps, to a fifth of a period after the falling edge, and `chop` to a fifth
+of a period after the rising edge. The flow runs synthesis on its own under a
+300 s limit (it takes 8 to 12 s). Yosys and its ABC process once slept on
+their pipes for a whole CI run, so a synthesis that reaches the limit has its
+process group killed and is rerun, at most twice, each rerun logged, and a
+third hang fails the bench.
+
+| Figure (`make flow`, routed, 5 % derate) | Limit | Value |
+|---|---|---|
+| setup slack, slow / fast library | ≥ 0 | 30.924 / 31.880 ns |
+| hold slack, slow / fast library | ≥ 0 | 0.274 / 0.114 ns |
+| detailed-route violations | 0 | 0 |
+| placed cell area | | 18,848 µm², 67 % of the core |
+
+The worst setup path is the qn[0] output at the slow corner, and the worst
+hold path is the reset synchroniser's first flop into its second at the fast
+corner.
 
 ## Tap array layout
 
