@@ -7,9 +7,10 @@ KLAYOUT ?= klayout
 JOBS ?= 2
 
 COSIM := build/cosim/firdac_sr_cosim.vvp
-RTL := rtl/firdac_sr.sv rtl/firdac_sr_cosim.sv
+RTL := rtl/firdac_digital_pkg.sv rtl/firdac_sr.sv rtl/firdac_reset_sync.sv rtl/firdac_chop.sv \
+	rtl/firdac_loop_logic.sv rtl/firdac_sr_cosim.sv
 
-.PHONY: all cosim test signoff typ loop corners gds layout logic synth flow decimate model-bin model jitter datasheet clean
+.PHONY: all cosim test signoff typ loop corners gds layout logic synth flow decimate model-bin model jitter chop datasheet clean
 
 # drawn blocks: one klayout.db script each in layout/, drawn into build/layout/
 DRAWN := $(filter-out render,$(basename $(notdir $(wildcard layout/*.py))))
@@ -17,7 +18,7 @@ GDS := $(DRAWN:%=build/layout/%.gds)
 
 all: cosim
 
-# shift register for d_cosim
+# the loop's logic for d_cosim
 $(COSIM): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $(RTL)
@@ -115,6 +116,10 @@ MODEL_PARAMS ?= $(MODEL_DIR)/typ/params.txt
 
 jitter: model-bin
 	$(PYTHON) -m firdac.jitter --params $(MODEL_PARAMS) --out doc/jitter.png --csv $(MODEL_DIR)/jitter.csv
+
+# low-frequency spectrum of the bitstream unchopped, chopped at fs/24 and at fs/20
+chop: model-bin
+	$(PYTHON) -m firdac.chop --params $(MODEL_PARAMS) --out doc/chop_spectrum.png --csv $(MODEL_DIR)/chop.csv
 
 # model parameters from the block benches at typ, then the model's figures
 model: cosim gds model-bin

@@ -1,4 +1,4 @@
-First integrator loop: OTA gain, differential and common-mode phase margin, output range
+First integrator loop: OTA gain, phase margins with and without the choppers, output range
 
 .include spice/ota.sp
 .include spice/int1.sp
@@ -16,26 +16,11 @@ Rsp src_p inp 100
 Rsn src_n inn 100
 
 Xnet inp inn sump sumn yp yn rst 0 int1_net
+Xload sump sumn yp yn vcm int1_load
 
-* main DAC at mid-scale
-XRdacp sump vcm 0 rppd w=2u l=94.9u b=3 $ 50 kOhm, twelve 600 kOhm taps in parallel
-XRdacn sumn vcm 0 rppd w=2u l=94.9u b=3 $ as XRdacp
-
-* second integrator input, R2 and Cff into a virtual ground
-XR2p1 yp r2p1 0 rppd w=1u l=100.09u b=1 $ 207.3 kOhm in four segments, as in int2
-XR2p2 r2p1 r2p2 0 rppd w=1u l=100.09u b=1 $ as XR2p1
-XR2p3 r2p2 r2p3 0 rppd w=1u l=100.09u b=1 $ as XR2p1
-XR2p4 r2p3 vcm 0 rppd w=1u l=100.09u b=1 $ as XR2p1
-XR2n1 yn r2n1 0 rppd w=1u l=100.09u b=1 $ as XR2p1
-XR2n2 r2n1 r2n2 0 rppd w=1u l=100.09u b=1 $ as XR2p1
-XR2n3 r2n2 r2n3 0 rppd w=1u l=100.09u b=1 $ as XR2p1
-XR2n4 r2n3 vcm 0 rppd w=1u l=100.09u b=1 $ as XR2p1
-XCffp yp vcm cap_cmim w=11.38u l=11.38u $ 0.196 pF
-XCffn yn vcm cap_cmim w=11.38u l=11.38u $ as XCffp
-
-* The OTA is built from its two halves so that the common-mode loop can be
-* opened between the error amplifier and the first-stage loads.
-Xcore sump sumn outp outn ib cmfb_load start vdd 0 ota_core
+* The OTA is built from its two cells, ota_core and ota_cmfb, so that the
+* common-mode loop can be opened between them. The choppers are held straight.
+Xcore sump sumn outp outn ib cmfb_load start vdd 0 0 vdd vdd 0 ota_core
 Xcmfb outp outn vcm ib cmfb_drive start vdd 0 ota_cmfb
 
 * loop probes, Tian's method
@@ -53,6 +38,96 @@ Esweepn fbn yp sweep 0 -0.5
 Lfbp sump fbp 1e12
 Lfbn sumn fbn 1e12
 
+* The same loop around the amplifier without its choppers, for their cost in
+* phase margin. It shares the inputs and the sweep, has its own supply and
+* bias current, and its CMFB stays closed.
+Vddu vddu 0 {vdd}
+Iibu vddu ibu 10u
+Rsup src_p inpu 100
+Rsun src_n innu 100
+Xnetu inpu innu sumpu sumnu ypu ynu rst 0 int1_net
+Xloadu sumpu sumnu ypu ynu vcm int1_load
+Xcoreu sumpu sumnu outpu outnu ibu vcmfbu startu vddu 0 ota_core_bare
+Xcmfbu outpu outnu vcm ibu vcmfbu startu vddu 0 ota_cmfb
+Vtpu outpu ypu dc 0 ac 0
+Vtnu outnu ynu dc 0 ac 0
+Itpu 0 ypu dc 0 ac 0
+Itnu 0 ynu dc 0 ac 0
+Esweeppu fbpu ynu sweep 0 0.5
+Esweepnu fbnu ypu sweep 0 -0.5
+Lfbpu sumpu fbpu 1e12
+Lfbnu sumnu fbnu 1e12
+
+* main DAC at mid-scale, and the second integrator's input: R2 and Cff into a virtual ground
+.subckt int1_load sump sumn yp yn vcm
+XRdacp sump vcm 0 rppd w=2u l=94.9u b=3 $ 50 kOhm, twelve 600 kOhm taps in parallel
+XRdacn sumn vcm 0 rppd w=2u l=94.9u b=3 $ as XRdacp
+XR2p1 yp r2p1 0 rppd w=1u l=100.09u b=1 $ 207.3 kOhm in four segments, as in int2
+XR2p2 r2p1 r2p2 0 rppd w=1u l=100.09u b=1 $ as XR2p1
+XR2p3 r2p2 r2p3 0 rppd w=1u l=100.09u b=1 $ as XR2p1
+XR2p4 r2p3 vcm 0 rppd w=1u l=100.09u b=1 $ as XR2p1
+XR2n1 yn r2n1 0 rppd w=1u l=100.09u b=1 $ as XR2p1
+XR2n2 r2n1 r2n2 0 rppd w=1u l=100.09u b=1 $ as XR2p1
+XR2n3 r2n2 r2n3 0 rppd w=1u l=100.09u b=1 $ as XR2p1
+XR2n4 r2n3 vcm 0 rppd w=1u l=100.09u b=1 $ as XR2p1
+XCffp yp vcm cap_cmim w=11.38u l=11.38u $ 0.196 pF
+XCffn yn vcm cap_cmim w=11.38u l=11.38u $ as XCffp
+.ends int1_load
+
+* ota_core with its choppers left out, devices as in the cell
+.subckt ota_core_bare inp inn outp outn ib vcmfb start vdd vss
+
+* bias input
+XMb0 ib ib vss vss sg13_lv_nmos w=16u l=4u ng=4 $ 10 uA, 0.15 V Vdsat on the NMOS mirrors, 4u fingers on every copy that must track
+
+* PMOS bias
+XMbn vbp ib vss vss sg13_lv_nmos w=4u l=4u $ 2.8 uA into the PMOS diode
+XMbp vbp vbp vdd vdd sg13_lv_pmos w=11.6u l=4u ng=2 $ reference for the loads, 5.8u fingers
+
+* tail and input pair
+XMt tail ib vss vss sg13_lv_nmos w=44u l=4u ng=11 $ 28 uA, 0.24 V across it at slow_cold
+XM1 x1 inp tail vss sg13_lv_nmos w=28u l=1.5u ng=4 $ chopped, yet 42 um2 holds the unchopped in-band noise near 30 uVrms; more area loads the input chopper
+XM2 x2 inn tail vss sg13_lv_nmos w=28u l=1.5u ng=4 $ as XM1
+
+* cascodes and their bias
+XM1c o1n vbc x1 vss sg13_lv_nmos w=10u l=1u $ weak inversion, lifts first-stage gain above the pair's own ro; narrow for a small drain capacitance
+XM2c o1p vbc x2 vss sg13_lv_nmos w=10u l=1u $ as XM1c
+XMd vbc vbc tail vss sg13_lv_nmos w=0.5u l=1.5u $ eight times the cascode current density, leaves 0.10 to 0.13 V on the pair
+XMdp vbc vbp vdd vdd sg13_lv_pmos w=5.8u l=4u $ 1.4 uA through XMd
+
+* loads
+XM3f o1n vbp vdd vdd sg13_lv_pmos w=46.4u l=4u ng=8 $ 11.2 uA, the whole load; narrow for the output chopper's node, long for gain and 1/f noise
+XM4f o1p vbp vdd vdd sg13_lv_pmos w=46.4u l=4u ng=8 $ as XM3f
+
+* Common-mode control. The CMFB steers current into the tail rather than into
+* the loads, so the noise of its devices reaches both sides alike and cancels.
+* Keep its share near 4 uA: XMt and XMtc also turn a tail voltage step into a
+* common-mode current, and with C1 back to the inputs that path rings at cold.
+XMtc tail vcmfb vdd vdd sg13_lv_pmos w=7.5u l=2u $ 2.3 to 5.6 uA over the corners, copy of XMc3
+
+* Start-up clamps, inside the output chopper. Their leakage at fast_hot is
+* tens of nA and mismatched, and on the second stage's side it read as up to
+* 130 uV of chopped offset; here the chopper turns it over with the rest.
+XMk1 o1n start vss vss sg13_lv_nmos w=0.5u l=2u $ off in operation, L=2u holds leakage to 15 nA at fast_hot
+XMk2 o1p start vss vss sg13_lv_nmos w=0.5u l=2u $ as XMk1
+
+* second stage
+XM5 outp o1n vdd vdd sg13_lv_pmos w=64u l=0.35u ng=8 $ 45 uA, low vsg (0.41 V at ss, 1.08 V, 125 C) leaves the cascodes 0.11 V there
+XM6 outn o1p vdd vdd sg13_lv_pmos w=64u l=0.35u ng=8 $ as XM5
+XM7 outp ib vss vss sg13_lv_nmos w=68u l=4u ng=17 $ 45 uA sink; more current moves the Rz zero down and costs phase at cold
+XM8 outn ib vss vss sg13_lv_nmos w=68u l=4u ng=17 $ as XM7
+
+* Miller compensation
+XRz1 o1n zp vss rppd w=1u l=5u $ 1.3 kOhm; a larger Rz lifts the loop crossing at slow_cold, where the choppers cost the most phase
+XCc1 zp outp cap_cmim w=28.2u l=28.2u $ 1.2 pF, loop crossing near 23 MHz at typ and 26 MHz at slow_cold
+XRz2 o1p zn vss rppd w=1u l=5u $ as XRz1
+XCc2 zn outn cap_cmim w=28.2u l=28.2u $ as XCc1
+.ends ota_core_bare
+
+* Two loops in one deck lose the operating point at ff, 1.08 V, 125 C unless
+* the solver starts from the summing nodes and outputs at vcm.
+.nodeset v(yp)=0.6 v(yn)=0.6 v(sump)=0.6 v(sumn)=0.6 v(ypu)=0.6 v(ynu)=0.6 v(sumpu)=0.6 v(sumnu)=0.6
+
 .option method=gear reltol=1e-4
 
 .control
@@ -60,12 +135,17 @@ set num_threads=1
 set failed = 0
 
 * Operating point and supply current. The feedback inductors are made small
-* for the transient only, because at 1e12 H the solver fails at the first step.
-alter Lfbp 1
-alter Lfbn 1
+* for the transient only, because at 1e12 H the solver fails at the first step,
+* and with the choppers in place it fails at 1 H too at some corners.
+alter Lfbp 1m
+alter Lfbn 1m
+alter Lfbpu 1m
+alter Lfbnu 1m
 tran 1n 2u
 alter Lfbp 1e12
 alter Lfbn 1e12
+alter Lfbpu 1e12
+alter Lfbnu 1e12
 meas tran supply_a avg i(vdd) from=1u to=2u
 let outp_dc = -1
 let outn_dc = -1
@@ -171,6 +251,44 @@ let ugb_cm_mhz = ugb_cm_hz/1e6
 set pm_cm_deg = $&pm_cm_deg
 set ugb_cm_mhz = $&ugb_cm_mhz
 
+* differential loop without the choppers, as above
+alter Vtpu acmag=1
+alter Vtnu acmag=1
+alter Vtnu acphase=180
+ac dec 50 1k 1g
+alter Vtpu acmag=0
+alter Vtnu acmag=0
+alter Itpu acmag=1
+alter Itnu acmag=1
+alter Itnu acphase=180
+ac dec 50 1k 1g
+alter Itpu acmag=0
+alter Itnu acmag=0
+let v1 = (ac6.v(ypu)-ac6.v(ynu))/2
+let i1 = (ac6.i(vtpu)-ac6.i(vtnu))/2
+let v2 = (ac7.v(ypu)-ac7.v(ynu))/2
+let i2 = (ac7.i(vtpu)-ac7.i(vtnu))/2
+let tv = -(1+v1)/v1
+let ti = -i2/(1+i2)
+let loop_bare = (tv*ti-1)/(tv+ti+2)
+let loop_bare_mag = mag(loop_bare)
+let loop_bare_phase = 180/pi*cph(loop_bare)
+let phase_bare = -1000
+meas ac phase_bare find loop_bare_phase when loop_bare_mag=1 fall=last
+if phase_bare < -999
+  echo "error: no unity crossing of the differential loop gain without choppers"
+  set failed = 1
+end
+let above_one = loop_bare_mag >= 1
+if vecmin(loop_bare_phase*above_one) <= -180 or vecmax(loop_bare_phase*above_one) >= 180
+  echo "error: differential loop phase without choppers passes 180 degrees where its gain is above one"
+  set failed = 1
+end
+let pm_diff_unchopped_deg = 180 + phase_bare
+let chopper_pm_cost_deg = pm_diff_unchopped_deg - $pm_diff_deg
+set pm_diff_unchopped_deg = $&pm_diff_unchopped_deg
+set chopper_pm_cost_deg = $&chopper_pm_cost_deg
+
 * Output range: the differential output over which the incremental gain
 * d(vout)/d(vin) at the OTA pins stays within 3 dB of its peak.
 dc Vsweep -1.4 1.4 5m
@@ -252,6 +370,8 @@ if $failed = 0
   echo "dc_gain_db = $dc_gain_db"
   echo "pm_diff_deg = $pm_diff_deg"
   echo "pm_cm_deg = $pm_cm_deg"
+  echo "pm_diff_unchopped_deg = $pm_diff_unchopped_deg"
+  echo "chopper_pm_cost_deg = $chopper_pm_cost_deg"
   echo "ugb_mhz = $ugb_mhz"
   echo "ugb_cm_mhz = $ugb_cm_mhz"
   echo "out_range_v = $out_range_v"

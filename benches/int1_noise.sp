@@ -15,7 +15,8 @@ Einn src_n vcm vin 0 -0.5
 Rsp src_p inp 100
 Rsn src_n inn 100
 
-Xint inp inn sump sumn y1p y1n vcm ib rst vdd 0 int1
+* choppers held straight
+Xint inp inn sump sumn y1p y1n vcm ib rst vdd 0 0 vdd vdd 0 int1
 
 * main DAC at mid-scale
 XRdacp sump vcm 0 rppd w=2u l=94.9u b=3 $ 50 kOhm, twelve 600 kOhm taps in parallel
@@ -67,6 +68,15 @@ if noise_v2 < 0
 end
 let noise_uvrms = inoise_total*1e6
 set noise_uvrms = $&noise_uvrms
+
+* Density for the post, which fits white plus 1/f and gives the white part
+* alone as the chopped estimate. It is an estimate: chopping also folds the
+* noise near multiples of fch into the band, which .noise cannot show.
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.dat inoise_spectrum
+setplot noise2
 
 * resistor check at 10 kHz, with no DC current through the rppd
 alter Itest dc=0

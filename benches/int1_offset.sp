@@ -12,7 +12,8 @@ Vrst rst 0 {vdd}
 Rsp vcm inp 100
 Rsn vcm inn 100
 
-Xint inp inn sump sumn y1p y1n vcm ib rst vdd 0 int1
+* choppers held straight
+Xint inp inn sump sumn y1p y1n vcm ib rst vdd 0 0 vdd vdd 0 int1
 
 * main DAC at mid-scale
 XRdacp sump vcm 0 rppd w=2u l=94.9u b=3 $ 50 kOhm, twelve 600 kOhm taps in parallel

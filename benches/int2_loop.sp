@@ -31,8 +31,8 @@ XCdn sumn vcm cap_cmim w=18.15u l=18.15u $ as XCdp
 Ccmpp yp 0 30f
 Ccmpn yn 0 30f
 
-* The OTA is built from its two halves so that the common-mode loop can be
-* opened between the error amplifier and the first-stage loads.
+* The OTA is built from its two cells, ota2_core and ota2_cmfb, so that the
+* common-mode loop can be opened between the error amplifier and the loads.
 Xcore sump sumn outp outn ib cmfb_load start vdd 0 ota2_core
 Xcmfb outp outn vcm ib cmfb_drive start vdd 0 ota2_cmfb
 

@@ -1,5 +1,7 @@
 Integrator start-up with reset closed, from both outputs forced low and forced high
 
+.include spice/ota.sp
+.include spice/ota2.sp
 .include spice/int1.sp
 .include spice/int2.sp
 
@@ -20,7 +22,7 @@ Rsn vcm inn 100
 Vrstn rst_n 0 0
 Xrst rst rst_n vdd 0 sg13g2_inv_1
 
-Xint1 inp inn s1p s1n y1p y1n vcm ib1 rst vdd 0 int1
+Xint1 inp inn s1p s1n y1p y1n vcm ib1 rst vdd 0 0 vdd vdd 0 int1
 Xint2 y1p y1n inp inn s2p s2n y2p y2n vcm ib2 rst vdd 0 int2
 
 * main DAC at the reset word 0101..., half its taps on each rail
@@ -46,7 +48,9 @@ Cdn dn 0 10f
 
 .save v(y1p) v(y1n) v(y2p) v(y2n) v(vcm)
 
-.option method=gear reltol=1e-4
+* A 1 TOhm shunt on every node carries the solver past a step at ibias that
+* otherwise stops the typical run from both outputs high.
+.option method=gear reltol=1e-4 rshunt=1e12
 
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-"""Tap weights and delays, FIR attenuation and inverter on-resistance from benches/taps.sp."""
+"""Tap weights, rising and falling delays, FIR attenuation and inverter on-resistance from benches/taps.sp."""
 
 import os
 import re
@@ -64,11 +64,12 @@ def on_resistance_ratios(strings, on_resistances):
 
 
 def tap_steps(trace, timing):
-    """Weight and delay of each tap. q[k] rises at the start of slot k+1 and
-    lowers the current into outp against outn by the tap's weight, so the
-    magnitudes are the signed steps of the model's extraction turned over."""
-    weights, delays = main_taps(trace, timing["slot_s"], timing["edge_s"])
-    return [-weight for weight in weights], delays
+    """Weight, rising delay and falling delay of each tap. q[k] rises at the
+    start of slot k+1 and lowers the current into outp against outn by the
+    tap's weight, so the magnitudes are the signed steps of the model's
+    extraction turned over."""
+    weights, rise_delays, fall_delays = main_taps(trace, timing["slot_s"], timing["edge_s"])
+    return [-weight for weight in weights], rise_delays, fall_delays
 
 
 def main():
@@ -78,15 +79,20 @@ def main():
     folder = Path(folder)
     try:
         timing, strings, on_resistances = split_values(read_values(folder / VALUES_FILE))
-        weights, delays = tap_steps(read_wrdata(folder / TRACE_FILE, COLUMNS), timing)
+        weights, rise_delays, fall_delays = tap_steps(read_wrdata(folder / TRACE_FILE, COLUMNS), timing)
         attenuation = fir_attenuation_db(weights)
-        timed_attenuation = fir_attenuation_db(weights, delays=np.array(delays) / CLOCK_PERIOD)
+
+        # The nulls follow the mean of the two edges. Their difference is an
+        # error charge at each toggle, which the model carries.
+        delays = (np.array(rise_delays) + np.array(fall_delays)) / 2
+        timed_attenuation = fir_attenuation_db(weights, delays=delays / CLOCK_PERIOD)
         ratio = largest(on_resistance_ratios(strings, on_resistances))
     except MeasurementError as error:
         fail(str(error))
-    for tap, (weight, delay) in enumerate(zip(weights, delays)):
+    for tap, (weight, rise, fall) in enumerate(zip(weights, rise_delays, fall_delays)):
         print(f"weight{tap}_ua = {weight * 1e6:.6f}")
-        print(f"delay{tap}_ns = {delay * 1e9:.4f}")
+        print(f"delay{tap}_ns = {rise * 1e9:.4f}")
+        print(f"delay{tap}_fall_ns = {fall * 1e9:.4f}")
     print(f"attenuation_db = {attenuation:.2f}")
     print(f"timed_attenuation_db = {timed_attenuation:.2f}")
     print(f"ron_ratio_pct = {100 * ratio:.4f}")

@@ -364,3 +364,79 @@ belong to the chopped first integrator, which is not built yet.
      - The agreement's model runs without noise, and the README says what
        the 160-clock agreement resolves.
      - ``agreement``; the README's model section.
+
+Fourth round
+------------
+
+The landed decimator, comparator and compensating DAC were read again with
+the plan for the digital interface, the chopped first integrator and the
+drawn amplifiers. DR39 to DR43 concern the drawn blocks and stay open with
+them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR29
+     - After reset the decimator flagged its first three words valid,
+       though they were partial sums that counted the register's reset bit
+       as a decision (3625, 25054, 32761, then 32768 for all ones).
+     - a wrong output at start
+     - ``valid`` stays low for the first three words after the release, so
+       the first flagged word is the fourth, the first whose three windows
+       hold only decisions taken after the release.
+     - ``benches/firdac_decimator_tb.sv`` checks the first flagged word
+       after every reset (row ``decimator_bench``); the testbench fails
+       with valid on the third or the fifth word.
+   * - DR30
+     - With the decimator fed from qn[0] every word was negated, yet every
+       sign-off row passed.
+     - a wiring error passes sign-off
+     - The decimator bench compares every word of the whole digital block
+       with an exact sinc-cubed sum of the block's own input bits.
+     - Own row ``decimator_words`` (0 differing words);
+       ``tests/test_decimator.py`` with negated words.
+   * - DR31
+     - The capture rule for ``word`` and its 17-bit format stood only in a
+       comment of the flow's constraints.
+     - an interface that a user can misread
+     - The datasheet gives the word interface as a timing table.
+     - ``doc/datasheet.rst``, Word interface; ``tests/test_datasheet.py``.
+   * - DR32
+     - Every flop reset asynchronously and nothing synchronised the release,
+       so an rst_n from a pin not timed to clk could release the register
+       and the decimator on different edges.
+     - a start that depends on the user's timing
+     - rst_n is asserted at once and released through two flops on the
+       falling edge (``rst_sync_n``, which also drives the integrators'
+       reset switches) and one more flop on the rising edge after it for
+       the decimator and the chop clock.
+     - ``benches/firdac_sr_tb.sv`` and the decimator testbench release
+       rst_n at random points of the clock; the Icarus reset test; the
+       ``shift_register`` bench on the co-simulated logic.
+   * - DR33
+     - With the synchroniser the loop starts 1.5 to 2.5 clocks after the
+       bench's rst_n, so counting from rst_n shifts every transistor bit
+       against the model.
+     - breaks signed-off rows
+     - The modulator bench saves ``rst_sync_n``, the post and the agreement
+       count clock 1 from its release, and the transient runs three clocks
+       longer (27.14 us). The bench releases rst_n inside the clock's high
+       phase, on no edge.
+     - ``tests/test_waveform.py`` counts from the synchronised release with
+       rst_n released two clocks earlier; the locked mean rows and the
+       agreement rows.
+   * - DR38
+     - The decimator_sndr row credits the droop's removal of band-edge
+       noise, so aliasing could cost about 1 dB before it fails.
+     - a row that cannot see its fault
+     - The aliasing alone: the decimated words against the same bitstream
+       through the same sinc-cubed response at fs without decimation, the
+       worst of four tone phases on 2^22-decision records.
+     - Own rows ``decimator_aliasing`` (at most 0.3 dB, 0.174 dB) and
+       ``decimator_aliasing_scatter`` (at most 0.1 dB, 0.047 dB).

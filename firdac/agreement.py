@@ -7,18 +7,28 @@ from pathlib import Path
 
 import numpy as np
 
+from firdac.extract import deck_stop_time
 from firdac.measure import CLOCKS, WINDOW, MeasurementError, as_levels, window_mean
-from firdac.waveform import clock_bits, read_wrdata
+from firdac.waveform import RESET_COLUMN, clock_bits, falling_edges, read_wrdata, rising_edges
 
 VIN_FS = 0.5
+
+# chop_en = 1 chops OTA1 at fs/24 on transistors, and the model follows.
+# The straight switches open first at each chop edge.
+CHOP_DIVISOR = 24
+CHOP_COLUMN = "v(xdut.chs)"
 
 # A differing decision counts only where both loops' y2 lies more than this
 # many times the y2 RMS difference from zero; nearer than that, the two
 # decisions part on the loops' own small disagreement, and the model is made
 # to follow the transistors' bit.
 MARGIN_FACTOR = 3.0
-TRACE_COLUMNS = ["time", "v(clk)", "v(rst_n)", "v(dout)", "v(vdd)",
+TRACE_COLUMNS = ["time", "v(clk)", "v(rst_n)", RESET_COLUMN, "v(dout)", "v(vdd)",
                  "v(xdut.y1p)", "v(xdut.y1n)", "v(xdut.y2p)", "v(xdut.y2n)"]
+
+# The model's synchronised release must fall on the transistors' falling
+# edge; a quarter clock leaves room for the flops and the switch drivers.
+RELEASE_TOLERANCE_CLOCKS = 0.25
 
 
 # transistor side
@@ -26,29 +36,72 @@ TRACE_COLUMNS = ["time", "v(clk)", "v(rst_n)", "v(dout)", "v(vdd)",
 def transistor_record(trace, clocks=CLOCKS):
     """Bits, y1 and y2 of a transistor run from reset, numbered as the model numbers them.
 
-    Clock n (from 1) is the n-th rising edge after the reset release, at
-    (2 + n) T in benches/modulator.sp. Its bit is dout just before the next
-    rising edge, and y1 and y2 are taken at the edge itself, where the
-    comparator decides."""
+    Clock n (from 1) is the n-th rising edge after the synchronised reset
+    release. Its bit is dout just before the next rising edge, and y1 and y2
+    are taken at the edge itself, where the comparator decides. reset is the
+    time at which the bench's rst_n rises and release that of the
+    synchronised reset."""
     time = trace["time"]
     edges, bits = clock_bits(trace, clocks)
+    half = float(np.median(trace["v(vdd)"])) / 2
+    resets = rising_edges(time, trace["v(rst_n)"], half)
+    releases = rising_edges(time, trace[RESET_COLUMN], half)
+    if len(resets) != 1:
+        raise MeasurementError(f"expected one release of the bench's rst_n, found {len(resets)}")
     decisions = edges[:clocks]
     y1 = np.interp(decisions, time, trace["v(xdut.y1p)"] - trace["v(xdut.y1n)"])
     y2 = np.interp(decisions, time, trace["v(xdut.y2p)"] - trace["v(xdut.y2n)"])
-    return {"bits": bits, "y1": y1, "y2": y2, "decisions": decisions}
+    return {"bits": bits, "y1": y1, "y2": y2, "decisions": decisions, "reset": float(resets[0]),
+            "release": float(releases[0])}
 
 
-def transistor_run(extraction, vin_fs=VIN_FS, clocks=CLOCKS):
+def chop_start(trace, decisions):
+    """Clock (from 1) whose rising edge starts the first chop edge, and the
+    time from that edge to the straight switches opening."""
+    time = trace["time"]
+    half = float(np.median(trace["v(vdd)"])) / 2
+    opening = falling_edges(time, trace[CHOP_COLUMN], half)
+    opening = opening[opening > decisions[0]]
+    if not len(opening):
+        raise MeasurementError("the straight chop switches never open after the reset release")
+    clock = int(np.searchsorted(decisions, opening[0]))
+    return clock, float(opening[0] - decisions[clock - 1])
+
+
+def check_release(transistor_release, model_release, period):
+    """Difference of the two synchronised releases in seconds, refused when
+    the model does not release on the transistors' falling edge."""
+    difference = transistor_release - model_release
+    if not abs(difference) < RELEASE_TOLERANCE_CLOCKS * period:
+        raise MeasurementError(f"the transistors release the loop {difference * 1e9:+.1f} ns after the model, "
+                               f"so the two number their clocks differently")
+    return difference
+
+
+def transistor_run(extraction, vin_fs=VIN_FS, clocks=CLOCKS, chop_en=None):
     """The 160-clock modulator bench through the sign-off header and netlist,
-    checked by its own post script, as a record."""
-    folder, _ = extraction.simulate("modulator", params={"vin": f"{vin_fs:g}"})
+    checked by its own post script, as a record. chop_en, when given, sets the
+    deck's chop_en, and with chopping the record holds the first chop edge;
+    the trace must reach the deck's own stop time."""
+    params = {"vin": f"{vin_fs:g}"}
+    if chop_en is not None:
+        params["chop_en"] = f"{int(chop_en)}"
+    stop = deck_stop_time(extraction.bench_text("modulator"))
+    folder, _ = extraction.simulate("modulator", params=params)
     post = extraction.root / "benches" / "modulator_post.py"
     with open(folder / "post.log", "w") as out:
         result = subprocess.run([sys.executable, str(post)], cwd=extraction.root, stdout=out,
                                 stderr=subprocess.STDOUT, env=dict(os.environ, SIGNOFF_DIR=str(folder)))
     if result.returncode != 0:
         raise MeasurementError(f"modulator post failed, see {folder / 'post.log'}")
-    return transistor_record(read_wrdata(folder / "modulator.dat", TRACE_COLUMNS), clocks)
+    trace = read_wrdata(folder / "modulator.dat", TRACE_COLUMNS + ([CHOP_COLUMN] if chop_en else []))
+    if trace["time"][-1] < stop * (1 - 1e-6):
+        raise MeasurementError(f"the modulator run ends at {trace['time'][-1] * 1e6:.4g} us, before its deck's "
+                               f"{stop * 1e6:.4g} us")
+    record = transistor_record(trace, clocks)
+    if chop_en:
+        record["chop_clock"], record["chop_delay"] = chop_start(trace, record["decisions"])
+    return record
 
 
 def write_record(path, bits, y1, y2):

@@ -22,22 +22,29 @@ class Job:
     benches: list
     corners: str
     samples: int = 0
-    at: str = ""
+    at: tuple = ()
     title: str = ""
 
     def command(self, out, cores):
         words = ["signoff", "sim", self.config, *self.benches, "--corner", self.corners,
                  "--samples", str(self.samples), "--out", str(out), "-j", str(cores)]
-        if self.at:
-            words += ["--at", self.at]
+        for setting in self.at:
+            words += ["--at", setting]
         return words
 
 
 JOBS = [
-    Job("modulator_corners", SIGNOFF, ["modulator"], "slow_cold,fast_hot", at="vin=0.5",
+    Job("modulator_corners", SIGNOFF, ["modulator"], "slow_cold,fast_hot", at=("vin=0.5",),
         title="Whole modulator at +0.5 FS, slow and fast corners"),
-    Job("modulator_mismatch", CROSSINGS, ["modulator"], "typ", samples=3, at="vin=0.5",
+    Job("modulator_mismatch", CROSSINGS, ["modulator"], "typ", samples=3, at=("vin=0.5",),
         title="Whole modulator at +0.5 FS, typical, nominal and three fixed mismatch seeds"),
+    Job("modulator_chopped", SIGNOFF, ["modulator"], CORNERS, at=("vin=0.5", "chop_en=1"),
+        title="Whole modulator at +0.5 FS with chopping at fs/24, every sign-off corner"),
+    Job("modulator_chopped_crossings", CROSSINGS, ["modulator"], "ss_low_hot_bcs,ff_high_cold_wcs",
+        at=("vin=0.5", "chop_en=1"),
+        title="Whole modulator at +0.5 FS with chopping, slowest and fastest crossings"),
+    Job("mode_change", SIGNOFF, ["modulator"], "typ", at=("vin=0.5", "chop_en=1", "chop_at=10u"),
+        title="Chopping raised at 10 us, mid-run, typical; the peaks cover the window after it"),
     Job("blocks", SIGNOFF, ["int1_loop", "int2_loop", "int1_noise", "comparator", "bias", "comp_dac",
                             "shift_register"], CORNERS,
         title="Block benches at the sign-off corners"),

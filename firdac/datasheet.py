@@ -133,6 +133,7 @@ DRAWN_CONFIGS = ("tap_array", "comparator", "comp_dac")
 SOURCES = {
     "model": "model",
     "agreement": "transistors and model",
+    "edge_shift": "transistors and model",
     "logic": "RTL",
     "flow": "routed layout",
     "decimator": "ideal model and RTL",
@@ -361,8 +362,12 @@ Ports
      - comparator on the rising edge, shift register on the falling edge
    * - rst_n
      - digital in
-     - active low
-     - resets both integrators and loads 1010_1010_1010 into the register
+     - active low, any timing
+     - resets both integrators and loads 1010_1010_1010 into the register; released through a synchroniser
+   * - chop_en
+     - digital in
+     - 0 / vdd, any timing
+     - high chops OTA1 at fs/24 = 256 kHz, low holds both choppers straight
    * - dout
      - digital out
      - 0 / vdd
@@ -475,6 +480,39 @@ The dashed line is the band edge at 24 kHz.
 Sinc-cubed response, the droop over the band and the folding bands around
 multiples of 192 kHz, from ``make decimate``.
 """
+
+
+CHOPPED = """\
+Chopped mode
+------------
+
+With chop_en high, OTA1's first stage is chopped at fs/24 = 256 kHz. An input
+chopper sits between INT1's summing nodes and the input pair, and an output
+chopper between the first stage and the Miller second stage, so the offset
+and 1/f noise of the pair, cascodes and loads leave the band while OTA1's
+outputs and Miller capacitors never turn over. The chop clock is a
+divide-by-24 of clk in the digital block, and a chain of kit delay cells with
+break-before-make gates moves the switches after the comparator has decided
+and long before the taps move on the falling edge. Each chop edge samples
+the virtual ground at multiples of fs/12, which are the nulls of the main FIR
+DAC. With chop_en low both choppers stay straight and the modulator is the
+unchopped one of the tables above.
+
+{rows}
+
+.. image:: chop_spectrum.png
+   :width: 600
+
+Low-frequency bitstream spectrum of a -3 dBFS tone near 997 Hz on the model
+at typ without chopping, chopped at fs/24 and chopped at fs/20, from ``make
+chop`` on the parameters of ``make model``, with OTA1's input offset set to
+0.74 mV to make the chopping visible.
+"""
+
+
+def chopped_section(rows, values):
+    table = row_table([row for row in rows if "chop" in row.name], values)
+    return CHOPPED.format(rows=table)
 
 
 def decimator_section(rows, values):
@@ -659,7 +697,7 @@ def main(argv=None):
     ]
     facts = {"signoff_command": "make signoff", "commit": arguments.commit}
     write_datasheet(out / "datasheet.rst", rows, values, plots, facts,
-                    [decimator_section(rows, values), word_interface_section()])
+                    [chopped_section(rows, values), decimator_section(rows, values), word_interface_section()])
     print(f"datasheet: wrote {out / 'datasheet.rst'} and five plots; SNDR {sndr:.1f} dB at typ, seed 1")
     return 0
 

@@ -11,7 +11,7 @@ import numpy as np
 from scipy.optimize import nnls
 
 from firdac.measure import MeasurementError, step_weight_and_delay, window_average
-from firdac.model import COMP_TAPS, NAMES as PARAMETERS, TAPS as MAIN_TAPS
+from firdac.model import COMP_TAPS, DEFAULT_CHOP_DELAY_S, NAMES as PARAMETERS, TAPS as MAIN_TAPS
 from firdac.waveform import read_values, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -52,6 +52,19 @@ def deck_param(text, name):
     if len(values) != 1:
         raise MeasurementError(f"deck sets .param {name} {len(values)} times, expected once")
     return values[0]
+
+
+TRAN = re.compile(r"^\s*tran\s+(\S+)\s+(\S+)", re.IGNORECASE)
+
+
+def deck_stop_time(text):
+    """Stop time of the one `tran` analysis of a deck, in seconds."""
+    stops = [spice_number(match.group(2)) for line in text.splitlines() if (match := TRAN.match(line))]
+    if len(stops) != 1:
+        raise MeasurementError(f"deck runs {len(stops)} transient analyses, expected one")
+    if not stops[0] > 0:
+        raise MeasurementError(f"deck's transient stops at {stops[0]:g} s")
+    return stops[0]
 
 
 def replace_control(lines, control):
@@ -170,45 +183,79 @@ def fit_white_flicker(frequency, density):
 
 # tap steps
 
+# The held virtual grounds keep each tap apart from the others' states, so a
+# tap's falling step matches its rising step far closer than this.
+EDGE_STEP_TOLERANCE = 0.01
+
+
+def undone_step(tap, first, second):
+    """The second step of a tap must take back its first, or an edge is missing."""
+    if not abs(first + second) <= EDGE_STEP_TOLERANCE * abs(first):
+        raise MeasurementError(f"tap {tap}: its second edge moves the current by {second:+.4g} A "
+                               f"against {first:+.4g} A at its first, so an edge is missing or misplaced")
+
+
 def main_taps(trace, slot, edge):
-    """Signed weight and delay of each main tap. q[k] rises at the start of
-    slot k + 1, and the weight is the change of i(outp) - i(outn) it makes."""
+    """Signed weight, rising delay and falling delay of each main tap. q[k]
+    rises at the start of slot k + 1 and falls at the start of slot k + 13,
+    and the weight is the change of i(outp) - i(outn) as it rises."""
+    time = trace["time"]
     difference = trace["i(voutp)"] - trace["i(voutn)"]
-    weights, delays = [], []
+    window = 0.2 * slot
+    weights, rise_delays, fall_delays = [], [], []
     for tap in range(MAIN_TAPS):
-        start = (tap + 1) * slot
-        weight, delay = step_weight_and_delay(trace["time"], difference, start, start + slot, 0.2 * slot)
+        rise = (tap + 1) * slot
+        fall = (tap + 1 + MAIN_TAPS) * slot
+        weight, rise_delay = step_weight_and_delay(time, difference, rise, rise + slot, window)
+        back, fall_delay = step_weight_and_delay(time, difference, fall, fall + slot, window)
+        undone_step(tap, weight, back)
         weights.append(weight)
-        delays.append(delay - 0.5 * edge)
-    return weights, delays
+        rise_delays.append(rise_delay - 0.5 * edge)
+        fall_delays.append(fall_delay - 0.5 * edge)
+    return weights, rise_delays, fall_delays
 
 
 def comp_taps(trace, slot, edge, cd_p_f, cd_n_f):
-    """Signed weights and delays of the compensating taps and Cd's charge.
+    """Signed weights, rising and falling delays of the compensating taps,
+    and Cd's charge.
 
-    Slot 1 raises q0 and slot k + 1 lowers q[k] for the others, so their
-    steps are negated. Cd's charge lands with tap 0's step, and is taken out
-    of tap 0's delay. cd_p_f and cd_n_f are the signed charges into outp
-    minus outn per volt at the tap 0 drivers, so an exchanged output pair
-    turns every weight and Cd's charge over together."""
+    Slot k + 1 flips q[k], up for q0 and down for the others, and slot k + 12
+    flips it back, so the steps of taps 1 to 10 are negated. Cd's charge
+    lands with tap 0's steps and is taken out of tap 0's delays. cd_p_f and
+    cd_n_f are the signed charges into outp minus outn per volt at the tap 0
+    drivers, so an exchanged output pair turns every weight and Cd's charge
+    over together. The charge returned is that of q0's rise."""
     time = trace["time"]
     difference = trace["i(voutp)"] - trace["i(voutn)"]
     window = 0.1 * slot
-    weights, delays = [], []
+    weights, rise_delays, fall_delays = [], [], []
     cd_charge = 0.0
     for tap in range(COMP_TAPS):
-        start = (tap + 1) * slot
-        stop = start + slot
-        step, delay = step_weight_and_delay(time, difference, start, stop, window)
+        steps, delays = [], []
+        for start in ((tap + 1) * slot, (tap + 1 + COMP_TAPS) * slot):
+            stop = start + slot
+            step, delay = step_weight_and_delay(time, difference, start, stop, window)
+            if tap == 0:
+                charge = 0.0
+                for capacitance, drive in ((cd_p_f, "v(xdut.drive_p0)"), (cd_n_f, "v(xdut.drive_n0)")):
+                    swing = (window_average(time, trace[drive], stop - window, stop)
+                             - window_average(time, trace[drive], start - window, start))
+                    charge += capacitance * swing
+                delay += charge / step
+                if not steps:
+                    cd_charge = charge
+            steps.append(step)
+            delays.append(delay - 0.5 * edge)
+        undone_step(tap, *steps)
         if tap == 0:
-            for capacitance, drive in ((cd_p_f, "v(xdut.drive_p0)"), (cd_n_f, "v(xdut.drive_n0)")):
-                swing = (window_average(time, trace[drive], stop - window, stop)
-                         - window_average(time, trace[drive], start - window, start))
-                cd_charge += capacitance * swing
-            delay += cd_charge / step
-        weights.append(step if tap == 0 else -step)
-        delays.append(delay - 0.5 * edge)
-    return weights, delays, cd_charge
+            weights.append(steps[0])
+            rise_delays.append(delays[0])
+            fall_delays.append(delays[1])
+        else:
+            weights.append(-steps[0])
+            rise_delays.append(delays[1])
+            fall_delays.append(delays[0])
+    return weights, rise_delays, fall_delays, cd_charge
 
 
 def check_main_polarity(weights, rin_ohm):
@@ -386,6 +433,19 @@ class Extraction:
                 f"from {frequency[0]:g} Hz to {frequency[-1] / 1e3:.3g} kHz, fitted to white (1 + corner/f)",
                 {"int1_noise_white_v2hz": white, "int1_noise_corner_hz": corner})
 
+    def chop(self):
+        found = self.figures("int1_chop", ["edge_charge_rise_fc", "edge_charge_fall_fc"])
+        return ("int1_chop", "edge_charge_rise_fc and edge_charge_fall_fc, the step of y1p - y1n times C1 at "
+                "each straight-to-crossed and crossed-to-straight chop edge",
+                {"int1_chop_charge_rise_c": found["edge_charge_rise_fc"] * 1e-15,
+                 "int1_chop_charge_fall_c": found["edge_charge_fall_fc"] * 1e-15})
+
+    @staticmethod
+    def chop_timing():
+        return ("the chop driver", f"switch edges {DEFAULT_CHOP_DELAY_S * 1e9:g} ns after the rising clock edge, "
+                "as the chopped modulator run at typ gives them, not simulated at this corner",
+                {"chop_delay_s": DEFAULT_CHOP_DELAY_S})
+
     def comparator(self):
         delay = self.figures("comparator", ["delay_ns"])["delay_ns"]
         offset = self.figures("comparator_offset", ["offset_signed_mv"])["offset_signed_mv"]
@@ -397,29 +457,31 @@ class Extraction:
         folder, _ = self.simulate("taps")
         timing = read_values(folder / "taps_values.txt", ("slot_s", "edge_s"))
         trace = read_wrdata(folder / "taps_trace.dat", ["time", "i(voutp)", "i(voutn)"])
-        weights, delays = main_taps(trace, timing["slot_s"], timing["edge_s"])
+        weights, rise_delays, fall_delays = main_taps(trace, timing["slot_s"], timing["edge_s"])
         check_main_polarity(weights, rin_ohm)
         values = {f"main_weight{k}_a": weight for k, weight in enumerate(weights)}
-        values.update({f"main_delay{k}_s": delay for k, delay in enumerate(delays)})
+        values.update({f"main_delay{k}_s": delay for k, delay in enumerate(rise_delays)})
+        values.update({f"main_fall_delay{k}_s": delay for k, delay in enumerate(fall_delays)})
         return ("taps", "change of i(outp) - i(outn) as q[k] rises, by charge integration; "
-                "delay less half the edge", values)
+                "delays as q[k] rises and as it falls, less half the edge", values)
 
     def comp_dac(self):
         text = self.bench_text("comp_dac")
         slot, edge = deck_param(text, "slot"), deck_param(text, "edge")
-        control = COMP_DAC_CONTROL.replace("{stop}", f"{12 * slot:.6g}")
+        control = COMP_DAC_CONTROL.replace("{stop}", f"{(2 * COMP_TAPS + 1) * slot:.6g}")
         folder, _ = self.simulate("comp_dac", control=control)
         cd = read_values(folder / "comp_values.txt", ("cd_p_f", "cd_n_f", "cd_lag_p_s", "cd_lag_n_s"))
         trace = read_wrdata(folder / "comp_trace.dat",
                             ["time", "i(voutp)", "i(voutn)", "v(xdut.drive_p0)", "v(xdut.drive_n0)"])
-        weights, delays, charge = comp_taps(trace, slot, edge, cd["cd_p_f"], cd["cd_n_f"])
+        weights, rise_delays, fall_delays, charge = comp_taps(trace, slot, edge, cd["cd_p_f"], cd["cd_n_f"])
         lag = (cd["cd_lag_p_s"] + cd["cd_lag_n_s"]) / 2
         if not lag > 0:
             raise MeasurementError(f"Cd's path shows no lag ({lag:.4g} s)")
         values = {f"comp_weight{k}_a": weight for k, weight in enumerate(weights)}
-        values.update({f"comp_delay{k}_s": delay for k, delay in enumerate(delays)})
+        values.update({f"comp_delay{k}_s": delay for k, delay in enumerate(rise_delays)})
+        values.update({f"comp_fall_delay{k}_s": delay for k, delay in enumerate(fall_delays)})
         values.update({"cd_charge_c": charge, "cd_delay_s": lag})
-        return ("comp_dac", "signed steps as for the main taps; Cd's charge from its signed admittance "
+        return ("comp_dac", "signed steps and both delays as for the main taps; Cd's charge from its signed admittance "
                 "at 10 kHz and the drivers' swing, its lag at 5 MHz", values)
 
     def modulator(self):
@@ -440,6 +502,8 @@ class Extraction:
             self.integrator(2),
             self.offset(),
             self.noise(),
+            self.chop(),
+            self.chop_timing(),
             self.comparator(),
             self.taps(passives[2]["rin_ohm"]),
             self.comp_dac(),

@@ -23,25 +23,48 @@ STAMP = BUILD / "sources.sha256"
 TAPS = 12
 COMP_TAPS = 11
 STEPS_PER_CLOCK = 8
-RESET_RELEASE_CLOCKS = 2.5
-RESET_RELEASE_DELAY_S = 5e-9
+
+# The bench's rst_n rises 5 ns after the falling edge at 0.5 T, and the
+# digital block's two-flop synchroniser releases the loop on the second
+# falling edge after it (2.5 T), which the integrators' reset switches follow
+# SYNC_DELAY_S later.
+RESET_S = 0.5
+RESET_DELAY_S = 5e-9
+SYNC_DELAY_S = 5e-9
+
+# chop divisors: off, fch = fs/24 and fs/20
+CHOP_OFF = 0
+CHOP_FS24 = 24
+CHOP_FS20 = 20
+
+# The digital block releases its chop divider on the rising edge of clock 1
+# and passes chop_en through two more flops on the rising edge, so the
+# divider counts its first half period from clock 3 and the first chop edge
+# comes at clock N/2 + 3.
+CHOP_START_CLOCKS = 3
 
 NAMES = (
     ["rin_ohm", "c1_f", "rff_ohm", "r2_ohm", "cff_f", "c2_f", "int1_reset_ohm", "int2_reset_ohm",
      "int1_gain_db", "int2_gain_db", "int1_ugb_hz", "int2_ugb_hz", "int1_pm_deg", "int2_pm_deg",
      "int1_swing_v", "int2_swing_v", "int1_offset_v", "int1_noise_white_v2hz", "int1_noise_corner_hz",
-     "comparator_offset_v", "comparator_delay_s"]
+     "comparator_offset_v", "comparator_delay_s",
+     "int1_chop_charge_rise_c", "int1_chop_charge_fall_c", "chop_delay_s"]
     + [f"main_weight{k}_a" for k in range(TAPS)]
     + [f"main_delay{k}_s" for k in range(TAPS)]
+    + [f"main_fall_delay{k}_s" for k in range(TAPS)]
     + [f"comp_weight{k}_a" for k in range(COMP_TAPS)]
     + [f"comp_delay{k}_s" for k in range(COMP_TAPS)]
+    + [f"comp_fall_delay{k}_s" for k in range(COMP_TAPS)]
     + ["cd_charge_c", "cd_delay_s", "clock_hz", "full_scale_v"]
 )
 
 POSITIVE = ["rin_ohm", "c1_f", "rff_ohm", "r2_ohm", "c2_f", "int1_ugb_hz", "int2_ugb_hz",
             "int1_swing_v", "int2_swing_v", "clock_hz", "full_scale_v"]
-NOT_NEGATIVE = (["cff_f", "int1_reset_ohm", "int2_reset_ohm", "int1_noise_white_v2hz", "int1_noise_corner_hz", "comparator_delay_s", "cd_delay_s"]
-                + [f"main_delay{k}_s" for k in range(TAPS)] + [f"comp_delay{k}_s" for k in range(COMP_TAPS)])
+NOT_NEGATIVE = (["cff_f", "int1_reset_ohm", "int2_reset_ohm", "int1_noise_white_v2hz", "int1_noise_corner_hz", "comparator_delay_s", "cd_delay_s",
+                 "chop_delay_s"]
+                + [f"main_delay{k}_s" for k in range(TAPS)] + [f"main_fall_delay{k}_s" for k in range(TAPS)]
+                + [f"comp_delay{k}_s" for k in range(COMP_TAPS)]
+                + [f"comp_fall_delay{k}_s" for k in range(COMP_TAPS)])
 
 # SNDR record
 TONE_DBFS = -3.0
@@ -79,6 +102,8 @@ def check_params(params):
     for stage in ("int1", "int2"):
         if not 0 < params[f"{stage}_pm_deg"] < 180:
             raise MeasurementError(f"{stage}_pm_deg must lie between 0 and 180 degrees")
+    if not params["chop_delay_s"] < 0.5 / params["clock_hz"]:
+        raise MeasurementError(f"chop_delay_s of {params['chop_delay_s']:.4g} s passes the falling edge")
     return params
 
 
@@ -115,6 +140,11 @@ IDEAL_UGB_HZ = 1e12
 IDEAL_PM_DEG = 80.0
 IDEAL_SWING_V = 1e3
 
+# The chop switches move some ns after the rising edge: the chopped modulator
+# run at typ puts their edges 6.3 to 7.2 ns after it, and we take the middle
+# at every corner until the extraction times the chop driver itself.
+DEFAULT_CHOP_DELAY_S = 6.8e-9
+
 
 def ideal_params(loop="fir"):
     """The loop script's design with ideal lines, integrators of very large
@@ -133,6 +163,7 @@ def ideal_params(loop="fir"):
         "int1_reset_ohm": 0.0, "int2_reset_ohm": 0.0,
         "int1_offset_v": 0.0, "int1_noise_white_v2hz": 0.0, "int1_noise_corner_hz": 0.0,
         "comparator_offset_v": 0.0, "comparator_delay_s": 0.0,
+        "int1_chop_charge_rise_c": 0.0, "int1_chop_charge_fall_c": 0.0, "chop_delay_s": DEFAULT_CHOP_DELAY_S,
         "cd_charge_c": -2.0 * values["Cd"] * full_scale, "cd_delay_s": 0.0,
         "clock_hz": loop_design.FS_HZ, "full_scale_v": full_scale,
     }
@@ -142,18 +173,21 @@ def ideal_params(loop="fir"):
     for k in range(TAPS):
         params[f"main_weight{k}_a"] = -2.0 * full_scale / values["main_tap"]
         params[f"main_delay{k}_s"] = 0.0
+        params[f"main_fall_delay{k}_s"] = 0.0
     for k in range(COMP_TAPS):
         resistor, sign = values["Rcomp"][k], values["comp_sign"][k]
         params[f"comp_weight{k}_a"] = -2.0 * full_scale * sign / resistor
         params[f"comp_delay{k}_s"] = 0.0
+        params[f"comp_fall_delay{k}_s"] = 0.0
     return check_params(params)
 
 
 def nrz_params(params):
     """The NRZ loop of the same NTF on the same integrators: one main tap of
     the summed main weight (every main string driven by q[0], so the mean main
-    delay), and the compensating tap 0, Cd and Rff refitted. The half clock
-    from decision to DAC update stays, so the direct term is still needed."""
+    delay of each edge), and the compensating tap 0, Cd and Rff refitted. The
+    half clock from decision to DAC update stays, so the direct term is still
+    needed."""
     check_params(params)
     period = 1.0 / params["clock_hz"]
     full_scale = params["full_scale_v"]
@@ -172,13 +206,15 @@ def nrz_params(params):
     nrz = dict(params)
     for k in range(TAPS):
         nrz[f"main_weight{k}_a"] = main if k == 0 else 0.0
-    nrz["main_delay0_s"] = float(np.mean([params[f"main_delay{k}_s"] for k in range(TAPS)]))
-    for k in range(1, TAPS):
-        nrz[f"main_delay{k}_s"] = 0.0
+    for edge in ("delay", "fall_delay"):
+        nrz[f"main_{edge}0_s"] = float(np.mean([params[f"main_{edge}{k}_s"] for k in range(TAPS)]))
+        for k in range(1, TAPS):
+            nrz[f"main_{edge}{k}_s"] = 0.0
     for k in range(COMP_TAPS):
         nrz[f"comp_weight{k}_a"] = -2.0 * full_scale * c2 * comp / period if k == 0 else 0.0
         if k:
             nrz[f"comp_delay{k}_s"] = 0.0
+            nrz[f"comp_fall_delay{k}_s"] = 0.0
     nrz["cd_charge_c"] = -2.0 * c2 * full_scale * direct
     # Rff cancels the compensating DAC's DC at INT2, as in the FIR loop
     nrz["rff_ohm"] = period / (comp * c2)
@@ -231,8 +267,31 @@ def call(params, settings, arguments=(), forced=None):
     return result.stdout
 
 
+def synchronised_release(reset_s, period, delay_s=SYNC_DELAY_S):
+    """The loop's release: the second falling edge, at (n + 1/2) T, strictly
+    after the bench's rst_n rises at reset_s, and the delay to the switches."""
+    if not (math.isfinite(reset_s) and reset_s >= 0):
+        raise ValueError(f"the reset release must be a time after 0, not {reset_s!r}")
+    first = math.floor(reset_s / period - 0.5) + 1
+    return (first + 1.5) * period + delay_s
+
+
+def chop_setting(chop, first_clock=None):
+    """The chop divisor (0 off, or an even count of clocks a chop period) and
+    the clock whose rising edge starts the first chop edge, by default that
+    of the digital block."""
+    if int(chop) != chop or chop < 0 or chop % 2:
+        raise ValueError(f"chop must be 0 (off) or an even number of clocks, not {chop!r}")
+    if first_clock is None:
+        first_clock = int(chop) // 2 + CHOP_START_CLOCKS
+    if int(first_clock) != first_clock or first_clock < 1:
+        raise ValueError(f"the first chop clock must be a positive whole number, not {first_clock!r}")
+    return int(chop), int(first_clock)
+
+
 def run_settings(params, clocks, vin_fs=None, tone=None, seed=1, jitter_s=0.0, noise=True, from_reset=True,
-                 steps_per_clock=STEPS_PER_CLOCK, edge_shift=None):
+                 steps_per_clock=STEPS_PER_CLOCK, edge_shift=None, chop=CHOP_OFF, chop_first_clock=None,
+                 reset_s=None):
     if int(clocks) != clocks or clocks < 1:
         raise ValueError(f"clocks must be a positive whole number, not {clocks!r}")
     if int(seed) != seed or seed < 0:
@@ -247,7 +306,10 @@ def run_settings(params, clocks, vin_fs=None, tone=None, seed=1, jitter_s=0.0, n
         if record <= 0 or cycles <= 0:
             raise ValueError("tone needs a positive cycle count and record length")
         tone_fs, tone_hz = float(amplitude), cycles / (record * period)
-    release = (RESET_RELEASE_CLOCKS * period + RESET_RELEASE_DELAY_S) if from_reset else 0.0
+    chop, chop_first_clock = chop_setting(chop, chop_first_clock)
+    if reset_s is None:
+        reset_s = RESET_S * period + RESET_DELAY_S
+    release = synchronised_release(reset_s, period) if from_reset else 0.0
 
     # falling edge n lies at (n + 1/2) T, and the first decision is the first rise after the release
     shift_fall, shift_s = -1, 0.0
@@ -259,22 +321,26 @@ def run_settings(params, clocks, vin_fs=None, tone=None, seed=1, jitter_s=0.0, n
         "jitter_s": float(jitter_s), "noise": 1 if noise else 0, "release_s": release,
         "dc_fs": float(vin_fs or 0.0), "tone_fs": tone_fs, "tone_hz": tone_hz, "tone_phase": float(phase),
         "shift_fall": shift_fall, "shift_s": float(shift_s),
+        "chop": chop, "chop_first_clock": chop_first_clock,
     }
 
 
 def run(params, clocks, vin_fs=None, tone=None, seed=1, jitter_s=0.0, noise=True, from_reset=True,
-        steps_per_clock=STEPS_PER_CLOCK, edge_shift=None, forced=None):
-    """Decisions from the first rising edge after the reset release, with y1
-    and y2 in volts at each decision instant. tone is (amplitude_fs, cycles,
-    record_clocks), optionally with a start phase in radians. edge_shift
-    (clock, seconds) moves the falling edge that takes that clock's decision.
-    forced maps clocks (from 1) to the bit that the register takes there in
-    place of the comparator's."""
+        steps_per_clock=STEPS_PER_CLOCK, edge_shift=None, forced=None, chop=CHOP_OFF, chop_first_clock=None,
+        reset_s=None):
+    """Decisions from the first rising edge after the synchronised reset
+    release, with y1 and y2 in volts at each decision instant. tone is
+    (amplitude_fs, cycles, record_clocks), optionally with a start phase in
+    radians. edge_shift (clock, seconds) moves the falling edge that takes
+    that clock's decision. forced maps clocks (from 1) to the bit that the
+    register takes there in place of the comparator's. chop is the chop
+    divisor (0 off, 24 for fs/24), and reset_s the time at which the bench's
+    rst_n rises."""
     for clock, bit in (forced or {}).items():
         if int(clock) != clock or not 1 <= clock <= clocks or bit not in (0, 1):
             raise ValueError(f"cannot force clock {clock!r} to {bit!r}")
     settings = run_settings(params, clocks, vin_fs, tone, seed, jitter_s, noise, from_reset, steps_per_clock,
-                            edge_shift)
+                            edge_shift, chop, chop_first_clock, reset_s)
     samples = np.frombuffer(call(params, settings, forced=forced), dtype=np.float64)
     if samples.size != 3 * clocks:
         raise ModelError(f"model returned {samples.size // 3} clocks, expected {clocks}")
@@ -286,6 +352,18 @@ def ota_poles(params):
     """The two OTA poles (Hz) that the model places for each integrator."""
     settings = run_settings(params, 1)
     return parse_values(call(params, settings, ["--describe"]).decode())
+
+
+def chop_edges(params, clocks, chop, chop_first_clock=None, jitter_s=0.0, seed=1):
+    """Chop edges over a run from reset, as (clock, delay after its rising
+    edge in seconds, chop sign after the edge) rows."""
+    settings = run_settings(params, clocks, seed=seed, jitter_s=jitter_s, chop=chop,
+                            chop_first_clock=chop_first_clock)
+    rows = []
+    for line in call(params, settings, ["--chop-edges"]).decode().splitlines():
+        clock, delay, sign = line.split()
+        rows.append((int(clock), float(delay), float(sign)))
+    return rows
 
 
 def parse_values(text):
@@ -308,17 +386,18 @@ def tone_cycles(params):
 LATCHED_SNDR_DB = -100.0
 
 
-def record_sndr(params, seed, phase, jitter_s):
+def record_sndr(params, seed, phase, jitter_s, chop=CHOP_OFF):
     cycles = tone_cycles(params)
     amplitude = 10 ** (TONE_DBFS / 20)
-    record = run(params, SETTLE + RECORD, tone=(amplitude, cycles, RECORD, phase), seed=seed, jitter_s=jitter_s)
+    record = run(params, SETTLE + RECORD, tone=(amplitude, cycles, RECORD, phase), seed=seed, jitter_s=jitter_s,
+                 chop=chop)
     bits = record.bits[SETTLE:]
     if bits.size and np.all(bits == bits[0]):
         return LATCHED_SNDR_DB
     return measure.sndr_db(2.0 * bits - 1.0, cycles, loop_design.OSR)
 
 
-def sndr_db(params, jitter_s=0.0, seeds=SEEDS, loop="fir"):
+def sndr_db(params, jitter_s=0.0, seeds=SEEDS, loop="fir", chop=CHOP_OFF):
     """SNDR at -3 dBFS and the coherent tone nearest 997 Hz, as the power mean
     over the seeds. Each seed draws its own jitter and noise and starts the
     tone at its own phase, spread evenly, because one record scatters by about
@@ -332,7 +411,8 @@ def sndr_db(params, jitter_s=0.0, seeds=SEEDS, loop="fir"):
         raise ValueError("no seeds")
     phases = [2 * np.pi * index / len(seeds) for index in range(len(seeds))]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        figures = list(pool.map(lambda pair: record_sndr(params, pair[0], pair[1], jitter_s), zip(seeds, phases)))
+        figures = list(pool.map(lambda pair: record_sndr(params, pair[0], pair[1], jitter_s, chop),
+                                zip(seeds, phases)))
     return power_mean_db(figures)
 
 
@@ -348,8 +428,10 @@ def figures(params, out=sys.stdout):
     fir_1ns = sndr_db(params, jitter_s=1e-9)
     fir_2ns = sndr_db(params, jitter_s=2e-9)
     nrz_1ns = sndr_db(params, jitter_s=1e-9, loop="nrz")
+    chopped = sndr_db(params, chop=CHOP_FS24)
+    chopped_fs20 = sndr_db(params, chop=CHOP_FS20)
     values = {"sndr_db": fir, "sndr_jitter_1ns_db": fir_1ns, "sndr_jitter_2ns_db": fir_2ns,
-              "nrz_penalty_db": fir_1ns - nrz_1ns}
+              "nrz_penalty_db": fir_1ns - nrz_1ns, "sndr_chop_db": chopped, "sndr_chop_fs20_db": chopped_fs20}
     for name, value in values.items():
         print(f"{name} = {value:.2f}", file=out)
     return values

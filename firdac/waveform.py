@@ -12,6 +12,10 @@ from firdac.measure import CLOCKS, WINDOW, MeasurementError, check_toggles, mean
 FULL_SCALE_V = 0.8
 Y1_BAND_V = 0.15
 
+# The digital block releases the loop through its reset synchroniser, one
+# to two clocks after the bench's rst_n, so the clocks count from this node.
+RESET_COLUMN = "v(xdut.rst_sync_n)"
+
 
 def read_wrdata(path, needed):
     """Columns of a `wrdata` file written with wr_singlescale and wr_vecnames,
@@ -105,13 +109,13 @@ def supply_power(trace, inside):
 
 
 def clock_bits(trace, clocks=CLOCKS):
-    """Rising clock edges 1..clocks + 1 after the reset release and the bit of
-    clocks 1..clocks. Clock n is the n-th rising edge after the release; its
+    """Rising clock edges 1..clocks + 1 after the synchronised reset release
+    and the bit of clocks 1..clocks. Clock n is the n-th rising edge after the release; its
     bit is dout just before the next rising edge, after the shift register
     took it on the falling edge between."""
     time = trace["time"]
     half = float(np.median(trace["v(vdd)"])) / 2
-    rst_release = rising_edges(time, trace["v(rst_n)"], half)
+    rst_release = rising_edges(time, trace[RESET_COLUMN], half)
     if len(rst_release) != 1:
         raise MeasurementError(f"expected one reset release, found {len(rst_release)}")
     edges = rising_edges(time, trace["v(clk)"], half)
@@ -151,4 +155,51 @@ def modulator_figures(trace, clocks=CLOCKS, window=WINDOW):
         "y1_settle_clock": settle_clock(y1_sampled, Y1_BAND_V),
         "vin_fs": vin_fs,
         "bits": bits,
+    }
+
+
+def crossings(time, signal, threshold):
+    """Times where the signal crosses the threshold either way, in order."""
+    return np.sort(np.concatenate([rising_edges(time, signal, threshold), falling_edges(time, signal, threshold)]))
+
+
+def since_rising_edge(times, edges):
+    """Time from the last rising clock edge before each of `times`."""
+    index = np.searchsorted(edges, times) - 1
+    if np.any(index < 0):
+        raise MeasurementError("an edge comes before the first rising clock edge")
+    return times - edges[index]
+
+
+def chop_timing(trace, clocks=CLOCKS):
+    """Chopper switch edges and comparator decisions, each timed from its rising clock edge.
+
+    A decision is the comparator's latch output d crossing half the supply;
+    it moves only when the bit changes, so the clocks that repeat a bit are
+    not timed. The switch edges are every crossing of the straight phase chs
+    and the crossed phase chx after the synchronised release. A run without
+    switch edges gives no figures."""
+    time = trace["time"]
+    half = float(np.median(trace["v(vdd)"])) / 2
+    edges, _ = clock_bits(trace, clocks)
+    period = float(np.median(np.diff(edges)))
+    inside = lambda times: times[(times > edges[0]) & (times < edges[-1])]
+
+    switch = inside(np.concatenate([crossings(time, trace[f"v(xdut.{phase})"], half) for phase in ("chs", "chx")]))
+    if len(switch) == 0:
+        return {}
+    decision = inside(crossings(time, trace["v(xdut.d)"], half))
+    if len(decision) == 0:
+        raise MeasurementError("the comparator output never moves after the release")
+
+    switch_ns = since_rising_edge(switch, edges) * 1e9
+    decision_ns = since_rising_edge(decision, edges) * 1e9
+    if np.any(decision_ns > period / 2 * 1e9):
+        raise MeasurementError("a comparator decision comes after the falling clock edge")
+    return {
+        "chop_edges": len(switch),
+        "chop_edge_first_ns": float(np.min(switch_ns)),
+        "chop_edge_last_ns": float(np.max(switch_ns)),
+        "decision_ns": float(np.max(decision_ns)),
+        "chop_margin_ns": float(np.min(switch_ns) - np.max(decision_ns)),
     }

@@ -5,7 +5,8 @@ module comp_dac (
     input  logic        settle,
     input  real         h,
     input  real         weight [11],
-    input  real         lag [11],
+    input  real         rise_lag [11],
+    input  real         fall_lag [11],
     input  real         cd_charge,
     input  real         cd_lag,
     input  logic [11:0] q,
@@ -22,8 +23,8 @@ module comp_dac (
 
     for (genvar k = 0; k < COMP_TAPS; k++) begin : tap
         tap_line line (
-            .step, .configure, .settle, .h, .weight(weight[k]), .lag(lag[k]), .q(q[k]),
-            .fall, .fall_offset, .charge(tap_charge[k])
+            .step, .configure, .settle, .h, .weight(weight[k]), .rise_lag(rise_lag[k]),
+            .fall_lag(fall_lag[k]), .q(q[k]), .fall, .fall_offset, .charge(tap_charge[k])
         );
     end
 

@@ -2,8 +2,10 @@
 //
 // stdin holds 'name value' lines: every model parameter and every run
 // setting, each exactly once, and any number of 'force CLOCK BIT' lines.
-// stdout gets three doubles a clock (bit, y1, y2), or with --describe the
-// placed OTA poles as text.
+// stdout gets three doubles a clock (bit, y1, y2), with --describe the
+// placed OTA poles as text, or with --chop-edges one text line for each chop
+// edge (the clock that starts it, its delay after that rising edge and the
+// chop sign after it).
 
 #include "Vfirdac_model.h"
 #include "verilated.h"
@@ -13,6 +15,7 @@
 #include <cstdio>
 #include <cstdlib>
 #include <functional>
+#include <iomanip>
 #include <iostream>
 #include <map>
 #include <sstream>
@@ -73,7 +76,8 @@ struct Settings {
 
 int main(int argc, char** argv) {
     bool describe = argc == 2 && std::string(argv[1]) == "--describe";
-    if (argc > 1 && !describe) fail("usage: firdac_model [--describe] < settings");
+    bool chop_edges = argc == 2 && std::string(argv[1]) == "--chop-edges";
+    if (argc > 1 && !describe && !chop_edges) fail("usage: firdac_model [--describe | --chop-edges] < settings");
 
     // Verilator prints $fatal and $display on stdout, so they go to stderr
     // and the samples keep stdout to themselves.
@@ -107,13 +111,18 @@ int main(int argc, char** argv) {
     real("int1_noise_corner_hz", model.int1_noise_corner_hz);
     real("comparator_offset_v", model.comparator_offset_v);
     real("comparator_delay_s", model.comparator_delay_s);
+    real("int1_chop_charge_rise_c", model.int1_chop_charge_rise_c);
+    real("int1_chop_charge_fall_c", model.int1_chop_charge_fall_c);
+    real("chop_delay_s", model.chop_delay_s);
     for (int k = 0; k < 12; ++k) {
         real(("main_weight" + std::to_string(k) + "_a").c_str(), model.main_weight_a[k]);
         real(("main_delay" + std::to_string(k) + "_s").c_str(), model.main_delay_s[k]);
+        real(("main_fall_delay" + std::to_string(k) + "_s").c_str(), model.main_fall_delay_s[k]);
     }
     for (int k = 0; k < 11; ++k) {
         real(("comp_weight" + std::to_string(k) + "_a").c_str(), model.comp_weight_a[k]);
         real(("comp_delay" + std::to_string(k) + "_s").c_str(), model.comp_delay_s[k]);
+        real(("comp_fall_delay" + std::to_string(k) + "_s").c_str(), model.comp_fall_delay_s[k]);
     }
     real("cd_charge_c", model.cd_charge_c);
     real("cd_delay_s", model.cd_delay_s);
@@ -127,6 +136,9 @@ int main(int argc, char** argv) {
     real("tone_phase", model.tone_phase);
     real("shift_s", model.shift_s);
     real("clocks", clocks);
+    double chop = 0, chop_first_clock = 0;
+    real("chop", chop);
+    real("chop_first_clock", chop_first_clock);
     settings.add("seed", [&](double v) { model.seed = static_cast<uint64_t>(v); });
     settings.add("steps_per_clock", [&](double v) { model.steps_per_clock = static_cast<int>(v); });
     settings.add("noise", [&](double v) { model.noise = v != 0.0; });
@@ -137,6 +149,16 @@ int main(int argc, char** argv) {
     if (!settings.forced.empty() && settings.forced.rbegin()->first > static_cast<long>(clocks))
         fail("a forced clock lies past the last clock");
     if (model.steps_per_clock < 4 || model.steps_per_clock % 2) fail("steps_per_clock must be even and at least 4");
+
+    // chop divisor: 0 is off, otherwise an even count of clocks a chop period
+    if (chop < 0 || chop != std::floor(chop) || std::fmod(chop, 2.0) != 0 || chop > 1e6)
+        fail("chop must be 0 (off) or an even number of clocks");
+    if (chop_first_clock < 1 || chop_first_clock != std::floor(chop_first_clock) || chop_first_clock > 1e6)
+        fail("chop_first_clock must be a positive whole number");
+    if (!(model.chop_delay_s >= 0 && model.chop_delay_s < 0.5 / model.clock_hz))
+        fail("chop_delay_s must lie between 0 and half a clock");
+    model.chop = static_cast<int>(chop);
+    model.chop_first_clock = static_cast<int>(chop_first_clock);
 
     auto advance = [&]() {
         model.step = 1;
@@ -170,11 +192,16 @@ int main(int argc, char** argv) {
     double y1 = 0.0, y2 = 0.0;
     bool pending = false;
     long taken = 0;
+    std::ostringstream edges;
     const uint64_t limit = (count + 8 + static_cast<uint64_t>(model.release_s * model.clock_hz)) *
                            static_cast<uint64_t>(model.steps_per_clock);
     for (uint64_t n = 0; samples.size() < 3 * count; ++n) {
         if (n > limit) fail("the clock stopped before every decision was taken");
         advance();
+        // the outputs now describe the coming step, whose edge turns the sign over
+        if (chop_edges && model.chop_edge)
+            edges << model.chop_edge_clock << " " << std::setprecision(17) << model.chop_edge_delay_s << " "
+                  << -model.chop_sign << "\n";
         if (!model.decided) continue;
         if (pending) {
             samples.push_back(model.dout ? 1.0 : 0.0);
@@ -189,6 +216,11 @@ int main(int argc, char** argv) {
         auto force = settings.forced.find(++taken);
         model.force_decision = force != settings.forced.end();
         model.forced_bit = model.force_decision && force->second;
+    }
+    if (chop_edges) {
+        const std::string text = edges.str();
+        if (std::fwrite(text.data(), 1, text.size(), data) != text.size()) fail("cannot write the chop edges");
+        return std::fclose(data) == 0 ? 0 : 1;
     }
     if (std::fwrite(samples.data(), sizeof(double), samples.size(), data) != samples.size()) fail("cannot write the samples");
     return std::fclose(data) == 0 ? 0 : 1;

@@ -5,7 +5,8 @@ module tap_array (
     input  logic        settle,
     input  real         h,
     input  real         weight [12],
-    input  real         lag [12],
+    input  real         rise_lag [12],
+    input  real         fall_lag [12],
     input  logic [11:0] q,
     input  logic        fall,
     input  real         fall_offset,
@@ -19,8 +20,8 @@ module tap_array (
 
     for (genvar k = 0; k < TAPS; k++) begin : tap
         tap_line line (
-            .step, .configure, .settle, .h, .weight(weight[k]), .lag(lag[k]), .q(q[k]),
-            .fall, .fall_offset, .charge(tap_charge[k])
+            .step, .configure, .settle, .h, .weight(weight[k]), .rise_lag(rise_lag[k]),
+            .fall_lag(fall_lag[k]), .q(q[k]), .fall, .fall_offset, .charge(tap_charge[k])
         );
     end
 

@@ -1,8 +1,8 @@
 * First integrator, active RC around ota
 
-.subckt int1 inp inn sump sumn y1p y1n vcm ib rst vdd vss
+.subckt int1 inp inn sump sumn y1p y1n vcm ib rst chs chsb chx chxb vdd vss
 Xnet inp inn sump sumn y1p y1n rst vss int1_net
-Xota sump sumn y1p y1n vcm ib vdd vss ota
+Xota sump sumn y1p y1n vcm ib chs chsb chx chxb vdd vss ota
 .ends int1
 
 * The OTA stays outside the network so that the loop benches can open the

@@ -1,3 +1,6 @@
+import importlib.util
+import math
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
@@ -7,6 +10,7 @@ from firdac import agreement
 from firdac.measure import MeasurementError
 from test_waveform import PERIOD, synthetic_run
 
+ROOT = Path(__file__).resolve().parent.parent
 ALTERNATING = np.array([1, 0] * 80)
 
 
@@ -40,10 +44,25 @@ def test_transistor_record_fails_on_a_short_dead_or_doubly_reset_run():
         agreement.transistor_record(short)
     with pytest.raises(MeasurementError, match="toggles"):
         agreement.transistor_record(synthetic_run(np.ones(160, int)))
-    trace["v(rst_n)"] = np.where((trace["time"] > 10 * PERIOD) & (trace["time"] < 11 * PERIOD), 0.0,
-                                 trace["v(rst_n)"])
-    with pytest.raises(MeasurementError, match="reset release"):
-        agreement.transistor_record(trace)
+    for column in ("v(rst_n)", "v(xdut.rst_sync_n)"):
+        twice = dict(trace)
+        twice[column] = np.where((trace["time"] > 10 * PERIOD) & (trace["time"] < 11 * PERIOD), 0.0, trace[column])
+        with pytest.raises(MeasurementError, match="release"):
+            agreement.transistor_record(twice)
+
+
+def test_transistor_record_gives_both_reset_releases():
+    record = agreement.transistor_record(synthetic_run(known_bits()))
+    assert record["reset"] == pytest.approx(0.3 * PERIOD, abs=PERIOD / 40)
+    assert record["release"] == pytest.approx(2.5 * PERIOD + 5e-9, abs=PERIOD / 40)
+
+
+def test_release_check_in_both_orders():
+    assert agreement.check_release(255e-9, 250e-9, 100e-9) == pytest.approx(5e-9)
+    assert agreement.check_release(250e-9, 255e-9, 100e-9) == pytest.approx(-5e-9)
+    for transistors, model in ((350e-9, 250e-9), (250e-9, 350e-9), (math.nan, 250e-9)):
+        with pytest.raises(MeasurementError, match="release"):
+            agreement.check_release(transistors, model, 100e-9)
 
 
 def test_records_are_written_a_clock_a_line(tmp_path):
@@ -247,3 +266,50 @@ def test_agreement_figures_compare_a_model_with_the_transistors():
 
     with pytest.raises(MeasurementError):
         agreement.agreement_figures(lambda forced: SimpleNamespace(bits=model_bits[:150], y2=y2), transistors)
+
+
+# the bench's settings from signoff's environment
+
+def bench_module():
+    spec = importlib.util.spec_from_file_location("agreement_bench", ROOT / "benches" / "agreement.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_chop_mode_from_the_environment():
+    bench = bench_module()
+    assert bench.chop_mode({}) is None
+    assert bench.chop_mode({"SIGNOFF_CHOP_EN": "1"}) == 1
+    assert bench.chop_mode({"SIGNOFF_CHOP_EN": "0"}) == 0
+    for text in ("2", "0.5", "on"):
+        with pytest.raises(MeasurementError, match="SIGNOFF_CHOP_EN"):
+            bench.chop_mode({"SIGNOFF_CHOP_EN": text})
+
+
+def test_input_level_from_the_environment():
+    bench = bench_module()
+    assert bench.input_level({}) == agreement.VIN_FS
+    assert bench.input_level({"SIGNOFF_VIN": "-0.5"}) == -0.5
+    for text in ("1.5", "half"):
+        with pytest.raises(MeasurementError, match="SIGNOFF_VIN"):
+            bench.input_level({"SIGNOFF_VIN": text})
+
+
+def test_chop_start_finds_the_clock_and_the_delay():
+    trace = synthetic_run(known_bits())
+    time = trace["time"]
+    # straight switches open 4 ns after the rising edge of clock 15, at (2 + 15) T
+    opening = 17 * PERIOD + 4e-9
+    trace["v(xdut.chs)"] = np.where(time < opening, 1.2, 0.0)
+    decisions = (2 + np.arange(1, 161)) * PERIOD
+    clock, delay = agreement.chop_start(trace, decisions)
+    assert clock == 15
+    assert delay == pytest.approx(4e-9, abs=PERIOD / 40)
+
+
+def test_chop_start_fails_without_a_chop_edge():
+    trace = synthetic_run(known_bits())
+    trace["v(xdut.chs)"] = np.full_like(trace["time"], 1.2)
+    with pytest.raises(MeasurementError, match="chop"):
+        agreement.chop_start(trace, (2 + np.arange(1, 161)) * PERIOD)

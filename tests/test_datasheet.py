@@ -133,6 +133,18 @@ def test_decimator_section_carries_its_rows_and_response():
     assert "   * - sndr\n" not in text
 
 
+def test_chopped_section_carries_the_chopped_rows_only():
+    rows = datasheet.read_rows("signoff/firdac.toml")
+    values = [Value("mean_chop", "typ vin=0.5", 0.0005, "FS", "configured"),
+              Value("sndr_chop", "typ", 84.5, "dB", "configured"),
+              Value("sndr", "typ", 83.0, "dB", "configured")]
+    text = datasheet.chopped_section(rows, values)
+    assert "   * - mean_chop" in text and "0.0005" in text
+    assert "   * - sndr_chop" in text and "84.5" in text and "| model" not in text
+    assert "   * - sndr\n" not in text and "   * - decimator_sndr" not in text
+    assert "chop_spectrum.png" in text
+
+
 def test_word_interface_table_holds_its_events_and_the_word_format():
     text = datasheet.word_interface_section()
     for event in ("first decision", "decimator's first sample", "new word", "first flagged word", "valid high",

@@ -55,7 +55,7 @@ def test_rewrite_drops_listed_cells_and_keeps_other_includes():
 
 def test_rewrite_reads_the_listed_cells_from_the_configuration():
     listed = extract.listed_schematics()
-    assert {"spice/ota.sp", "spice/ota2.sp", "spice/comp_dac.sp", "spice/tap_array.sp"} <= listed
+    assert {"spice/comp_dac.sp", "spice/tap_array.sp", "spice/comparator.sp"} <= listed
     assert "spice/int1.sp" not in listed and "spice/firdac.sp" not in listed
 
 
@@ -158,6 +158,70 @@ def test_a_modulator_deck_without_one_clock_and_full_scale_fails(tmp_path, deck)
         bare_extraction(tmp_path, deck).modulator()
 
 
+def test_the_project_modulator_deck_gives_its_run_length():
+    text = (ROOT / "benches" / "modulator.sp").read_text()
+    period = extract.deck_param(text, "tclk")
+    # three clocks past the 163.7 clocks that the run took before the reset synchroniser
+    assert extract.deck_stop_time(text) > 166.5 * period
+
+
+@pytest.mark.parametrize("deck, stop", [
+    ("t\n.control\ntran 1n 26.65u 0 8n\n.endc\n", 26.65e-6),
+    ("t\n.control\n  TRAN 1n 3.2m\n.endc\n", 3.2e-3),
+])
+def test_deck_stop_time(deck, stop):
+    assert extract.deck_stop_time(deck) == pytest.approx(stop)
+
+
+@pytest.mark.parametrize("deck", [
+    "t\n.control\nop\n.endc\n",
+    "t\n.control\ntran 1n 2u\ntran 1n 3u\n.endc\n",
+    "t\n.control\ntran 1n later\n.endc\n",
+])
+def test_deck_without_one_transient_fails(deck):
+    with pytest.raises(MeasurementError):
+        extract.deck_stop_time(deck)
+
+
+# chop edge charges from the chopped INT1 bench, here a stand-in deck that prints them
+
+def chop_extraction(tmp_path, lines):
+    extraction = bare_extraction(tmp_path, "title\n.end\n")
+    body = "\n".join(f'echo "{line}"' for line in lines)
+    (tmp_path / "benches" / "int1_chop.sp").write_text(f"stand-in chopped INT1 bench\nR1 a 0 1k\n.control\nop\n{body}\n.endc\n.end\n")
+    return extraction
+
+
+def test_chop_edge_charges_come_in_coulombs(tmp_path):
+    extraction = chop_extraction(tmp_path, ["edge_charge_rise_fc = 0.25", "edge_charge_fall_fc = -0.75"])
+    bench, _, values = extraction.chop()
+    assert bench == "int1_chop"
+    assert values == {"int1_chop_charge_rise_c": pytest.approx(0.25e-15),
+                      "int1_chop_charge_fall_c": pytest.approx(-0.75e-15)}
+
+
+@pytest.mark.parametrize("lines, message", [
+    (["edge_charge_rise_fc = 0.25"], "edge_charge_fall_fc"),
+    (["edge_charge_rise_fc = 0.25", "edge_charge_fall_fc = nan"], "finite"),
+    (["edge_charge_rise_fc = 0.25", "edge_charge_fall_fc = -0.75fC"], "not a number"),
+    (["edge_charge_rise_fc = 0.25", "edge_charge_rise_fc = 0.3", "edge_charge_fall_fc = -0.75"], "twice"),
+])
+def test_missing_or_garbled_chop_edge_charges_fail(tmp_path, lines, message):
+    with pytest.raises(MeasurementError, match=message):
+        chop_extraction(tmp_path, lines).chop()
+
+
+def test_missing_chop_bench_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="int1_chop"):
+        bare_extraction(tmp_path, "title\n.end\n").chop()
+
+
+def test_chop_timing_is_a_parameter():
+    bench, how, values = extract.Extraction.chop_timing()
+    assert values == {"chop_delay_s": pytest.approx(6.8e-9)}
+    assert "not simulated" in how
+
+
 def test_model_bench_fails_without_its_environment():
     environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "model.py")], cwd=ROOT, env=environment,
@@ -173,30 +237,45 @@ COMP_SLOT = 4e-6
 EDGE = 100e-12
 
 
-def main_trace(weights, taus):
+def main_trace(weights, taus, fall_taus=None, falls=None):
     """q[k] rises at the start of slot k + 1 and moves i(outp) - i(outn) by
-    its signed weight, settling as a single pole."""
-    starts = [(k + 1) * SLOT for k in range(len(weights))]
-    time = step_grid(starts, SLOT)
+    its signed weight, and falls at the start of slot k + 13 and moves it
+    back, each edge settling as a single pole. falls scales each falling step."""
+    fall_taus = taus if fall_taus is None else fall_taus
+    falls = [1.0] * len(weights) if falls is None else falls
+    rises = [(k + 1) * SLOT for k in range(len(weights))]
+    drops = [(k + 1 + len(weights)) * SLOT for k in range(len(weights))]
+    time = step_grid(rises + drops, SLOT)
     difference = np.full_like(time, 1e-7)
-    for start, weight, tau in zip(starts, weights, taus):
-        difference += weight * (1 - np.exp(-np.maximum(time - start, 0.0) / tau)) * (time > start)
+    for rise, drop, weight, tau, fall_tau, fall in zip(rises, drops, weights, taus, fall_taus, falls):
+        difference += weight * (1 - np.exp(-np.maximum(time - rise, 0.0) / tau)) * (time > rise)
+        difference -= fall * weight * (1 - np.exp(-np.maximum(time - drop, 0.0) / fall_tau)) * (time > drop)
     return {"time": time, "i(voutp)": difference / 2, "i(voutn)": -difference / 2}
 
 
-def comp_trace(weights, taus, cd_charge, swing=0.8):
-    """Slot 1 raises q0 and slot k + 1 lowers q[k], so the others move the
-    difference by minus their weights. Cd's charge arrives with tap 0 over a
-    few nanoseconds, and tap 0's drivers swing by -swing (p) and +swing (n)."""
-    starts = [(k + 1) * COMP_SLOT for k in range(len(weights))]
-    time = step_grid(starts, COMP_SLOT)
+def comp_trace(weights, taus, cd_charge, swing=0.8, fall_taus=None, backs=None):
+    """Slot k + 1 flips q[k], up for q0 and down for the others, which move
+    the difference by minus their weights, and slot k + 12 flips it back.
+    Cd's charge arrives with tap 0's edges over a few nanoseconds, and tap
+    0's drivers swing by -swing (p) and +swing (n) as q0 rises. backs
+    scales each tap's step back."""
+    fall_taus = taus if fall_taus is None else fall_taus
+    backs = [1.0] * len(weights) if backs is None else backs
+    count = len(weights)
+    firsts = [(k + 1) * COMP_SLOT for k in range(count)]
+    seconds = [(k + 1 + count) * COMP_SLOT for k in range(count)]
+    time = step_grid(firsts + seconds, COMP_SLOT)
     difference = np.full_like(time, 2e-6)
-    for tap, (start, weight, tau) in enumerate(zip(starts, weights, taus)):
+    for tap, (first, second, weight, back) in enumerate(zip(firsts, seconds, weights, backs)):
         sign = 1 if tap == 0 else -1
-        difference += sign * weight * (1 - np.exp(-np.maximum(time - start, 0.0) / tau)) * (time > start)
-    age = np.maximum(time - starts[0], 0.0)
-    difference += cd_charge * (np.exp(-age / 3e-9) - np.exp(-age / 0.3e-9)) / 2.7e-9
-    drive_p = np.where(time > starts[0], 0.6 - swing / 2, 0.6 + swing / 2)
+        first_tau, second_tau = (taus[tap], fall_taus[tap]) if tap == 0 else (fall_taus[tap], taus[tap])
+        difference += sign * weight * (1 - np.exp(-np.maximum(time - first, 0.0) / first_tau)) * (time > first)
+        difference -= back * sign * weight * (1 - np.exp(-np.maximum(time - second, 0.0) / second_tau)) * (time > second)
+    drive_p = np.full_like(time, 0.6 + swing / 2)
+    for edge, direction in ((firsts[0], 1), (seconds[0], -1)):
+        age = np.maximum(time - edge, 0.0)
+        difference += direction * cd_charge * (np.exp(-age / 3e-9) - np.exp(-age / 0.3e-9)) / 2.7e-9
+        drive_p = drive_p - direction * swing * (time > edge)
     return {"time": time, "i(voutp)": difference / 2, "i(voutn)": -difference / 2,
             "v(xdut.drive_p0)": drive_p, "v(xdut.drive_n0)": 1.2 - drive_p}
 
@@ -205,16 +284,35 @@ def test_main_weights_carry_their_sign_and_delay():
     weights = [-2.66e-6] * 12
     weights[4] = -2.9e-6
     taus = [30e-9 + 1e-9 * k for k in range(12)]
-    found, delays = extract.main_taps(main_trace(weights, taus), SLOT, EDGE)
+    found, rises, falls = extract.main_taps(main_trace(weights, taus), SLOT, EDGE)
     assert found == pytest.approx(weights, rel=1e-4)
-    assert delays == pytest.approx([tau - EDGE / 2 for tau in taus], abs=0.05e-9)
+    assert rises == pytest.approx([tau - EDGE / 2 for tau in taus], abs=0.05e-9)
+    assert falls == pytest.approx(rises, abs=0.05e-9)
     extract.check_main_polarity(found, 50e3)
+
+
+def test_main_rise_and_fall_delays_keep_their_edges():
+    taus = [30e-9] * 12
+    fall_taus = [30e-9] * 12
+    taus[1], fall_taus[1] = 40e-9, 25e-9
+    taus[8], fall_taus[8] = 25e-9, 40e-9
+    _, rises, falls = extract.main_taps(main_trace([-2.66e-6] * 12, taus, fall_taus), SLOT, EDGE)
+    assert rises == pytest.approx([tau - EDGE / 2 for tau in taus], abs=0.05e-9)
+    assert falls == pytest.approx([tau - EDGE / 2 for tau in fall_taus], abs=0.05e-9)
+
+
+def test_a_misplaced_main_falling_step_fails():
+    # tap 2 falls with tap 3, so slot 15 sees a double step and slot 16 none
+    falls = [1.0] * 12
+    falls[2], falls[3] = 2.0, 0.0
+    with pytest.raises(MeasurementError, match="tap 2: .* edge is missing"):
+        extract.main_taps(main_trace([-2.66e-6] * 12, [30e-9] * 12, falls=falls), SLOT, EDGE)
 
 
 def test_a_main_tap_that_adds_to_the_input_fails():
     weights = [-2.66e-6] * 12
     weights[7] = 2.66e-6
-    found, _ = extract.main_taps(main_trace(weights, [30e-9] * 12), SLOT, EDGE)
+    found, _, _ = extract.main_taps(main_trace(weights, [30e-9] * 12), SLOT, EDGE)
     assert found[7] == pytest.approx(2.66e-6, rel=1e-4)
     with pytest.raises(MeasurementError, match="main taps 7 "):
         extract.check_main_polarity(found, 50e3)
@@ -232,18 +330,39 @@ CD = 497e-15
 def test_comp_weights_delays_and_cd_charge():
     # Cd's 0.8 pC would read as -59 ns on tap 0 if it were left in
     charge = -2 * CD * 0.8
-    weights, delays, found = extract.comp_taps(comp_trace(COMP_WEIGHTS, COMP_TAUS, charge), COMP_SLOT, EDGE,
-                                               CD, -CD)
+    weights, rises, falls, found = extract.comp_taps(comp_trace(COMP_WEIGHTS, COMP_TAUS, charge), COMP_SLOT,
+                                                     EDGE, CD, -CD)
     assert weights == pytest.approx(COMP_WEIGHTS, rel=1e-4)
-    assert delays == pytest.approx([tau - EDGE / 2 for tau in COMP_TAUS], abs=0.05e-9)
+    assert rises == pytest.approx([tau - EDGE / 2 for tau in COMP_TAUS], abs=0.05e-9)
+    assert falls == pytest.approx(rises, abs=0.05e-9)
     assert found == pytest.approx(charge, rel=1e-6)
+
+
+def test_comp_rise_and_fall_delays_keep_their_edges():
+    # tap 0 rises first and tap 6 falls first, each slower on the other edge
+    taus, fall_taus = list(COMP_TAUS), list(COMP_TAUS)
+    taus[0], fall_taus[0] = 2e-9, 0.4e-9
+    taus[6], fall_taus[6] = 80e-9, 130e-9
+    charge = -2 * CD * 0.8
+    _, rises, falls, _ = extract.comp_taps(comp_trace(COMP_WEIGHTS, taus, charge, fall_taus=fall_taus),
+                                           COMP_SLOT, EDGE, CD, -CD)
+    assert rises == pytest.approx([tau - EDGE / 2 for tau in taus], abs=0.05e-9)
+    assert falls == pytest.approx([tau - EDGE / 2 for tau in fall_taus], abs=0.05e-9)
+
+
+def test_a_misplaced_comp_step_back_fails():
+    # tap 5 flips back with tap 6, so slot 17 sees a double step and slot 18 none
+    backs = [1.0] * 11
+    backs[5], backs[6] = 2.0, 0.0
+    with pytest.raises(MeasurementError, match="tap 5: .* edge is missing"):
+        extract.comp_taps(comp_trace(COMP_WEIGHTS, COMP_TAUS, 0.0, backs=backs), COMP_SLOT, EDGE, CD, -CD)
 
 
 def test_one_flipped_comp_tap_flips_its_weight_alone():
     flipped = list(COMP_WEIGHTS)
     flipped[3] = -flipped[3]
     charge = -2 * CD * 0.8
-    weights, _, found = extract.comp_taps(comp_trace(flipped, COMP_TAUS, charge), COMP_SLOT, EDGE, CD, -CD)
+    weights, _, _, found = extract.comp_taps(comp_trace(flipped, COMP_TAUS, charge), COMP_SLOT, EDGE, CD, -CD)
     assert weights[3] == pytest.approx(-COMP_WEIGHTS[3], rel=1e-4)
     assert weights[:3] + weights[4:] == pytest.approx(COMP_WEIGHTS[:3] + COMP_WEIGHTS[4:], rel=1e-4)
     assert found == pytest.approx(charge, rel=1e-6)
@@ -251,10 +370,11 @@ def test_one_flipped_comp_tap_flips_its_weight_alone():
 
 def test_exchanged_comp_outputs_turn_every_weight_and_cd_over():
     charge = 2 * CD * 0.8
-    weights, delays, found = extract.comp_taps(
+    weights, rises, falls, found = extract.comp_taps(
         comp_trace([-weight for weight in COMP_WEIGHTS], COMP_TAUS, charge), COMP_SLOT, EDGE, -CD, CD)
     assert weights == pytest.approx([-weight for weight in COMP_WEIGHTS], rel=1e-4)
-    assert delays[0] == pytest.approx(COMP_TAUS[0] - EDGE / 2, abs=0.05e-9)
+    assert rises[0] == pytest.approx(COMP_TAUS[0] - EDGE / 2, abs=0.05e-9)
+    assert falls[0] == pytest.approx(COMP_TAUS[0] - EDGE / 2, abs=0.05e-9)
     assert found == pytest.approx(charge, rel=1e-6)
 
 

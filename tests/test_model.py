@@ -1,10 +1,11 @@
+import hashlib
 import math
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from firdac import loop, measure, model
+from firdac import chop, loop, measure, model
 from firdac.measure import MeasurementError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -20,6 +21,16 @@ def ideal():
 @pytest.fixture(scope="module")
 def design():
     return model.read_params(DESIGN)
+
+
+def equal_edges(params):
+    """The parameters with each tap's falling delay set to its rising delay."""
+    equal = dict(params)
+    for k in range(model.TAPS):
+        equal[f"main_fall_delay{k}_s"] = params[f"main_delay{k}_s"]
+    for k in range(model.COMP_TAPS):
+        equal[f"comp_fall_delay{k}_s"] = params[f"comp_delay{k}_s"]
+    return equal
 
 
 def flipped_compensation(params):
@@ -69,6 +80,7 @@ def test_line_lags_keep_the_charge_of_a_shifted_edge(ideal, design):
     for k in range(model.TAPS):
         params[f"main_weight{k}_a"] = design[f"main_weight{k}_a"] * (1 + 0.01 * k)
         params[f"main_delay{k}_s"] = design[f"main_delay{k}_s"]
+        params[f"main_fall_delay{k}_s"] = design[f"main_fall_delay{k}_s"]
     _, bits = y1_step_of_shifted_edge(params, 40, 0.0, later=4)
     clock = next(n for n in range(20, 40) if bits[n] != bits[n - 12])
     change, bits = y1_step_of_shifted_edge(params, clock, 2e-9, later=3)
@@ -318,3 +330,265 @@ def test_step_count_does_not_move_the_ideal_loop(ideal):
         assert np.array_equal(record.bits, reference.bits)
         assert np.max(np.abs(record.y1 - reference.y1)) < 1e-6
         assert np.max(np.abs(record.y2 - reference.y2)) < 1e-3
+
+
+# chopping
+
+def test_chop_edges_fall_every_half_period_after_the_rising_edge(ideal):
+    for chop in (24, 20):
+        # the digital block's divider starts counting at clock 3
+        edges = model.chop_edges(ideal, 100, chop)
+        assert [clock for clock, _, _ in edges] == list(range(chop // 2 + 3, 101, chop // 2))
+        assert [delay for _, delay, _ in edges] == pytest.approx([ideal["chop_delay_s"]] * len(edges), abs=1e-15)
+        assert [sign for _, _, sign in edges] == [(-1.0) ** (index + 1) for index in range(len(edges))]
+
+
+def test_chop_edges_follow_the_delay_the_first_clock_and_the_jittered_edge(ideal):
+    edges = model.chop_edges(dict(ideal, chop_delay_s=12e-9), 60, 24, chop_first_clock=5, jitter_s=1e-9, seed=4)
+    assert [clock for clock, _, _ in edges] == [5, 17, 29, 41, 53]
+    assert [delay for _, delay, _ in edges] == pytest.approx([12e-9] * 5, abs=1e-15)
+    assert model.chop_edges(ideal, 60, 0) == []
+
+
+def forced_run(params, plain, vin_fs=0.3, **options):
+    """A run with every decision forced to those of a plain run, so that both
+    feed back the same bits whatever the options do to y1."""
+    forced = {clock: int(bit) for clock, bit in enumerate(plain.bits, start=1)}
+    return model.run(params, len(plain.bits), vin_fs=vin_fs, noise=False, forced=forced, **options)
+
+
+def test_offset_turns_over_with_the_chop_waveform(ideal):
+    # The offset adds a constant slope to y1 without chopping, and the chop
+    # waveform times that slope with it. Clock n's rising edge starts the
+    # chop edge 5 ns in, so that clock's share is 5 ns of the old sign. y1 is
+    # C1's voltage plus the summing node's, which sits at minus the offset,
+    # so y1 also steps by twice the offset at each chop edge.
+    period = 1 / ideal["clock_hz"]
+    delay = ideal["chop_delay_s"]
+    offset_v = 1e-3
+    plain = model.run(ideal, 80, vin_fs=0.3, noise=False)
+    offset = dict(ideal, int1_offset_v=offset_v)
+    steady = forced_run(offset, plain)
+    chopped = forced_run(offset, plain, chop=24, chop_first_clock=12)
+    bare = forced_run(ideal, plain, chop=24, chop_first_clock=12)
+    assert np.array_equal(steady.bits, plain.bits) and np.array_equal(chopped.bits, plain.bits)
+
+    slope = np.diff(steady.y1 - bare.y1)
+    assert np.all(slope > 0) and np.ptp(slope) < 1e-6 * slope[0]
+    shares = np.diff(chopped.y1 - bare.y1) / slope
+
+    # the share of clock n, from its rising edge to the next
+    expected = []
+    for clock in range(1, 80):
+        sign_before = -1 if (clock - 1) // 12 % 2 else 1
+        if clock % 12 == 0:
+            expected.append((sign_before * delay - sign_before * (period - delay)) / period
+                            - 2 * sign_before * offset_v / slope[0])
+        else:
+            expected.append(sign_before)
+    assert shares == pytest.approx(expected, abs=1e-4)
+
+    # no net offset over whole chop periods, edge to edge
+    offset_part = chopped.y1 - bare.y1
+    assert offset_part[12 + 24] - offset_part[12] == pytest.approx(0, abs=1e-6 * slope[0])
+    assert offset_part[12 + 48] - offset_part[12] == pytest.approx(0, abs=1e-6 * slope[0])
+
+
+def test_chop_edge_charge_steps_y1(ideal):
+    # unequal charges, so that exchanged edges or a wrong sign show
+    rise, fall = 2e-15, -0.5e-15
+    plain = model.run(ideal, 60, vin_fs=0.3, noise=False)
+    charged = forced_run(dict(ideal, int1_chop_charge_rise_c=rise, int1_chop_charge_fall_c=fall), plain, chop=24,
+                         chop_first_clock=12)
+    step = charged.y1 - plain.y1
+    c1 = ideal["c1_f"]
+    assert step[:12] == pytest.approx(np.zeros(12), abs=1e-12)
+    assert step[12:24] == pytest.approx(np.full(12, rise / c1), rel=1e-5)
+    assert step[24:36] == pytest.approx(np.full(12, (rise + fall) / c1), rel=1e-5)
+    assert step[36:48] == pytest.approx(np.full(12, (2 * rise + fall) / c1), rel=1e-5)
+
+
+def test_chop_edge_charge_moves_nothing_with_chopping_off(ideal):
+    params = dict(ideal, int1_chop_charge_rise_c=2e-15, int1_chop_charge_fall_c=-0.5e-15)
+    assert np.array_equal(model.run(params, 200, vin_fs=0.3).y1, model.run(ideal, 200, vin_fs=0.3).y1)
+
+
+def record_digest(record):
+    values = np.round(np.column_stack([record.bits, record.y1 * 1e9, record.y2 * 1e9])).astype(np.int64)
+    return hashlib.sha256(values.tobytes()).hexdigest()
+
+
+def test_chopping_off_keeps_the_unchopped_model(design):
+    # The digest is that of the model before it had a chopper, on the design
+    # parameters with an offset, 1/f noise, jitter and a tone, with y1 and y2
+    # to 1 nV; editing those parameters changes it.
+    params = dict(equal_edges(design), int1_offset_v=0.74e-3, int1_noise_corner_hz=5e3)
+    record = model.run(params, 2000, tone=(0.7, 7, 2000), jitter_s=1e-9, seed=3)
+    assert record_digest(record) == "4a38b1fcfe87c410698b05f84f48f46e9dc03f46641c82063ae9fd2259a471a7"
+
+
+@pytest.mark.parametrize("chop", [24, 20])
+def test_chopping_takes_the_flicker_noise_out_of_the_band(ideal, chop):
+    white, corner = 1e-11, 5e3
+    params = dict(ideal, int1_noise_white_v2hz=white, int1_noise_corner_hz=corner)
+    seeds = (1, 2, 3, 4)
+    plain = model.sndr_db(params, seeds=seeds)
+    chopped = model.sndr_db(params, seeds=seeds, chop=chop)
+    assert plain == pytest.approx(expected_noise_sndr(params, white, corner), abs=0.5)
+    assert chopped == pytest.approx(expected_noise_sndr(params, white, 0.0), abs=0.5)
+    assert chopped - plain > 2.0
+
+
+@pytest.mark.parametrize("name", ["int1_chop_charge_rise_c", "int1_chop_charge_fall_c", "chop_delay_s"])
+def test_missing_or_garbled_chop_parameter_fails(parameter_lines, name):
+    path, lines = parameter_lines
+    index = next(i for i, line in enumerate(lines) if line.startswith(name))
+    path.write_text("\n".join(lines[:index] + lines[index + 1:]) + "\n")
+    with pytest.raises(MeasurementError, match=name):
+        model.read_params(path)
+    lines[index] = f"{name} = five"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError, match="non-numeric"):
+        model.read_params(path)
+
+
+@pytest.mark.parametrize("delay", [-1e-9, 90e-9])
+def test_chop_delay_outside_the_first_half_clock_fails(ideal, delay):
+    with pytest.raises(MeasurementError, match="chop_delay_s"):
+        model.check_params(dict(ideal, chop_delay_s=delay))
+
+
+@pytest.mark.parametrize("chop", [1, 7, -24, 2.5])
+def test_odd_or_negative_chop_divisor_fails(ideal, chop):
+    with pytest.raises(ValueError, match="chop"):
+        model.run(ideal, 10, chop=chop)
+
+
+def test_binary_refuses_an_odd_chop_divisor(ideal):
+    settings = dict(model.run_settings(ideal, 10), chop=7)
+    with pytest.raises(model.ModelError, match="chop"):
+        model.call(ideal, settings)
+
+
+# reset synchroniser
+
+def test_synchronised_release_takes_the_second_falling_edge():
+    period = 100e-9
+    assert model.synchronised_release(55e-9, period, 5e-9) == pytest.approx(255e-9)
+    assert model.synchronised_release(45e-9, period, 5e-9) == pytest.approx(155e-9)
+    assert model.synchronised_release(149e-9, period, 0.0) == pytest.approx(250e-9)
+    # exactly on a falling edge, the flop takes the next one
+    assert model.synchronised_release(150e-9, period, 0.0) == pytest.approx(350e-9)
+    with pytest.raises(ValueError):
+        model.synchronised_release(-1e-9, period)
+
+
+def test_loop_starts_on_the_synchronised_release(ideal):
+    # rst_n half a clock later moves the release by one clock, and the
+    # record, counted from the release, is the same
+    period = 1 / ideal["clock_hz"]
+    early = model.run(ideal, 40, vin_fs=0.5, reset_s=0.5 * period + 5e-9)
+    late = model.run(ideal, 40, vin_fs=0.5, reset_s=1.5 * period + 5e-9)
+    assert np.array_equal(early.bits, late.bits)
+    assert late.y2 == pytest.approx(early.y2, abs=1e-9)
+
+
+# chop spectrum plot
+
+@pytest.mark.parametrize("amplitude, cycles", [(1.0, 40), (0.5, 97)])
+def test_spectrum_reads_a_sine_in_dbfs(amplitude, cycles):
+    count = 4096
+    levels = amplitude * np.sin(2 * np.pi * cycles * np.arange(count) / count + 0.3)
+    spectrum = chop.spectrum_dbfs(levels)
+    assert int(np.argmax(spectrum)) == cycles
+    assert spectrum[cycles] == pytest.approx(20 * math.log10(amplitude), abs=0.01)
+
+
+@pytest.mark.parametrize("levels", [np.ones(32), np.where(np.arange(4096) == 7, np.nan, 1.0)])
+def test_spectrum_refuses_a_short_or_garbled_record(levels):
+    with pytest.raises(MeasurementError):
+        chop.spectrum_dbfs(levels)
+
+
+@pytest.mark.parametrize("charge_c", [500e-15, -500e-15])
+def test_edge_charges_of_one_sign_act_as_an_input_offset(ideal, charge_c):
+    # two edges a chop period, each putting charge_c into INT1, are a mean
+    # current of 2 charge_c fch, which the input would need Rin times as a voltage
+    fch = ideal["clock_hz"] / 24
+    params = dict(ideal, int1_chop_charge_rise_c=charge_c, int1_chop_charge_fall_c=charge_c)
+    expected = 2 * charge_c * fch * ideal["rin_ohm"] / ideal["full_scale_v"]
+    bits = model.run(params, 1008 + 4800, vin_fs=0.2, chop=24).bits[1008:]
+    plain = model.run(ideal, 1008 + 4800, vin_fs=0.2, chop=24).bits[1008:]
+    assert np.mean(2.0 * bits - 1) - np.mean(2.0 * plain - 1) == pytest.approx(expected, abs=0.002)
+
+
+# rising and falling tap edges
+
+def test_equal_edges_keep_the_single_lag_model(design):
+    # The digest is that of the model before it told the two edges apart,
+    # chopped at fs/24 on the design parameters with a tone and jitter.
+    record = model.run(equal_edges(design), 3000, tone=(0.7, 11, 3000), jitter_s=1e-9, seed=5, chop=24)
+    assert hashlib.sha256(record.bits.tobytes()).hexdigest() == (
+        "eb80d8f741d3e1ec3e58b384b7e8a4ce3015312e938e7a0e41f51c593ea37263")
+    assert record_digest(record) == "0d64e5c1b24699091486a5ee40481f2f703ef6c171fdb4056d0af360e57bfa83"
+
+
+def test_unequal_edges_change_the_bitstream(design):
+    skewed = dict(design)
+    for k in range(model.TAPS):
+        skewed[f"main_fall_delay{k}_s"] = design[f"main_delay{k}_s"] + 2e-9
+    equal = model.run(equal_edges(design), 3000, tone=(0.7, 11, 3000), seed=5)
+    moved = model.run(skewed, 3000, tone=(0.7, 11, 3000), seed=5)
+    assert not np.array_equal(equal.bits, moved.bits)
+
+
+FORCED = [0] * 8 + [1] * 4 + [0] * 4 + [1] * 12
+
+
+def lone_tap0(params, dac, rise_s, fall_s):
+    """Only tap 0 of one DAC left, with the given lags; no Cd."""
+    lone = dict(params, cd_charge_c=0.0)
+    for k in range(model.TAPS):
+        lone[f"main_weight{k}_a"] = params[f"main_weight{k}_a"] if dac == "main" and k == 0 else 0.0
+    for k in range(model.COMP_TAPS):
+        lone[f"comp_weight{k}_a"] = params[f"comp_weight{k}_a"] if dac == "comp" and k == 0 else 0.0
+    lone[f"{dac}_delay0_s"] = rise_s
+    lone[f"{dac}_fall_delay0_s"] = fall_s
+    return lone
+
+
+@pytest.mark.parametrize("dac, output, capacitor", [("main", "y1", "c1_f"), ("comp", "y2", "c2_f")])
+@pytest.mark.parametrize("rise_s, fall_s", [(30e-9, 10e-9), (10e-9, 30e-9)])
+@pytest.mark.parametrize("jitter_s", [0.0, 2e-9])
+def test_each_edge_lags_by_its_own_delay(ideal, dac, output, capacitor, rise_s, fall_s, jitter_s):
+    # With the bits forced, a lag of tau on a step of the tap's current dI
+    # leaves the integrator short of dI * tau once the line has settled, so
+    # a rise, a fall and a rise move it by (2 rise - fall) in all. Without
+    # jitter every edge lies on a step boundary, and the jitter moves it
+    # inside a step, where the lag after the edge starts.
+    forced = {clock: bit for clock, bit in enumerate(FORCED, start=1)}
+    prompt = model.run(lone_tap0(ideal, dac, 0.0, 0.0), len(FORCED), forced=forced, noise=False,
+                       jitter_s=jitter_s)
+    lagged = model.run(lone_tap0(ideal, dac, rise_s, fall_s), len(FORCED), forced=forced, noise=False,
+                       jitter_s=jitter_s)
+    assert np.array_equal(prompt.bits, FORCED)
+    unit = -ideal[f"{dac}_weight0_a"] / ideal[capacitor]
+    change = getattr(lagged, output) - getattr(prompt, output)
+    for clock, edges in ((11, rise_s), (15, rise_s - fall_s), (27, 2 * rise_s - fall_s)):
+        assert change[clock] == pytest.approx(unit * edges, rel=1e-4)
+
+
+def test_a_large_edge_asymmetry_costs_sndr(ideal):
+    # The difference of the edges adds a charge at every toggle of every
+    # tap, so it follows the transition density rather than the signal.
+    def lags(rise_s, fall_s):
+        params = dict(ideal)
+        for k in range(model.TAPS):
+            params[f"main_delay{k}_s"] = rise_s
+            params[f"main_fall_delay{k}_s"] = fall_s
+        return params
+
+    equal = model.sndr_db(lags(20e-9, 20e-9), seeds=(1, 2))
+    assert equal > 80.0
+    for rise_s, fall_s in ((22e-9, 18e-9), (18e-9, 22e-9)):
+        assert model.sndr_db(lags(rise_s, fall_s), seeds=(1, 2)) < equal - 30.0

@@ -45,22 +45,27 @@ def step_grid(steps, slot):
     return np.unique(np.concatenate(points))
 
 
-def tap_trace(weights, taus, slot=SLOT):
-    """Taps stepping in turn at the start of slots 1 to 12, each settling as a
-    single pole, so that its delay is its time constant."""
-    starts = [(k + 1) * slot for k in range(len(weights))]
-    time = step_grid(starts, slot)
+def tap_trace(weights, taus, fall_taus=None, slot=SLOT, falls=None):
+    """Taps rising in turn at the start of slots 1 to 12 and falling in turn
+    from slot 13, each edge settling as a single pole, so that its delay is
+    its time constant. falls scales each tap's falling step."""
+    fall_taus = taus if fall_taus is None else fall_taus
+    falls = [1.0] * len(weights) if falls is None else falls
+    count = len(weights)
+    rises = [(k + 1) * slot for k in range(count)]
+    drops = [(k + 1 + count) * slot for k in range(count)]
+    time = step_grid(rises + drops, slot)
     current = np.full_like(time, 3e-6)
-    for start, weight, tau in zip(starts, weights, taus):
-        age = np.maximum(time - start, 0.0)
-        current = current - weight * (1 - np.exp(-age / tau)) * (time > start)
+    for rise, drop, weight, tau, fall_tau, fall in zip(rises, drops, weights, taus, fall_taus, falls):
+        current = current - weight * (1 - np.exp(-np.maximum(time - rise, 0.0) / tau)) * (time > rise)
+        current = current + fall * weight * (1 - np.exp(-np.maximum(time - drop, 0.0) / fall_tau)) * (time > drop)
     return {"time": time, "i(voutp)": current, "i(voutn)": -current}
 
 
-def write_taps(folder, weights, taus=None, ron=1350.0):
+def write_taps(folder, weights, taus=None, ron=1350.0, fall_taus=None, falls=None):
     taus = [10e-9] * 12 if taus is None else taus
     (folder / "taps_values.txt").write_text(tap_values(ron=ron))
-    write_trace(folder / "taps_trace.dat", tap_trace(weights, taus))
+    write_trace(folder / "taps_trace.dat", tap_trace(weights, taus, fall_taus, falls=falls))
 
 
 def figures(output):
@@ -89,6 +94,42 @@ def test_taps_post_reads_a_known_set(tmp_path):
     nulls = [abs(sum(w * np.exp(-2j * np.pi * k * (n + d) / 12) for n, (w, d) in enumerate(zip(weights, clocks))))
              for k in range(1, 7)]
     assert values["timed_attenuation_db"] == pytest.approx(-20 * np.log10(max(nulls) / sum(weights)), abs=0.02)
+
+
+def test_taps_post_reads_unequal_rise_and_fall_in_both_orders(tmp_path):
+    taus = [20e-9] * 12
+    fall_taus = [20e-9] * 12
+    taus[2], fall_taus[2] = 30e-9, 12e-9
+    taus[9], fall_taus[9] = 12e-9, 30e-9
+    write_taps(tmp_path, [1.3e-6] * 12, taus, fall_taus=fall_taus)
+    result = run_post("taps_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["delay2_ns"] == pytest.approx(30.0 - 0.05, abs=0.01)
+    assert values["delay2_fall_ns"] == pytest.approx(12.0 - 0.05, abs=0.01)
+    assert values["delay9_ns"] == pytest.approx(12.0 - 0.05, abs=0.01)
+    assert values["delay9_fall_ns"] == pytest.approx(30.0 - 0.05, abs=0.01)
+    assert values["delay5_ns"] == values["delay5_fall_ns"] == pytest.approx(20.0 - 0.05, abs=0.01)
+
+    # the nulls follow the mean of the edges, 21 ns for both taps
+    clocks = (np.array([21e-9 if k in (2, 9) else 20e-9 for k in range(12)]) - 0.05e-9) * 6.144e6
+    nulls = [abs(sum(np.exp(-2j * np.pi * k * (n + d) / 12) for n, d in enumerate(clocks))) for k in range(1, 7)]
+    assert values["timed_attenuation_db"] == pytest.approx(-20 * np.log10(max(nulls) / 12), abs=0.02)
+
+
+def test_taps_post_fails_on_a_missing_or_misplaced_falling_edge(tmp_path):
+    write_taps(tmp_path, [1.3e-6] * 12, falls=[0.0] * 12)
+    result = run_post("taps_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "no step" in result.stderr
+
+    # tap 5 falls with tap 6, so slot 18 sees a double step and slot 19 none
+    falls = [1.0] * 12
+    falls[5], falls[6] = 2.0, 0.0
+    write_taps(tmp_path, [1.3e-6] * 12, falls=falls)
+    result = run_post("taps_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "tap 5" in result.stderr and "edge is missing" in result.stderr
 
 
 def test_taps_post_prints_the_short_string_fault(tmp_path):
@@ -154,22 +195,30 @@ def comp_values(cd_ff=497.0):
             f"cd_p_ff = {cd_ff:.6e}\ncd_n_ff = {cd_ff:.6e}\ncd_delay_ns = 25.5\n")
 
 
-def comp_trace(weights, taus, cd=CD, swing=0.8, flip=1):
-    """Tap 0 rises and the other taps fall, each settling as a single pole;
-    tap 0's Cd adds its charge on each side within about a nanosecond."""
-    starts = [(k + 1) * COMP_SLOT for k in range(len(weights))]
-    time = step_grid(starts, COMP_SLOT)
+def comp_trace(weights, taus, cd=CD, swing=0.8, flip=1, fall_taus=None, backs=None):
+    """Tap 0 rises and the other taps fall, one a slot from slot 1, and each
+    flips back from slot 12, each edge settling as a single pole; tap 0's Cd
+    adds its charge on each side within about a nanosecond of its edges.
+    fall_taus are the time constants as q falls, which is the first edge of
+    taps 1 to 10. backs scales each tap's step back."""
+    fall_taus = taus if fall_taus is None else fall_taus
+    backs = [1.0] * len(weights) if backs is None else backs
+    count = len(weights)
+    firsts = [(k + 1) * COMP_SLOT for k in range(count)]
+    seconds = [(k + 1 + count) * COMP_SLOT for k in range(count)]
+    time = step_grid(firsts + seconds, COMP_SLOT)
     outp = np.full_like(time, 1e-6)
-    drive_p = np.full_like(time, 0.6 + swing / 2)
-    for tap, (start, weight, tau) in enumerate(zip(starts, weights, taus)):
-        age = np.maximum(time - start, 0.0)
+    for tap, (first, second, weight, back) in enumerate(zip(firsts, seconds, weights, backs)):
         sign = -flip if tap == 0 else flip
-        outp = outp + sign * 0.5 * weight * (1 - np.exp(-age / tau)) * (time > start)
-    first = starts[0]
-    age = np.maximum(time - first, 0.0)
-    spike = (np.exp(-age / 0.3e-9) - np.exp(-age / 0.03e-9)) / 0.27e-9
-    outp = outp - cd * swing * spike
-    drive_p = np.where(time > first, 0.6 - swing / 2, drive_p)
+        first_tau, second_tau = (taus[tap], fall_taus[tap]) if tap == 0 else (fall_taus[tap], taus[tap])
+        outp = outp + sign * 0.5 * weight * (1 - np.exp(-np.maximum(time - first, 0.0) / first_tau)) * (time > first)
+        outp = outp - back * sign * 0.5 * weight * (1 - np.exp(-np.maximum(time - second, 0.0) / second_tau)) * (time > second)
+    drive_p = np.full_like(time, 0.6 + swing / 2)
+    for edge, direction in ((firsts[0], 1), (seconds[0], -1)):
+        age = np.maximum(time - edge, 0.0)
+        spike = (np.exp(-age / 0.3e-9) - np.exp(-age / 0.03e-9)) / 0.27e-9
+        outp = outp - direction * cd * swing * spike
+        drive_p = drive_p - direction * swing * (time > edge)
     return {"time": time, "i(voutp)": outp, "i(voutn)": 2e-6 - outp,
             "v(xdut.drive_p0)": drive_p, "v(xdut.drive_n0)": 1.2 - drive_p}
 
@@ -191,7 +240,39 @@ def test_comp_post_reads_weights_and_delays(tmp_path):
     assert values["comp_delay10_ns"] == pytest.approx(300.0 - 0.05, abs=0.05)
     # Cd's 0.8 pC would read as -59 ns on tap 0 if it were left in
     assert values["comp_delay0_ns"] == pytest.approx(1.0 - 0.05, abs=0.05)
+    assert values["comp_delay0_fall_ns"] == pytest.approx(1.0 - 0.05, abs=0.05)
     assert values["cd_delay_ns"] == 25.5
+
+
+def test_comp_post_reads_unequal_rise_and_fall_in_both_orders(tmp_path):
+    weights = [13.5e-6] + [3.2e-6 / k for k in range(1, 11)]
+    taus = [1e-9] + [3e-9 * k * k for k in range(1, 11)]
+    fall_taus = list(taus)
+    # tap 0 rises first, tap 4 falls first, and each is slower on one edge
+    taus[0], fall_taus[0] = 2e-9, 0.5e-9
+    taus[4], fall_taus[4] = 60e-9, 40e-9
+    taus[7], fall_taus[7] = 100e-9, 160e-9
+    write_comp(tmp_path, weights, taus, fall_taus=fall_taus)
+    result = run_post("comp_dac_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["comp_delay0_ns"] == pytest.approx(2.0 - 0.05, abs=0.05)
+    assert values["comp_delay0_fall_ns"] == pytest.approx(0.5 - 0.05, abs=0.05)
+    assert values["comp_delay4_ns"] == pytest.approx(60.0 - 0.05, abs=0.05)
+    assert values["comp_delay4_fall_ns"] == pytest.approx(40.0 - 0.05, abs=0.05)
+    assert values["comp_delay7_ns"] == pytest.approx(100.0 - 0.05, abs=0.05)
+    assert values["comp_delay7_fall_ns"] == pytest.approx(160.0 - 0.05, abs=0.05)
+    assert values["comp_weight4_ua"] == pytest.approx(0.8, rel=1e-4)
+
+
+def test_comp_post_fails_on_a_misplaced_step_back(tmp_path):
+    # tap 3 flips back with tap 4, so slot 15 sees a double step and slot 16 none
+    backs = [1.0] * 11
+    backs[3], backs[4] = 2.0, 0.0
+    write_comp(tmp_path, [13.5e-6] + [1e-6] * 10, [1e-9] * 11, backs=backs)
+    result = run_post("comp_dac_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "tap 3" in result.stderr and "edge is missing" in result.stderr
 
 
 def test_comp_post_fails_on_reversed_taps(tmp_path):

@@ -4,24 +4,26 @@ import pytest
 from firdac import measure, waveform
 
 PERIOD = 162.76e-9
-COLUMNS = ["time", "v(clk)", "v(rst_n)", "v(dout)", "v(vdd)", "v(vrefp)", "v(vrefn)", "v(srcp)", "v(srcn)",
+COLUMNS = ["time", "v(clk)", "v(rst_n)", "v(xdut.rst_sync_n)", "v(dout)", "v(vdd)", "v(vrefp)", "v(vrefn)", "v(srcp)", "v(srcn)",
            "v(xdut.y1p)", "v(xdut.y1n)", "v(xdut.y2p)", "v(xdut.y2n)", "i(vdd)", "i(vrefp)", "i(vrefn)"]
 
 
 def synthetic_run(bits, vin_fs=0.5, vdd=1.2, vdd_current=-200e-6, steps=40):
-    """A clean trace: clock rising at n T, reset released after 2.5 T, each bit
-    placed on dout at the falling edge after its decision."""
+    """A clean trace: clock rising at n T, the bench's reset released at 0.3 T and
+    the synchronised one after 2.5 T, each bit placed on dout at the falling
+    edge after its decision."""
     clocks = len(bits)
     time = np.arange(0, (clocks + 4) * PERIOD, PERIOD / steps)
     phase = (time / PERIOD) % 1.0
     clk = np.where((time >= PERIOD) & (phase < 0.5), vdd, 0.0)
-    rst_n = np.where(time > 2.5 * PERIOD + 5e-9, vdd, 0.0)
+    rst_n = np.where(time > 0.3 * PERIOD, vdd, 0.0)
+    rst_sync_n = np.where(time > 2.5 * PERIOD + 5e-9, vdd, 0.0)
     dout = np.zeros_like(time)
     for n, bit in enumerate(bits, start=1):
         decision = (2 + n) * PERIOD
         dout[(time >= decision + 0.5 * PERIOD) & (time < decision + 1.5 * PERIOD)] = bit * vdd
     trace = {
-        "time": time, "v(clk)": clk, "v(rst_n)": rst_n, "v(dout)": dout,
+        "time": time, "v(clk)": clk, "v(rst_n)": rst_n, "v(xdut.rst_sync_n)": rst_sync_n, "v(dout)": dout,
         "v(vdd)": np.full_like(time, vdd), "v(vrefp)": np.full_like(time, 1.0), "v(vrefn)": np.full_like(time, 0.2),
         "v(srcp)": np.full_like(time, 0.6 + 0.4 * vin_fs), "v(srcn)": np.full_like(time, 0.6 - 0.4 * vin_fs),
         "v(xdut.y1p)": 0.6 + 0.05 * np.sin(time / PERIOD), "v(xdut.y1n)": np.full_like(time, 0.6),
@@ -158,3 +160,61 @@ def test_values_file_is_read_and_checked(tmp_path):
             waveform.read_values(path)
     with pytest.raises(measure.MeasurementError, match="missing"):
         waveform.read_values(tmp_path / "absent.txt")
+
+
+def chopped_run(decision_delays, switch_delay=6e-9, vdd=1.2):
+    """A clean run whose d moves decision_delays after the rising edges of the
+    clocks that change the bit, in turn, and whose chopper phases move
+    switch_delay after every twelfth rising edge."""
+    bits = pattern()
+    trace = synthetic_run(bits, steps=1628)
+    time = trace["time"]
+    d = np.zeros_like(time)
+    changes = [n for n in range(1, len(bits)) if bits[n] != bits[n - 1]]
+    level = bits[0]
+    d[time >= 3 * PERIOD] = level * vdd
+    for count, n in enumerate(changes):
+        moved = (3 + n) * PERIOD + decision_delays[count % len(decision_delays)]
+        d[time >= moved] = bits[n] * vdd
+    crossed = np.zeros_like(time)
+    for start in np.arange(3 + 12, 3 + len(bits), 24) * PERIOD:
+        crossed[(time >= start + switch_delay) & (time < start + 12 * PERIOD + switch_delay)] = vdd
+    trace["v(xdut.d)"] = d
+    trace["v(xdut.chx)"] = crossed
+    trace["v(xdut.chs)"] = vdd - crossed
+    return trace
+
+
+def test_chop_timing_reads_switch_edges_and_the_slowest_decision():
+    for delays in ((1.5e-9, 2.5e-9), (2.5e-9, 1.5e-9)):
+        timing = waveform.chop_timing(chopped_run(delays))
+        assert timing["decision_ns"] == pytest.approx(2.5, abs=0.15)
+        assert timing["chop_edge_first_ns"] == pytest.approx(6.0, abs=0.15)
+        assert timing["chop_edge_last_ns"] == pytest.approx(6.0, abs=0.15)
+        assert timing["chop_margin_ns"] == pytest.approx(3.5, abs=0.15)
+        # 160 clocks from clock 12 on: 13 changes of state, two phases each
+        assert timing["chop_edges"] == 26
+
+
+def test_chop_edge_before_the_decision_gives_a_negative_margin():
+    timing = waveform.chop_timing(chopped_run((4e-9,), switch_delay=1e-9))
+    assert timing["chop_margin_ns"] == pytest.approx(-3.0, abs=0.15)
+
+
+def test_unchopped_run_gives_no_chop_figures():
+    trace = chopped_run((2e-9,))
+    trace["v(xdut.chx)"] = np.zeros_like(trace["time"])
+    trace["v(xdut.chs)"] = np.full_like(trace["time"], 1.2)
+    assert waveform.chop_timing(trace) == {}
+
+
+def test_decision_after_the_falling_edge_fails():
+    with pytest.raises(measure.MeasurementError, match="after the falling"):
+        waveform.chop_timing(chopped_run((90e-9,)))
+
+
+def test_chop_timing_needs_the_comparator_and_phase_columns():
+    trace = chopped_run((2e-9,))
+    del trace["v(xdut.chs)"]
+    with pytest.raises(KeyError):
+        waveform.chop_timing(trace)
