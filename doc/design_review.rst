@@ -244,7 +244,7 @@ sign-off reports of a clean-clone run), the drawn layout and the model were
 checked against the circuit, and the plan for the later work (the sinc-cubed
 decimator, the chopped first integrator and further drawn blocks) was read
 against the specification. DR21, DR22 and the chopper parts of DR25 and DR27
-belong to the chopped first integrator, which is not built yet.
+were closed with the chopped first integrator.
 
 .. list-table::
    :header-rows: 1
@@ -300,14 +300,24 @@ belong to the chopped first integrator, which is not built yet.
      - The chopper switches in series with OTA1's inputs and first-stage
        outputs form poles inside INT1's loop.
      - misses int1_pm_diff
-     - With the chopped first integrator.
-     - pending
+     - The pair shrinks to 28u x 1.5u, so a transmission gate of 16 um at
+       L = 0.3 um keeps its pole far out; Rz of 1.3 kOhm and Cc of 1.2 pF
+       keep the slow_cold crossing at 26 MHz. ``int1_loop`` builds the same
+       loop around a copy of the core without choppers and prints both
+       margins.
+     - Own rows ``chopper_pm_cost`` and ``chopper_pm_cost_crossed`` (at most
+       5 degrees): 2.7 to 3.4 degrees, but 6.07 at slow_cold, which stays
+       open in ``signoff/pending``. The INT1 rows hold with the choppers in
+       place at every corner and crossing.
    * - DR22
      - A drawn ``ota`` would extract flat, and the loop benches would keep
        simulating the schematic halves.
      - a row that reports the wrong source
-     - With the chopped first integrator.
-     - pending
+     - ``ota_core`` and ``ota_cmfb`` (and ``ota2_core``, ``ota2_cmfb``) are
+       the listed cells, with vcmfb and start as ports; ``ota`` and ``ota2``
+       are wrappers that the decks include.
+     - ``signoff/firdac.toml``; ``int1_loop`` and ``int2_loop`` open the
+       common-mode loop between the two cells.
    * - DR23
      - The SNDR function used the symmetric Hann window, whose leakage reads
        a clean coherent tone on 2048 points as 73.7 dB.
@@ -331,10 +341,11 @@ belong to the chopped first integrator, which is not built yet.
      - minor
      - Decimator testbench runs of at least 125 ones and zeros, each
        alignment reached; compensating taps drawn with their own segment
-       lengths. The chopper parts come with the chopped integrator.
+       lengths. The chopper fault shows only while chopping (DR35), and the
+       mode change is judged on the y1 and y2 peaks after it.
      - ``benches/firdac_decimator_tb.sv`` counts a phase that never reaches
-       full scale as a failure; ``signoff/comp_dac.toml``. Chopper parts
-       pending.
+       full scale as a failure; ``signoff/comp_dac.toml``; the fault
+       ``chopper_straight``; the mode change in ``doc/corners_chopped.rst``.
    * - DR26
      - Against the typ transistor run at -0.5 FS the model first differed at
        clock 12, on a decision a few mV from zero, so agreement_first_clock
@@ -352,10 +363,18 @@ belong to the chopped first integrator, which is not built yet.
        edges only, and clock_hz and full_scale_v were written as extracted
        though they were constants of the Python code.
      - the model's main claims are not correlated
-     - The clock and full scale are now read from the modulator deck
-       (``.param tclk`` and ``full_scale``). The edge comparison and the
-       falling-edge timing come with the chopped integrator.
-     - ``tests/test_extract.py``; the rest pending.
+     - The clock and full scale are read from the modulator deck
+       (``.param tclk`` and ``full_scale``). The ``edge_shift`` bench moves
+       one falling clock edge 3 ns late on transistors and in the model from
+       the same reset and compares the y1 and y2 steps. The ``taps`` and
+       ``comp_dac`` benches time the rising and the falling edge of every
+       tap, and the model applies each tap's rising lag after a 0 to 1 edge
+       and its falling lag after a 1 to 0 edge.
+     - Own rows ``edge_shift_y1`` and ``edge_shift_y2`` (at most 10 %, first
+       run 3.0 and 2.7 %); ``tests/test_extract.py``, ``tests/test_posts.py``
+       and ``tests/test_model.py`` with unequal edges in both orders. The
+       skew of the register's output buffers is not yet in the model
+       (``signoff/pending``).
    * - DR28
      - The agreement's model ran with INT1 noise against a noiseless
        transient, and seven model errors worth up to 1 dB pass the
@@ -370,8 +389,8 @@ Fourth round
 
 The landed decimator, comparator and compensating DAC were read again with
 the plan for the digital interface, the chopped first integrator and the
-drawn amplifiers. DR39 to DR43 concern the drawn blocks and stay open with
-them.
+drawn amplifiers. DR34 and DR39 to DR43 concern the drawn blocks and stay
+open with them.
 
 .. list-table::
    :header-rows: 1
@@ -431,6 +450,37 @@ them.
      - ``tests/test_waveform.py`` counts from the synchronised release with
        rst_n released two clocks earlier; the locked mean rows and the
        agreement rows.
+   * - DR35
+     - The planned chopper fault (one input-chopper switch on the wrong
+       phase) breaks INT1 with chopping off too.
+     - a fault that tests the wrong thing
+     - The planted fault wires the input chopper's crossed pair straight,
+       so with chopping on OTA1 sees positive feedback half of each chop
+       period and with chopping off the crossed switches are open.
+     - Fault ``chopper_straight`` on ``int1_chop_offset`` (the patched copy
+       reads about 369 mV); ``int1_loop`` passes every row with the patch.
+   * - DR36
+     - Chop edges a flop and two gates after the rising edge would move the
+       switches while the comparator regenerates, and Cff carries the step
+       into y2.
+     - disturbs close decisions
+     - The chop driver delays the chop state through sixteen kit delay cells
+       before break-before-make NOR gates, so the switches move 5.5 to
+       8.9 ns after the rising edge (int1_chop at the three corners),
+       after the slowest decision and long before the falling edge.
+     - Own rows ``chop_switch_early``, ``chop_switch_late`` and
+       ``chop_nonoverlap`` on ``int1_chop`` at every corner; in the chopped
+       modulator run ``chop_margin`` (switch edge less the slowest decision,
+       at least 0.5 ns) and ``chop_edge_late``, at typ in CI and at every
+       corner in ``doc/corners_chopped.rst``.
+   * - DR37
+     - CI was at 1,490 to 2,081 s before the chopped integrator, which adds
+       a chopped modulator run, 60 chopped INT1 runs and chopped model runs.
+     - CI time
+     - The chopped corners and the mode change stay outside CI; the 160-clock
+       run time before and after the choppers is measured side by side.
+     - The README's run time section; ``ci_wall_time`` in
+       ``signoff/pending`` while the aim is missed.
    * - DR38
      - The decimator_sndr row credits the droop's removal of band-edge
        noise, so aliasing could cost about 1 dB before it fails.

@@ -458,3 +458,105 @@ and 0.42 µm row pitch. ``flow/make_tracks.tcl`` now puts those tracks on the
 cells' grid and ``flow/fastroute.tcl`` sets a layer adjustment of 0.3. The
 same run then took 283 s, with the slack within 25 ps of the first run and no
 route violations.
+
+Chopped first integrator
+------------------------
+
+These came up while putting the choppers into OTA1, the chop clock and the
+reset synchroniser into the digital block, and chopping into the model. The
+OTA figures are from ``int1_loop``, ``int1_noise`` and ``int1_chop`` on the
+schematic, run with ``signoff sim signoff/firdac.toml BENCH --corner CORNER``.
+
+Chopper phase cost at slow_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first cut (pair 30u x 1u, transmission gates of 10 um and 6 um at
+L = 0.3 um, Rz 4.2 kOhm, Cc 1.1 pF) lost 13.2 degrees of differential phase
+margin to the choppers at slow_cold. The gates are weakest at ss, 1.08 V,
+-40 C (about 28.7 kOhm um), the Rz zero had pushed the slow_cold crossing up
+to 60 MHz, and the output chopper's own capacitance sits on the first-stage
+node. Wider output switches made it worse (21 degrees at typ with 60 um).
+Rz of 1.3 kOhm, which brings the slow_cold crossing down to 26 MHz, Cc of
+1.2 pF and 10 um cascodes gave 6.07 degrees at slow_cold and 2.7 to 3.4
+degrees everywhere else. Further attempts: pair areas of 21, 32, 42, 60 and
+80 um2 cost 5.5, 6.0, 6.1, 6.7 and 9.8 degrees at slow_cold; Cc of 1.4 pF
+5.25 degrees and 1.6 pF 5.14 degrees, with the loop crossing down to 12.8
+MHz at ss, 1.08 V, 125 C; gates with more PMOS 8.2 degrees; longer gates
+worse. The 5 degree row stays open in ``signoff/pending`` with 6.07 degrees.
+
+Unchopped noise against phase margin
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A pair of 14u x 0.5u with 23u x 2u loads kept the chopper cost at 4.7
+degrees or less, but its 1/f noise put the unchopped estimate at 53.5 uVrms
+at typ and 61 uVrms at fast_hot, which would take the unchopped SNDR below
+80 dB. The pair is 28u x 1.5u (42 um2, was 327 um2) and the loads 46.4u x
+4u (186 um2, was 1670 um2). The specification's unchopped estimate rose from
+13.0, 11.7 and 14.9 uVrms (typ, slow_cold, fast_hot) to 26.2, 23.3 and 30.5
+uVrms, and 31 to 33 uVrms at the crossings, so the stretch row inband_noise
+is now missed. That is the trade of chopping: the chopped estimate, the white
+part of the same fit, reads 9.1 to 13.0 uVrms, and the unchopped SNDR on the
+model is held at 80 dB at every corner and crossing by its own rows.
+
+Residual offset at fast_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The chopped INT1 first read up to 130 uV of residual input offset at
+fast_hot (4 of 20 samples over 50 uV). The start-up clamps on the second
+stage side of the output chopper leak at 125 C, and their mismatch is not
+chopped. The clamps now sit on the first-stage drains inside the chopper, and
+the worst sample reads 47.2 uV.
+
+Chopped bench run time
+~~~~~~~~~~~~~~~~~~~~~~
+The first ``int1_chop`` took 105 s a run, and it runs 60 times in CI. A DC
+feedback resistor of 2 Rin across C1, a settling time of 35 clocks and one
+whole chop period, and a ``.nodeset`` on the chop driver bring it to 45 to
+56 s.
+
+Loop benches without an operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With two loops in one deck (the OTA with and without choppers)
+``int1_loop`` lost its operating point at ff, 1.08 V, 125 C, and in some
+sizings its first transient step failed with the 1 H feedback inductors. A
+``.nodeset`` and 1 mH for the operating-point transient fixed both. The
+``startup`` bench then stopped with "timestep too small" at the bias input at
+typ, which ``rshunt`` of 1e12 ohm fixed.
+
+Verilator starts every flop at zero
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The synchronised reset then starts low without any falling edge, and no
+flop resets until a clock edge comes. The testbenches run clock edges in
+reset before they start checking.
+
+Reset test that passed a broken decimator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the decimator's phase counter left out of reset, Icarus took the
+unknown comparison as false, so ``valid`` stayed low but known and the test
+passed. The reset test now also counts flagged words and fails when none
+arrive.
+
+Aliasing record too short
+~~~~~~~~~~~~~~~~~~~~~~~~~
+At 2^18 decisions the aliasing figure scattered by 0.15 dB over four tone
+phases, because the aliased noise adds to the in-band noise bin by bin. The
+bench runs 2^22 decisions, where the scatter is 0.047 dB.
+
+Logic tests spent their time compiling
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+``tests/test_logic.py`` took 7 min 17 s, almost all of it C++ compilation:
+the decimator testbench's triple loop for its weights unrolled into 10 MB of
+C++. It now builds the weights with three moving sums, Verilator's runtime is
+compiled once for all tests, and the builds run two at a time, which brings
+the file to 1 min 13 s with every case kept.
+
+Tap benches at both edges
+~~~~~~~~~~~~~~~~~~~~~~~~~
+Timing the falling edge of every tap as well as the rising one at
+``reltol`` 1e-6 made the ``taps`` run take 30.3 s instead of 16.1 s. At 1e-5
+it takes 11.1 s, and against 1e-6 the weights move by less than 4e-7 of
+their value, the delays by less than 0.6 ps and every row's figure by less
+than 0.01 dB (typ, slow_cold and two mismatch samples).
+
+Model offset test
+~~~~~~~~~~~~~~~~~
+The first expected value of the chopped offset test left out the step of y1
+by twice the offset at each chop edge, where the summing node's offset turns
+over. The step is real, and the expected value now includes it.

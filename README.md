@@ -257,9 +257,10 @@ the loop gain, unity-gain frequency and phase margin are those that
 exactly. The integrators clip at the OTA swing, the output at which the
 incremental gain has fallen 40 dB (`out_swing_v`), and they start from the
 drop that the input current leaves across each closed reset switch. Every
-main and compensating tap has its own signed weight and first-order line lag,
-and a tap's charge is integrated exactly wherever its edge falls in a step,
-so jitter is charge-exact. Clock jitter is one draw per falling edge, shared
+main and compensating tap has its own signed weight and two first-order line
+lags, one after a rising and one after a falling edge of its bit, as the
+`taps` and `comp_dac` benches time them, and a tap's charge is integrated
+exactly wherever its edge falls in a step, so jitter is charge-exact. Clock jitter is one draw per falling edge, shared
 by every tap and Cd because all flops share that edge, and one per rising
 edge at the comparator. INT1's noise is an estimate, white plus 1/f fitted to
 `.noise` of `int1_noise`. The comparator has its measured offset and delay,
@@ -277,7 +278,11 @@ the model's SNDR collapses (9.0 dB at typ, run by hand).
 
 The `agreement` bench runs the 160-clock transistor modulator and the model,
 without its noise because the transient has none, from the same reset at
-+0.5 FS at every corner and at -0.5 FS at typ. It compares the windowed
++0.5 FS at every corner, at -0.5 FS at typ and chopped at +0.5 FS at typ.
+Both count clock 1 from the synchronised release: the transistor run saves
+`rst_sync_n`, and the model passes the bench's rst_n time through the same
+two-flop synchroniser, so the run fails if the two releases fall on
+different edges. It compares the windowed
 means, y2 at the decisions up to the first clock at which the bits differ at
 all, and the first clock at which they differ clearly. A differing decision
 with either loop's y2 within three times that y2 RMS difference of zero is a
@@ -306,6 +311,14 @@ last line, each worth at most 0.7 dB of SNDR, pass every agreement row
 0.003 FS). Errors of that size rest on the block benches that measure each
 parameter, not on the agreement.
 
+The `edge_shift` bench checks the edge that the jitter rows rest on. It moves
+one falling clock edge 3 ns late in the 160-clock transistor run at +0.5 FS
+and in the model, which takes the transistors' bits, and compares the y1 and
+y2 steps over the three decisions after it. The first run at typ read a y1
+step of -1.17 mV on transistors against -1.14 mV in the model (3.0 %) and a
+y2 step of -5.01 mV against -5.14 mV (2.7 %), and its rows hold both within
+10 %.
+
 `make model` extracts the parameters at typ and prints the model's figures,
 `make jitter` draws SNDR against rms jitter for the FIR loop and for the same
 modulator redesigned around a one-tap NRZ DAC with the same NTF:
@@ -333,6 +346,76 @@ transistors', the bitstreams first differed at clock 114, and y2 agreed
 within 44 mV RMS up to there. That run was made before the comparator and
 the compensating DAC were drawn, with the model's noise on, and has not been
 repeated.
+
+## Chopped first integrator
+
+With `chop_en` high, OTA1's first stage is chopped at fch = fs/24 = 256 kHz.
+The input chopper sits between INT1's summing nodes and the gates of the input
+pair, and the output chopper between the first-stage drains (cascodes and
+loads) and the Miller second stage, both inside `spice/ota_core.sp`. The pair,
+cascodes and loads turn over at every chop edge, so their offset and 1/f
+noise leave the band, while OTA1's outputs, its Miller capacitors, C1 and
+everything after y1 never turn over. With `chop_en` low both choppers stay
+straight and the modulator is the unchopped one. Both stay in OTA1 either
+way, so every unchopped row is met with the choppers in place.
+
+Each chop edge samples the virtual ground, so shaped noise folds down from
+multiples of 2 fch = fs/12, which are exactly the nulls of the main FIR DAC.
+That is why the chop clock is fs/(2N) for N = 12 taps (Pavan, "Dissecting
+Design Choices for Power Efficient Continuous-time ΔΣ Converters", slides 55
+to 63 and 81 to 82). At fs/20 the nulls and the folding frequencies no longer
+meet.
+
+The switches are transmission gates of 16 µm at L = 0.3 µm at the input and
+6 µm at the output, sized at ss, 1.08 V and both ends of the temperature
+range, where they drive least at vcm. With the first stage's 1/f noise out of
+the band, the pair shrank from 99u x 3.3u to 28u x 1.5u and the loads from
+139.2u x 12u to 46.4u x 4u, which keeps the gate-side pole of the input
+chopper far beyond the loop crossing. The Miller network moved to Rz =
+1.3 kOhm and Cc = 1.2 pF.
+
+The chop state comes from a divide-by-24 of clk in the digital block and
+changes just after a rising edge, when the comparator is still regenerating.
+`spice/chop_driver.sp` delays it through sixteen kit delay cells
+(`sg13g2_dlygate4sd3_1`) and two NOR gates that make the phases break before
+make, so the switches move 5.5 to 6.0 ns after the rising edge at fast_hot
+and 7.4 to 8.9 ns at slow_cold (`int1_chop`), after the comparator's slowest
+decision (2.85 ns at slow_cold at 1 mV) and far ahead of the falling edge at
+81 ns where the taps switch.
+
+What chopping costs is charge at every edge: the pair's gate capacitance
+turns over and puts 2 Ci vx into the summing nodes, and mismatched injection
+of the input switches leaves a residual offset of 2 fch ΔQ Rin. The
+`int1_chop` bench holds INT1 at a DC point with a feedback resistor of 2 Rin
+across C1, chops it from a real clock through the chop driver, and reads the
+residual input offset over whole chop periods and the mean y1 step at each
+kind of edge times C1 (the edge charge that the model takes). With mismatch
+the edge charge reaches ±20 fC a sample, equal and opposite at the two kinds
+of edge, and without mismatch it is below 1e-6 fC.
+
+The smaller first stage costs the unchopped noise estimate, which rose from
+13 to 15 µVrms to 23 to 33 µVrms over the corners and crossings, so the
+specification's stretch goal is now missed unchopped. The chopped estimate,
+the white part of the same fitted `.noise` spectrum of INT1 with its
+resistors, reads 9 to 13 µVrms. Both are estimates from `.noise`, because
+ngspice has no periodic noise analysis. The unchopped SNDR on the model keeps
+its 80 dB row at every corner and crossing.
+
+The model chops as the circuit does: OTA1's offset and the 1/f part of its
+noise are multiplied by the chop waveform, the edge charges of `int1_chop`
+land at every chop edge, and the switch edges come `chop_delay_s` (6.8 ns,
+the middle of the typ run's switch edges) after the rising edge. `make chop`
+draws the low-frequency spectrum of the model without chopping, at fs/24 and
+at fs/20, with OTA1's offset set to 0.74 mV, the worst unchopped mismatch
+offset before the pair shrank.
+
+![Chopped spectra](doc/chop_spectrum.png)
+
+A mode change, `chop_en` raised at 10 µs in a run at typ, and the chopped
+modulator at every corner and at the two extreme crossings are recorded in
+`doc/corners_chopped.rst` (`python3 -m firdac.corners --only
+modulator_chopped modulator_chopped_crossings mode_change --output
+doc/corners_chopped.rst`); `make corners` runs them with the rest.
 
 ## Digital block and flow
 
@@ -639,9 +722,10 @@ make test     # unit tests of the measurement, loop, layout and bench code
 make loop     # tap weights and delays, loop fit and SQNR over the RC span
 make gds      # draw every block under layout/ into build/layout/
 make layout   # draw and sign off every drawn block
-make corners  # corners, mismatch and crossings, written to doc/corners.rst
+make corners  # corners, mismatch, crossings and the chopped modulator, written to doc/corners.rst
 make model    # model parameters from the block benches at typ, and the model's figures
 make jitter   # SNDR against jitter, FIR and NRZ loops, on the typ parameters (doc/jitter.png)
+make chop     # low-frequency spectra unchopped, chopped at fs/24 and at fs/20, on the typ parameters (doc/chop_spectrum.png)
 make logic    # digital block testbenches and reset test
 make decimate # decimator bench, decimated spectrum and response (doc/decimator_spectrum.png, doc/cic_response.png)
 make synth    # Yosys mapping of firdac_digital onto sg13g2_stdcell
@@ -691,13 +775,13 @@ the model, 7 to 11 minutes each under that load) end the configuration.
 
 | Path | Content |
 |---|---|
-| `spice/` | one block a file: `ota`, `ota2`, `int1`, `int2`, `comparator`, `bias`, `tap_array`, `comp_dac`, `shift_register`, and the top level `firdac` |
+| `spice/` | one block a file: `ota_core` with its choppers, `ota_cmfb`, `ota2_core`, `ota2_cmfb`, the wrappers `ota` and `ota2`, `int1`, `int2`, `comparator`, `bias`, `tap_array`, `comp_dac`, `shift_register`, `chop_driver`, and the top level `firdac` |
 | `layout/` | the klayout.db scripts of the tap array, the comparator and the compensating DAC, and the script that renders their pictures |
-| `rtl/` | the digital block `firdac_digital`: the shift register `firdac_sr`, the decimator `firdac_decimator`, their package, and the shift register's co-simulation wrapper |
+| `rtl/` | the digital block `firdac_digital`: the reset synchroniser `firdac_reset_sync`, the shift register `firdac_sr`, the chop clock `firdac_chop`, the three together as `firdac_loop_logic`, the decimator `firdac_decimator`, their package, and the co-simulation wrapper |
 | `model/` | the real-number model, one module a block, and its Verilator harness |
 | `flow/` | Yosys script, OpenROAD flow settings, track and routing settings and constraints of the digital block |
 | `benches/` | one ngspice deck a bench, with post scripts, the digital block's testbenches, and the crossed corners for `make corners` |
 | `firdac/` | loop fit (`loop.py`), measurements (`measure.py`, `waveform.py`), corner runs (`corners.py`), model driver, parameter extraction and agreement (`model.py`, `extract.py`, `agreement.py`), jitter sweep, decimator bench, logic and flow benches, datasheet writer |
 | `tests/` | unit tests of the Python code, the bench measurements and the drawn placements, test cases, and the planted faults |
 | `signoff/` | the four sign-off configurations, the locked limits and the pending list |
-| `doc/` | the datasheet and its plots (written by `make datasheet`, `make jitter` and `make decimate`), the design review table, the design failures, the corner record and the layout pictures |
+| `doc/` | the datasheet and its plots (written by `make datasheet`, `make jitter`, `make chop` and `make decimate`), the design review table, the design failures, the corner records and the layout pictures |
