@@ -345,7 +345,7 @@ were closed with the chopped first integrator.
        mode change is judged on the y1 and y2 peaks after it.
      - ``benches/firdac_decimator_tb.sv`` counts a phase that never reaches
        full scale as a failure; ``signoff/comp_dac.toml``; the fault
-       ``chopper_straight``; the mode change in ``doc/corners_chopped.rst``.
+       ``chopper_straight``; the mode change in ``doc/corners_mode_change.rst``.
    * - DR26
      - Against the typ transistor run at -0.5 FS the model first differed at
        clock 12, on a decision a few mV from zero, so agreement_first_clock
@@ -457,7 +457,7 @@ open with them.
      - The planted fault wires the input chopper's crossed pair straight,
        so with chopping on OTA1 sees positive feedback half of each chop
        period and with chopping off the crossed switches are open.
-     - Fault ``chopper_straight`` on ``int1_chop_offset`` (the patched copy
+     - Fault ``chopper_straight`` on ``int1_chop_offset_nominal`` (the patched copy
        reads about 369 mV); ``int1_loop`` passes every row with the patch.
    * - DR36
      - Chop edges a flop and two gates after the rising edge would move the

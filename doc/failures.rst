@@ -560,3 +560,16 @@ Model offset test
 The first expected value of the chopped offset test left out the step of y1
 by twice the offset at each chop edge, where the summing node's offset turns
 over. The step is real, and the expected value now includes it.
+
+Decision timed against the wrong clock edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The chopped modulator at fast_hot (``doc/corners_chopped.rst``) stopped in
+its post with "a comparator decision comes after the falling clock edge".
+The comparator decides in 1.1 to 1.3 ns there, so one decision and its clock
+edge fell between the same two time points of the trace, and interpolation
+put d's crossing 0.07 ns ahead of the clock's, against the edge before. A
+crossing up to 2 % of a period ahead of an edge now counts from that edge.
+Read again from the same trace (``SIGNOFF_DIR=build/corners/modulator_chopped/spec/modulator/fast_hot_chop_en_1.0_vin_0.5
+python3 benches/modulator_post.py``), the run gives a mean error of
+0.00096 FS, a y2 peak of 0.341 V, switch edges 5.83 to 6.42 ns after the
+rising edge and a slowest decision of 1.32 ns.

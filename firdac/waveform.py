@@ -163,9 +163,10 @@ def crossings(time, signal, threshold):
     return np.sort(np.concatenate([rising_edges(time, signal, threshold), falling_edges(time, signal, threshold)]))
 
 
-def since_rising_edge(times, edges):
-    """Time from the last rising clock edge before each of `times`."""
-    index = np.searchsorted(edges, times) - 1
+def since_rising_edge(times, edges, early=0.0):
+    """Time from the last rising clock edge before each of `times`, where a
+    time up to `early` ahead of an edge counts from that edge."""
+    index = np.searchsorted(edges, times + early) - 1
     if np.any(index < 0):
         raise MeasurementError("an edge comes before the first rising clock edge")
     return times - edges[index]
@@ -192,8 +193,12 @@ def chop_timing(trace, clocks=CLOCKS):
     if len(decision) == 0:
         raise MeasurementError("the comparator output never moves after the release")
 
+    # A fast decision and the clock edge can fall between the same two time
+    # points, where interpolation may put d's crossing a little ahead of the
+    # clock's. The comparator cannot decide before its edge, so a crossing up
+    # to 2 % of a period early belongs to that edge.
     switch_ns = since_rising_edge(switch, edges) * 1e9
-    decision_ns = since_rising_edge(decision, edges) * 1e9
+    decision_ns = since_rising_edge(decision, edges, early=0.02 * period) * 1e9
     if np.any(decision_ns > period / 2 * 1e9):
         raise MeasurementError("a comparator decision comes after the falling clock edge")
     return {

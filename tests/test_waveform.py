@@ -208,6 +208,17 @@ def test_unchopped_run_gives_no_chop_figures():
     assert waveform.chop_timing(trace) == {}
 
 
+def test_decision_interpolated_just_ahead_of_its_edge_counts_from_that_edge():
+    trace = chopped_run((2e-9,))
+    time = trace["time"]
+    # d crossing 0.3 ns before the rising edge of a clock that changes the bit
+    moved = (3 + 1) * PERIOD
+    d = trace["v(xdut.d)"]
+    d[(time >= moved - 0.3e-9) & (time < moved + 2e-9)] = 1.2 - d[(time >= moved - 0.3e-9) & (time < moved + 2e-9)]
+    timing = waveform.chop_timing(trace)
+    assert timing["decision_ns"] == pytest.approx(2.0, abs=0.15)
+
+
 def test_decision_after_the_falling_edge_fails():
     with pytest.raises(measure.MeasurementError, match="after the falling"):
         waveform.chop_timing(chopped_run((90e-9,)))

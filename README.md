@@ -17,10 +17,12 @@ comparator and the compensating DAC. Every simulation that contains them uses
 their extracted netlists. The corners, the mismatch runs and the crossings of
 the supply and temperature ranges are closed on transistors. A real-number
 SystemVerilog model, run in Verilator with its parameters taken from the
-block benches at each corner, gives the SNDR and jitter figures. The digital
-block `firdac_digital` holds the shift register and a sinc-cubed decimator
-that turns the bitstream into 17-bit words at 192 kS/s, with their
-testbenches, reset test and OpenROAD flow. `doc/datasheet.rst` collects the
+block benches at each corner, gives the SNDR and jitter figures. With
+`chop_en` high, OTA1's first stage is chopped at fs/24, which takes its
+offset and 1/f noise out of the band. The digital block `firdac_digital`
+holds a reset synchroniser, the shift register, the chop clock and a
+sinc-cubed decimator that turns the bitstream into 17-bit words at
+192 kS/s, with their testbenches, reset test and OpenROAD flow. `doc/datasheet.rst` collects the
 figures and plots.
 
 ## Block diagram
@@ -35,11 +37,14 @@ figures and plots.
        └──/\/\ Rff (input feedforward) ─────►┤                                                                     │
                                              └── comp FIR DAC: 11 weighted taps + Cd direct path ◄─────────────────┤
  ibias ──►[ cascode bias mirror ]──► OTA1, OTA2         rst_n ──►[ synchroniser ]──► reset switches, shift register  │
+ chop_en ──►[ synchroniser, divide by 24 ]──► chop ──►[ chop driver ]──► OTA1 input and output choppers             │
                                                                                                                    │
                                               word[16:0], valid ◄──[ sinc-cubed decimator, R = 32 ]◄── clk rising ──┘
 ```
 
-The shift register and the decimator form the digital block `firdac_digital`.
+The synchronisers, the shift register, the chop clock and the decimator form
+the digital block `firdac_digital`. The chop driver is made of kit cells and
+sits beside OTA1.
 
 ## Results
 
@@ -131,18 +136,28 @@ passives and at fs, 1.32 V, 125 C. The largest tap on-resistance share,
 
 ## Open points
 
-- The noise estimate meets the 15 µVrms stretch goal at the three corners
-  but not at four crossings (15.0 to 16.1 µVrms). A larger OTA1 input pair
-  needs its compensation retuned first (`doc/failures.rst`).
+- Both choppers together cost 6.07 degrees of OTA1's differential phase
+  margin at slow_cold against the same OTA without them, over the 5 degree
+  aim, and 2.7 to 3.4 degrees at the other corners and crossings
+  (`signoff/pending`, attempts in `doc/failures.rst`). The margin itself is
+  73.0 degrees there.
+- The smaller chopped first stage raised the unchopped noise estimate to 23
+  to 33 µVrms over the corners and crossings, so the 15 µVrms stretch goal is
+  now missed unchopped (it was 15.0 to 16.1 µVrms at four crossings before).
+  Chopped, the estimate is 9 to 13 µVrms. The unchopped SNDR on the model
+  keeps its 80 dB rows.
 - The loop script's ideal SQNR at the low end of the RC span (gain 0.81) is
   3.6 dB below nominal, and 2.4 dB with the measured delays, so the aim of
-  staying within 3 dB is missed on the ideal loop. On the model the lowest
-  SNDR is 83.4 dB at slow_cold, 3.36 dB above the limit.
+  staying within 3 dB is missed on the ideal loop.
 - The model test that holds the ideal FIR loop at 1 ns of jitter within 1 dB
   of the design review's 78.7 dB gives 77.3 dB and stays a listed expected
   failure (`signoff/pending`). The compensating taps and Cd share the jittered
   edge and add their own charge error (78.3 dB without it). The NRZ loop gives
   56.1 dB against 55.8 dB.
+- The model takes each tap's rising and falling lag from the taps and
+  comp_dac benches, which drive q and qn from ideal complementary sources, so
+  the skew of the register's kit output buffers is not in the model. On the
+  model 10 ps of rise-fall asymmetry costs about 0.6 dB (`signoff/pending`).
 - Fill blockage is drawn on GatPoly only, over the tap array's row and
   tracks. Magic, which extracts every drawn block for sign-off, reads the
   Activ and metal blockage layers as obstructions that remove the resistors
@@ -150,14 +165,12 @@ passives and at fs, 1.32 V, 125 C. The largest tap on-resistance share,
   compensating DAC and the comparator have no fill blockage.
 - The compensating DAC's own row runs without mismatch samples, so its
   matching rests on the centroid test of its drawn strings.
-- The digital block's hold slack is 0.145 ns at the fast corner, positive but
-  small, inside the shift register.
-- CI takes 2,081 s of wall time on a clean clone, about five minutes over
-  the 30-minute aim (Run time below, `signoff/pending`).
-- The chopped first integrator is not built, and with it the leaf cells of
-  OTA1, the chopper fault, the mode change, the edge comparison of model and
-  transistors and the falling-edge timing of the taps (the design review's
-  DR21, DR22 and the rest of DR25 and DR27).
+- The digital block's hold slack is 0.114 ns at the fast corner, positive but
+  small, between the reset synchroniser's two flops.
+- CI misses its 30-minute aim (Run time below, `signoff/pending`).
+- The amplifiers and the bias mirror are not drawn yet. Their locked limits
+  files are in `signoff/`, and their configurations stand in
+  `signoff/pending`.
 
 ## Ports
 
@@ -411,11 +424,27 @@ offset before the pair shrank.
 
 ![Chopped spectra](doc/chop_spectrum.png)
 
-A mode change, `chop_en` raised at 10 µs in a run at typ, and the chopped
-modulator at every corner and at the two extreme crossings are recorded in
-`doc/corners_chopped.rst` (`python3 -m firdac.corners --only
-modulator_chopped modulator_chopped_crossings mode_change --output
-doc/corners_chopped.rst`); `make corners` runs them with the rest.
+The chopped modulator at +0.5 FS, from the synchronised reset, gave these
+figures. Switch edges and decisions are timed from their rising clock edge,
+and the slowest decision is the latest move of the comparator's latch output
+in the run.
+
+| Run | Mean error (FS) | y1 / y2 peak (V) | Switch edges (ns) | Slowest decision (ns) |
+|---|---|---|---|---|
+| typ, CI (`make signoff` on a clean clone) | 0.00048 | 0.060 / 0.300 | 6.33 to 7.22 | 1.69 |
+| slow_cold, `doc/corners_chopped.rst` | 0.00096 | 0.038 / 0.250 | 8.13 to 9.67 | 2.37 |
+| fast_hot, `doc/corners_chopped.rst`, post read again (`doc/failures.rst`) | 0.00096 | 0.090 / 0.341 | 5.83 to 6.42 | 1.32 |
+| typ, chopping raised at 10 µs, `doc/corners_mode_change.rst` | 0.00048 | 0.059 / 0.297 | 6.33 to 7.22 | 1.44 |
+
+CI runs the chopped modulator at typ. The chopped modulator at slow_cold and
+fast_hot is recorded in `doc/corners_chopped.rst` (`python3 -m firdac.corners
+--only modulator_chopped --output doc/corners_chopped.rst`), and a mode
+change, `chop_en` raised at 10 µs in a run at typ and judged by the y1 and y2
+peaks of the mean window, which runs from 5.9 to 26.7 µs and so holds the
+16.7 µs after the change, in `doc/corners_mode_change.rst` (`--only
+mode_change`). `make corners` runs both with the rest, and also the chopped
+modulator at ss, 1.08 V, 125 C and at ff, 1.32 V, -40 C, which were not run
+for this record.
 
 ## Digital block and flow
 
@@ -752,24 +781,29 @@ the verdict is `SIGNOFF OPEN`.
 ## Run time
 
 One 160-clock modulator run at typical with the three drawn blocks extracted
-(`signoff sim signoff/firdac.toml modulator --corner typ --at vin=0.5`) took
-342 to 360 s of analysis time and about 18,600 to 18,800 time points on one
-thread, on a machine loaded with other runs (315 s and 18,890 points with the
-tap array alone drawn, unloaded), with `maxstep` at 8 ns, gear integration
-and KLU. KLU is needed: the extracted blocks' coupling capacitors on the
-floating rppd body nodes make the default sparse solver about 30 times
-slower.
+(`signoff sim signoff/firdac.toml modulator --corner typ --at vin=0.5`), on
+one thread, with `maxstep` at 8 ns, gear integration and KLU, took:
 
-The whole of `.ci/run` took 2,081 s of wall time on a clean clone with an
-empty environment on an 8-core machine, of which 319 s went to building the
-model and `make test` before the sign-off. Side by side, the modulator's
-configuration took 1,764 s (1,495 s for its rows, 267 s for its four faults),
-the tap array's 1,048 s, the comparator's 892 s and the compensating DAC's
-136 s. That misses the 30-minute aim by about five minutes
-(`signoff/pending`). signoff starts a configuration's runs in the order of its
-rows, so the locked rows' 60 `taps` runs and the modulator runs go ahead of
-the agreement, whose four runs (block benches, a 160-clock transistor run and
-the model, 7 to 11 minutes each under that load) end the configuration.
+| Circuit | Analysis time (s) | Time points | Load on the 8-core machine |
+|---|---|---|---|
+| before the choppers (commit 135a3fd, clean clone) | 398 | 18,550 | about 4, other runs |
+| with the choppers, chopping off | 691 | 18,842 | about 4 to 5, other runs |
+| with the choppers, chopping on (`--at chop_en=1`) | 780 | 20,967 | about 4 to 5, other runs |
+
+The run grew by more than half, while its time points and Newton iterations
+(67,010 against 68,297) stayed nearly the same. The time goes into device
+evaluation. The choppers add 32 switch transistors to OTA1, and the chop
+driver adds about 170 more in kit cells, sixteen delay cells of eight
+transistors each among them. That is roughly half as many MOS devices again
+as the run had, each a PSP evaluation at every iteration. The chop driver's
+delay chain is the larger part, so a shorter way to delay the chop edges
+past the comparator's decision would win back most of it. The two runs with
+the choppers used OTA1 as it stood an hour before its final sizing, which
+changed device sizes but not the device count. KLU is needed, because the
+extracted blocks' coupling capacitors on the floating rppd body nodes make
+the default sparse solver about 30 times slower.
+
+CI_TIME_PARAGRAPH
 
 ## Layout of the repository
 
