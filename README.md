@@ -50,7 +50,10 @@ sits beside OTA1.
 
 Every figure below comes from `make signoff` as `.ci/run` calls it, which
 runs `signoff run` whole on the four configurations in `signoff/` side by
-side. Each bench runs at the three corners typ (tt, 1.2 V, 27 C), slow_cold
+side, on a clean clone of commit b6eb248 with the machine also running other
+jobs. Its rows all ran. The run was stopped during its planted faults, so
+the figures were read from the run folders' logs, and the datasheet still
+shows the run before the chopped integrator (`signoff/pending`). Each bench runs at the three corners typ (tt, 1.2 V, 27 C), slow_cold
 (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 125 C, passives
 bcs). The worst value over the corners and mismatch samples is given, with
 the corner where it occurred. The tap array, the comparator and the
@@ -61,23 +64,23 @@ measure at the same corner, and the digital rows run once, without corners.
 
 | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| bitstream mean error at +0.5 FS, from reset (FS) | ≤ 0.03 | 0.0014 | typ | schematic, three drawn blocks extracted |
-| bitstream mean error at -0.5 FS, from reset (FS) | ≤ 0.03 | 0.0014 | typ | schematic, three drawn blocks extracted |
-| supply power, every source counted positive (µW) | ≤ 600 | 334.2 | typ | schematic, three drawn blocks extracted |
-| OTA1 DC gain with its integrator load (dB) | ≥ 60 | 76.3 | fast_hot | schematic |
-| INT1 phase margin, differential / common mode (deg) | ≥ 55 / ≥ 45 | 63.0 / 58.5 | fast_hot / fast_hot | schematic |
+| bitstream mean error at +0.5 FS, from the synchronised reset (FS) | ≤ 0.03 | 0.00096 | slow_cold | schematic, three drawn blocks extracted |
+| bitstream mean error at -0.5 FS, from the synchronised reset (FS) | ≤ 0.03 | 0.00048 | typ | schematic, three drawn blocks extracted |
+| supply power, every source counted positive (µW) | ≤ 600 | 333.4 | typ | schematic, three drawn blocks extracted |
+| OTA1 DC gain with its integrator load, choppers straight (dB) | ≥ 60 | 69.8 | fast_hot | schematic |
+| INT1 phase margin, differential / common mode, choppers straight (deg) | ≥ 55 / ≥ 45 | 70.9 / 60.9 | fast_hot / fast_hot | schematic |
 | INT2 phase margin, differential / common mode (deg) | ≥ 55 / ≥ 45 | 77.8 / 69.5 | fast_hot / fast_hot | schematic |
 | FIR attenuation at k fs/12, 20 mismatch samples a corner (dB) | ≥ 40 | 68.3 | slow_cold sample 13 | extracted |
-| tap inverter on-resistance share (%) | ≤ 1 | 0.225 | typ | extracted |
-| in-band input noise, estimate from .noise (µVrms) | ≤ 15 (stretch) | 14.9 | fast_hot | schematic |
-| SNDR at -3 dBFS, tone near 997 Hz (dB) | ≥ 80 | 83.4 | slow_cold | model |
-| SNDR with 1 ns rms clock jitter (dB) | ≥ 72 | 76.2 | slow_cold | model |
+| tap inverter on-resistance share (%) | ≤ 1 | 0.241 | typ sample 5 | extracted |
+| in-band input noise, unchopped, estimate from .noise (µVrms) | ≤ 15 (stretch) | 30.5, missed | fast_hot | schematic |
+| SNDR at -3 dBFS, tone near 997 Hz (dB) | ≥ 80 | 82.4 | slow_cold | model |
+| SNDR with 1 ns rms clock jitter (dB) | ≥ 72 | 76.0 | slow_cold | model |
 | SNDR with 2 ns rms clock jitter (dB) | ≥ 68 (stretch) | 71.2 | slow_cold | model |
-| NRZ penalty at 1 ns, FIR loop minus NRZ loop (dB) | ≥ 15 | 20.0 | slow_cold | model |
-| model against transistors, mean at +0.5 FS (FS) | ≤ 0.02 | 0.0024 | typ | model and transistors |
+| NRZ penalty at 1 ns, FIR loop minus NRZ loop (dB) | ≥ 15 | 19.8 | slow_cold | model |
+| model against transistors, mean at +0.5 FS (FS) | ≤ 0.02 | 0.0019 | slow_cold | model and transistors |
 | shift register testbench failures | 0 | 0 | no corners | RTL, Verilator |
 | digital block outputs unknown after reset | 0 | 0 | no corners | RTL, Icarus |
-| setup / hold slack of `firdac_digital`, slow and fast libraries, 5 % derate (ns) | ≥ 0 | 31.3 / 0.145 | routed | OpenROAD flow |
+| setup / hold slack of `firdac_digital`, slow and fast libraries, 5 % derate (ns) | ≥ 0 | 30.9 / 0.114 | routed | OpenROAD flow |
 | detailed-route violations | 0 | 0 | routed | OpenROAD flow |
 
 The drawn blocks' own configurations show each block DRC clean in the kit's
@@ -98,16 +101,16 @@ extracted block alone.
 
 | Figure | Limit | Worst | Where |
 |---|---|---|---|
-| OTA1 DC gain, crossed (dB) | ≥ 60 | 71.1 | ss, 1.08 V, 125 C |
+| OTA1 DC gain, crossed (dB) | ≥ 60 | 66.8 | ff, 1.08 V, 125 C |
 | INT1 phase margin, crossed, differential / common mode (deg) | ≥ 55 / ≥ 45 | 63.8 / 58.4 | ff, 1.08 V, 125 C / ff, 1.08 V, 125 C |
 | INT2 DC gain, corners / crossed (dB) | ≥ 60 | 71.0 / 69.0 | fast_hot / ff, 1.08 V, 125 C |
 | INT2 phase margin, crossed, differential / common mode (deg) | ≥ 55 / ≥ 45 | 78.1 / 69.2 | ff, 1.08 V, 125 C / ff, 1.08 V, 125 C |
-| OTA1 output range, corners / crossed (V) | ≥ 0.45 | 0.65 / 0.535 | slow_cold / ss, 1.08 V, 125 C |
+| OTA1 output range, corners / crossed (V) | ≥ 0.45 | 0.670 / 0.580 | slow_cold / ss and ff, 1.08 V, 125 C |
 | OTA2 output range, corners / crossed (V) | ≥ 0.45 | 0.62 / 0.53 | slow_cold / ss, 1.08 V, 125 C |
-| y2 peak in the mean window at +0.5 FS (V) | ≤ 0.36 | 0.339 | fast_hot |
+| y2 peak in the mean window at +0.5 FS (V) | ≤ 0.36 | 0.347 | fast_hot |
 | y1 settled from reset at +0.5 FS (clock) | ≤ 32 | 27 | fast_hot |
-| integrator start-up from outputs forced low and high, corners / crossed (ns) | ≤ 5000 | 1399.9 / 979.5 | typ / ss, 1.08 V, 125 C |
-| OTA1 input offset, 20 mismatch samples a corner (mV) | ≤ 7.5 | 0.736 | slow_cold sample 3 |
+| integrator start-up from outputs forced low and high, corners / crossed (ns) | ≤ 5000 | 895 / 676 | fast_hot / ff, 1.08 V, 125 C |
+| OTA1 input offset, 20 mismatch samples a corner (mV) | ≤ 7.5 | 1.77 | slow_cold sample 12 |
 | comparator offset, 20 mismatch samples a corner, the comparator's configuration (mV) | ≤ 20 | 6.70 | fast_hot sample 14 |
 | comparator delay at 1 mV overdrive (ns) | ≤ 10 | 2.85 | slow_cold |
 | bias output change over compliance (%) | ≤ 5 | 0.127 | fast_hot |
@@ -115,12 +118,24 @@ extracted block alone.
 | compensating weight ratio error, corners / crossed / the block's configuration (%) | ≤ 1 | 0.147 / 0.185 / 0.147 | slow_cold / ss, 1.08 V, 125 C / slow_cold |
 | FIR attenuation of the drawn array with each tap's delay, 20 samples a corner (dB) | ≥ 55 | 63.5 | slow_cold sample 13 |
 | co-simulated shift register errors | 0 | 0 | typ |
-| model against transistors, mean at -0.5 FS (FS) | ≤ 0.02 | 0.0024 | typ |
-| first clear clock where model and transistor bits differ, +0.5 / -0.5 FS | ≥ 14 | 50 / 44 | slow_cold / typ |
-| RMS y2 difference, model against transistors, +0.5 / -0.5 FS (V) | ≤ 0.05 | 0.0256 / 0.0078 | fast_hot / typ |
+| model against transistors, mean at -0.5 FS and chopped at +0.5 FS (FS) | ≤ 0.02 | 0.0014 / 0.0014 | typ |
+| first clear clock where model and transistor bits differ, +0.5 / -0.5 FS / chopped | ≥ 14 | 50 / 44 / 50 | typ / typ / typ |
+| RMS y2 difference, model against transistors, every run (V) | ≤ 0.05 | 0.0136 | fast_hot |
 | decimator testbench failures | 0 | 0 | no corners |
-| bitstream SNDR less decimated SNDR, ideal loop at -3 dBFS (dB) | ≤ 0.5 | -0.691 | no corners |
+| bitstream SNDR less decimated SNDR, ideal loop at -3 dBFS (dB) | ≤ 0.5 | -0.734 | no corners |
 | rppd thermal noise present in .noise | 1 | 1 | every corner |
+| SNDR at -3 dBFS on the model, unchopped, crossed (dB) | ≥ 80 | 80.9 | ss, 1.08 V, 125 C |
+| SNDR at -3 dBFS on the model, chopped at fs/24 (dB) | ≥ 80 | 83.4 | slow_cold |
+| chopped INT1 residual input offset, 20 mismatch samples a corner (µV) | ≤ 50 | 47.2 | fast_hot sample 20 |
+| chopped INT1 residual input offset, nominal devices (µV) | ≤ 50 | 0.000002 | fast_hot |
+| chopper switch edges after the rising edge, earliest / latest, `int1_chop` (ns) | ≥ 5 / ≤ 40 | 5.48 / 8.93 | fast_hot / slow_cold |
+| chopper phases' non-overlap (ns) | ≥ 0.1 | 0.30 | fast_hot |
+| phase margin that both choppers cost, corners / crossed (deg) | ≤ 5 | 6.07, missed / 3.32 | slow_cold / ss, 1.08 V, 125 C |
+| chopped modulator at +0.5 FS: mean error (FS), y1 / y2 peak (V) | ≤ 0.03, ≤ 0.15 / ≤ 0.36 | 0.00048, 0.060 / 0.300 | typ |
+| chopped modulator: earliest switch edge less slowest decision / latest switch edge (ns) | ≥ 0.5 / ≤ 40 | 4.63 / 7.22 | typ |
+| in-band noise estimate, chopped, corners and crossed (µVrms) | ≤ 15 (stretch) | 13.0 | ss, 1.08 V, 125 C |
+| moved falling edge, model against transistors, y1 / y2 step error (%) | ≤ 10 | 3.0 / 2.7 | typ |
+| chop control, decimator words and aliasing / its scatter | 0, 0, ≤ 0.3 dB / ≤ 0.1 dB | 0, 0, 0.174 / 0.047 dB | no corners |
 
 `make corners` runs every block bench at the three corners (20 mismatch
 samples where matching matters), the whole modulator at +0.5 FS under three
@@ -200,8 +215,8 @@ well, because it passes through a synchroniser of its own.
 With reset closed, each OTA has a second stable state with both outputs near
 0 V, which a detector in its common-mode loop breaks. The `startup` bench
 forces both outputs of both integrators to 0 V and to vdd and releases them
-with reset held; they settle within 50 mV of vcm in 1.40 µs at worst (INT1
-from vdd at typ). A 1 (dout high) means the input was above the feedback.
+with reset held. They settle within 50 mV of vcm in 895 ns at worst (INT1
+from vdd at fast_hot). A 1 (dout high) means the input was above the feedback.
 
 ## Loop
 
@@ -803,7 +818,16 @@ changed device sizes but not the device count. KLU is needed, because the
 extracted blocks' coupling capacitors on the floating rppd body nodes make
 the default sparse solver about 30 times slower.
 
-CI_TIME_PARAGRAPH
+The last whole `.ci/run` measured here was on a clean clone of commit
+b6eb248. Its tests took 401 s, and the rows of the four configurations 63
+minutes, on a machine that for the first half of that time also ran an
+earlier CI run and two chopped corner runs (a load of 13 to 27 on 8 cores).
+Under that load one 160-clock modulator run took 1,476 to 1,527 s of analysis
+time, and the chopped one about as long. The planted faults were not timed,
+because the chopper fault then reran its mismatch row's 60 runs one at a time,
+and it now aims at a nominal row. CI's wall time on an unloaded clean clone
+was not measured again, and with the chopped integrator it stands well over
+the 30-minute aim (`signoff/pending`).
 
 ## Layout of the repository
 
