@@ -411,9 +411,9 @@ and 7.4 to 8.9 ns at slow_cold (`int1_chop`), after the comparator's slowest
 decision (2.85 ns at slow_cold at 1 mV) and far ahead of the falling edge at
 81 ns where the taps switch.
 
-What chopping costs is charge at every edge: the pair's gate capacitance
-turns over and puts 2 Ci vx into the summing nodes, and mismatched injection
-of the input switches leaves a residual offset of 2 fch ΔQ Rin. The
+Chopping costs charge at every edge. The pair's gate capacitance turns over
+and puts 2 Ci vx into the summing nodes, and mismatched injection of the
+input switches leaves a residual offset of 2 fch ΔQ Rin. The
 `int1_chop` bench holds INT1 at a DC point with a feedback resistor of 2 Rin
 across C1, chops it from a real clock through the chop driver, and reads the
 residual input offset over whole chop periods and the mean y1 step at each
@@ -430,9 +430,12 @@ ngspice has no periodic noise analysis. The unchopped SNDR on the model keeps
 its 80 dB row at every corner and crossing.
 
 The model chops as the circuit does: OTA1's offset and the 1/f part of its
-noise are multiplied by the chop waveform, the edge charges of `int1_chop`
-land at every chop edge, and the switch edges come `chop_delay_s` (6.8 ns,
-the middle of the typ run's switch edges) after the rising edge. `make chop`
+noise are multiplied by the chop waveform, and the edge charges land at
+every chop edge. The model bench takes those from `int1_chop` with nominal
+devices at its corner, where they are below 1e-6 fC and move no figure. The
+switch edges come `chop_delay_s` (6.8 ns, the middle of the typ run's switch
+edges, a constant that is not simulated at the other corners) after the
+rising edge. `make chop`
 draws the low-frequency spectrum of the model without chopping, at fs/24 and
 at fs/20, with OTA1's offset set to 0.74 mV, the worst unchopped mismatch
 offset before the pair shrank.
