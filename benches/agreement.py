@@ -19,31 +19,34 @@ def fail(message):
     return 1
 
 
+def setting(environment, name):
+    """The number that a --at run sets for NAME, None when it sets none."""
+    text = environment.get(f"SIGNOFF_{name}", "")
+    if not text:
+        return None
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_{name}={text!r} is not a number") from None
+
+
 def input_level(environment=os.environ):
     """+0.5 FS, or the level that a --at vin=... run asks for."""
-    text = environment.get("SIGNOFF_VIN", "")
-    if not text:
+    level = setting(environment, "VIN")
+    if level is None:
         return VIN_FS
-    try:
-        level = float(text)
-    except ValueError:
-        raise MeasurementError(f"SIGNOFF_VIN={text!r} is not a number") from None
     if not -1 < level < 1:
-        raise MeasurementError(f"SIGNOFF_VIN={text!r} lies outside the full scale")
+        raise MeasurementError(f"SIGNOFF_VIN={environment['SIGNOFF_VIN']!r} lies outside the full scale")
     return level
 
 
 def chop_mode(environment=os.environ):
     """chop_en of a --at chop_en=... run, None when not asked for."""
-    text = environment.get("SIGNOFF_CHOP_EN", "")
-    if not text:
+    value = setting(environment, "CHOP_EN")
+    if value is None:
         return None
-    try:
-        value = float(text)
-    except ValueError:
-        raise MeasurementError(f"SIGNOFF_CHOP_EN={text!r} is not a number") from None
     if value not in (0, 1):
-        raise MeasurementError(f"SIGNOFF_CHOP_EN={text!r} is neither 0 nor 1")
+        raise MeasurementError(f"SIGNOFF_CHOP_EN={environment['SIGNOFF_CHOP_EN']!r} is neither 0 nor 1")
     return int(value)
 
 

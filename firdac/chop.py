@@ -9,6 +9,7 @@ import numpy as np
 
 from firdac import loop as loop_design
 from firdac import measure, model
+from firdac.jitter import save_with_note
 from firdac.measure import MeasurementError
 
 # the unchopped OTA1's mismatch offset, so that chopping has an offset to remove
@@ -86,12 +87,7 @@ def plot(frequency, columns, sndr, path, note):
     axes.set_ylabel(f"power per {frequency[1]:.1f} Hz bin (dBFS)")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(loc="upper left", fontsize=7)
-    figure.text(0.01, 0.01, note, fontsize=6, color="0.4")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path)
-    plt.close(figure)
+    save_with_note(plt, figure, path, note)
 
 
 def main(argv=None):
