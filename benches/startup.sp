@@ -12,6 +12,10 @@ Integrator start-up with reset closed, from both outputs forced low and forced h
 Vdd vdd 0 {vdd}
 Vcm vcm 0 {vcm}
 Ibias vdd ibias 10u
+* 200 fF of wiring on the reference current's pin. With the diode stack's own
+* capacitance alone, the run from both outputs high at ss, 1.08 V, -40 C stopped
+* at 4.9 us on a timestep too small at ibias.
+Cib ibias 0 200f
 Xbias ibias ib1 ib2 vdd 0 bias
 
 * modulator inputs at vcm through 100 Ohm

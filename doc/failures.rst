@@ -573,3 +573,14 @@ Read again from the same trace (``SIGNOFF_DIR=build/corners/modulator_chopped/sp
 python3 benches/modulator_post.py``), the run gives a mean error of
 0.00096 FS, a y2 peak of 0.341 V, switch edges 5.83 to 6.42 ns after the
 rising edge and a slowest decision of 1.32 ns.
+
+Start-up run stopped by the solver
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The clean-clone CI run of commit e5472fd failed the ``startup`` row: at
+slow_cold the run from both outputs high stopped at 4.88 us with "timestep
+too small" at ``ibias``, long after both integrators had recovered (689 ns),
+so the run gave no value. The ideal 10 uA source drove the bias mirror's
+diode stack with only the devices' own capacitance on that node. The bench
+now puts 200 fF of pin wiring on ``ibias``; the same deck then runs to 6 us
+at every corner and crossing, 689 ns at slow_cold and 895 ns at worst
+(``signoff sim signoff/firdac.toml startup``, fast_hot).

@@ -821,16 +821,16 @@ changed device sizes but not the device count. KLU is needed, because the
 extracted blocks' coupling capacitors on the floating rppd body nodes make
 the default sparse solver about 30 times slower.
 
-The last whole `.ci/run` measured here was on a clean clone of commit
-b6eb248. Its tests took 401 s, and the rows of the four configurations 63
-minutes, on a machine that for the first half of that time also ran an
-earlier CI run and two chopped corner runs (a load of 13 to 27 on 8 cores).
-Under that load one 160-clock modulator run took 1,476 to 1,527 s of analysis
-time, and the chopped one about as long. The planted faults were not timed,
-because the chopper fault then reran its mismatch row's 60 runs one at a time,
-and it now aims at a nominal row. CI's wall time on an unloaded clean clone
-was not measured again, and with the chopped integrator it stands well over
-the 30-minute aim (`signoff/pending`).
+The last whole `.ci/run` measured here ran on a clean clone of commit
+e5472fd on the 8-core machine, with nothing else running but two short
+start-up runs during its planted faults. It took 3,502 s in all: 224 s of
+tests, then the four configurations side by side, firdac 3,153 s (its rows
+2,506 s, its five planted faults 646 s), tap_array 1,045 s, comparator 884 s
+and comp_dac 154 s. The modulator's configuration sets the wall time, and its
+160-clock transistor runs in the modulator and agreement benches take most
+of it: each unchopped one took 1,031 to 1,045 s of analysis time there, the
+chopped one 809 s, with the other runs of the configuration beside them. CI misses its 30-minute
+aim (`signoff/pending`).
 
 ## Layout of the repository
 
