@@ -60,8 +60,12 @@ Ports
      - comparator on the rising edge, shift register on the falling edge
    * - rst_n
      - digital in
-     - active low
-     - resets both integrators and loads 1010_1010_1010 into the register
+     - active low, any timing
+     - resets both integrators and loads 1010_1010_1010 into the register; released through a synchroniser
+   * - chop_en
+     - digital in
+     - 0 / vdd, any timing
+     - high chops OTA1 at fs/24 = 256 kHz, low holds both choppers straight
    * - dout
      - digital out
      - 0 / vdd
@@ -84,7 +88,7 @@ Sign-off figures
 
 Each figure is the worst over the three corners, every mismatch sample and every
 crossing that its row runs, from ``make signoff`` at commit
-ee95a85. Schematic rows simulate every block from its schematic, and the
+40c55f8. Schematic rows simulate every block from its schematic, and the
 tap array, the comparator and the compensating DAC from their extracted layouts wherever
 the bench contains them. Model rows run the real-number model with parameters taken from
 the block benches at the same corner.
@@ -102,18 +106,18 @@ the block benches at the same corner.
      - first clock at which the model's and the transistors' bitstreams differ from reset at +0.5 FS, counting only decisions where both loops' y2 lies more than three times the y2 RMS difference from zero (at a closer one the model is run again with the transistors' bit forced there); halving the compensating weights, dropping compensating tap 0 or Cd, or doubling k2 in the model each flip the first 0 decision at clock 13
      - ≥ 14
      - 50
-     - slow_cold
+     - typ
      - transistors and model
    * - agreement_y2
      - RMS difference of y2 at the decisions up to the first clock at which the bits differ at all, where both loops have fed back the same bits; first run at typ: 22 mV as extracted against 72 mV with Cd dropped and 350 to 410 mV with halved compensating weights, compensating tap 0 dropped or k2 doubled
      - ≤ 0.05 V
-     - 0.02556
+     - 0.01365
      - fast_hot
      - transistors and model
    * - agreement_neg
      - |model mean - transistor mean| at -0.5 FS, both from reset, over the same window
      - ≤ 0.02 FS
-     - 0.002404
+     - 0.001442
      - typ vin=-0.5
      - transistors and model
    * - agreement_first_clock_neg
@@ -125,20 +129,92 @@ the block benches at the same corner.
    * - agreement_y2_neg
      - RMS difference of y2 at the decisions up to the first differing clock, as agreement_y2, from reset at -0.5 FS
      - ≤ 0.05 V
-     - 0.007807
+     - 0.002569
      - typ vin=-0.5
      - transistors and model
+   * - agreement_chop
+     - |model mean - transistor mean| at +0.5 FS with OTA1 chopped at fs/24 on both, from reset, over the same window
+     - ≤ 0.02 FS
+     - 0.001442
+     - typ chop_en=1 vin=0.5
+     - transistors and model
+   * - agreement_first_clock_chop
+     - first clearly differing clock, as agreement_first_clock, with OTA1 chopped at fs/24 on both; the first chop edge comes at clock 15
+     - ≥ 14
+     - 50
+     - typ chop_en=1 vin=0.5
+     - transistors and model
+   * - agreement_y2_chop
+     - RMS difference of y2 at the decisions up to the first differing clock, as agreement_y2, with OTA1 chopped at fs/24 on both
+     - ≤ 0.05 V
+     - 0.006512
+     - typ chop_en=1 vin=0.5
+     - transistors and model
+   * - edge_shift_y1
+     - one falling clock edge 3 ns late, from the same reset at +0.5 FS on transistors and in the model (which takes the transistors' bits): worst error of the y1 step over the three decisions after it, against the transistors' largest; first run at typ: -1.17 mV on transistors and -1.14 mV in the model at clock 22
+     - ≤ 10 %
+     - 2.996
+     - typ
+     - transistors and model
+   * - edge_shift_y2
+     - as edge_shift_y1, for y2, which also sees the moved compensating taps and Cd; first run: -5.01 mV on transistors and -5.14 mV in the model
+     - ≤ 10 %
+     - 2.673
+     - typ
+     - transistors and model
+   * - sndr_crossed
+     - SNDR at -3 dBFS on the model, unchopped, with parameters from the block benches at ss and ff, 1.08 V, 125 C
+     - ≥ 80 dB
+     - 80.92
+     - slow_cold temp=125 vdd=1.08
+     - model
+   * - sndr_chop
+     - -3 dBFS tone nearest 997 Hz with OTA1 chopped at fs/24, its offset and 1/f noise turned over by the chop waveform and the extracted edge charge at every chop edge; the bench prints sndr_chop_fs20_db at fs/20 beside it
+     - ≥ 80 dB
+     - 83.39
+     - slow_cold
+     - model
    * - ota1_offset
      - OTA1 input offset under fixed-seed mismatch; it reaches the input doubled (1 + Rin/Rdac), and 7.5 mV is what the bitstream mean budget leaves after gain, on-resistance, source and window errors
      - ≤ 7.5 mV
-     - 0.7363
-     - slow_cold sample 3
+     - 1.77
+     - slow_cold sample 12
      - schematic
    * - y1_settle
      - first clock after the reset release from which y1 stays within its 0.15 V band; the mean window opens at clock 33
      - ≤ 32
      - 27
      - fast_hot vin=0.5
+     - schematic, extracted tap array, comparator and compensating DAC
+   * - mean_chop
+     - |bitstream mean - input| at +0.5 FS from the synchronised reset with OTA1 chopped at fs/24, same window as mean_pos
+     - ≤ 0.03 FS
+     - 0.0004808
+     - typ chop_en=1 vin=0.5
+     - schematic, extracted tap array, comparator and compensating DAC
+   * - chop_margin
+     - earliest chopper switch edge after the rising clock edge less the slowest comparator decision (d moving) of the run, so Cff carries no chop step into y2 while the comparator regenerates
+     - ≥ 0.5 ns
+     - 4.633
+     - typ chop_en=1 vin=0.5
+     - schematic, extracted tap array, comparator and compensating DAC
+   * - chop_edge_late
+     - latest chopper switch edge after the rising clock edge, half way to the falling edge at 81 ns where the taps move
+     - ≤ 40 ns
+     - 7.217
+     - typ chop_en=1 vin=0.5
+     - schematic, extracted tap array, comparator and compensating DAC
+   * - y1_peak_chop
+     - largest differential y1 in the mean window with OTA1 chopped, inside the 0.15 V band that y1_settle uses
+     - ≤ 0.15 V
+     - 0.05966
+     - typ chop_en=1 vin=0.5
+     - schematic, extracted tap array, comparator and compensating DAC
+   * - y2_peak_chop
+     - largest differential y2 in the mean window with OTA1 chopped, as y2_peak
+     - ≤ 0.36 V
+     - 0.2997
+     - typ chop_en=1 vin=0.5
      - schematic, extracted tap array, comparator and compensating DAC
    * - comparator_delay
      - rising clock to a resolved SR latch output at 1 mV overdrive, which leaves 70 ns to the falling edge
@@ -161,32 +237,74 @@ the block benches at the same corner.
    * - ota1_gain_crossed
      - first-integrator OTA DC gain with its integrator load at ss and ff, 1.08 V, 125 C
      - ≥ 60 dB
-     - 71.06
-     - slow_cold temp=125 vdd=1.08
+     - 66.79
+     - fast_hot temp=125 vdd=1.08
      - schematic
    * - int1_pm_diff_crossed
      - first integrator, differential loop at ss and ff, 1.08 V, 125 C
      - ≥ 55 deg
-     - 63.78
+     - 72.22
      - fast_hot temp=125 vdd=1.08
      - schematic
    * - int1_pm_cm_crossed
      - first integrator, common-mode loop at ss and ff, 1.08 V, 125 C
      - ≥ 45 deg
-     - 58.4
+     - 61.62
      - fast_hot temp=125 vdd=1.08
+     - schematic
+   * - chopper_pm_cost
+     - differential phase margin of INT1 lost to OTA1's input and output choppers, held straight, against the same amplifier without them in the same loop bench
+     - ≤ 5 deg
+     - 6.068
+     - slow_cold
+     - schematic
+   * - chopper_pm_cost_crossed
+     - phase margin lost to OTA1's choppers at ss and ff, 1.08 V, 125 C
+     - ≤ 5 deg
+     - 3.324
+     - slow_cold temp=125 vdd=1.08
+     - schematic
+   * - int1_chop_offset
+     - residual input offset of the chopped first integrator under fixed-seed mismatch, y1 held by a DC feedback of two Rin and averaged over a whole chop period
+     - ≤ 50 uV
+     - 47.17
+     - fast_hot sample 20
+     - schematic
+   * - int1_chop_offset_nominal
+     - residual input offset of the chopped first integrator with nominal devices, as int1_chop_offset; the planted chopper fault aims here because a fault reruns its row at every corner, and the mismatch row's 60 runs would take CI's time
+     - ≤ 50 uV
+     - 5.857e-06
+     - fast_hot
+     - schematic
+   * - chop_switch_early
+     - earliest chopper switch gate edge after the rising clock edge that moves the chop state; the extracted comparator decides up to 2.85 ns after that edge
+     - ≥ 5 ns
+     - 5.501
+     - fast_hot
+     - schematic
+   * - chop_switch_late
+     - latest chopper switch gate edge after the rising clock edge, far ahead of the falling edge at 81 ns where the taps move
+     - ≤ 40 ns
+     - 8.85
+     - slow_cold
+     - schematic
+   * - chop_nonoverlap
+     - least time between the off-going phase's last gate edge and the on-going phase's first, at half the supply
+     - ≥ 0.1 ns
+     - 0.31
+     - fast_hot
      - schematic
    * - int1_range
      - OTA1 linear differential output range, where y1 stays within 0.1 V
      - ≥ 0.45 V
-     - 0.65
+     - 0.6699
      - slow_cold
      - schematic
    * - int1_range_crossed
      - OTA1 linear differential output range at ss and ff, 1.08 V, 125 C
      - ≥ 0.45 V
-     - 0.5348
-     - slow_cold temp=125 vdd=1.08
+     - 0.5797
+     - fast_hot temp=125 vdd=1.08
      - schematic
    * - int2_gain
      - second-integrator OTA DC gain with its integrator load
@@ -227,7 +345,7 @@ the block benches at the same corner.
    * - y2_peak
      - largest differential y2 in the mean window at +0.5 FS, 80 % of the 0.45 V OTA2 range that int2_range and int2_range_crossed hold
      - ≤ 0.36 V
-     - 0.3387
+     - 0.3468
      - fast_hot vin=0.5
      - schematic, extracted tap array, comparator and compensating DAC
    * - bias_saturation
@@ -251,21 +369,33 @@ the block benches at the same corner.
    * - startup
      - slowest of both integrators, reset closed, both outputs forced to 0 V and to vdd and released: time until both stay within 50 mV of vcm; the datasheet asks for rst_n held 5 us after power-up
      - ≤ 5000 ns
-     - 1400
-     - typ
+     - 895.3
+     - fast_hot
      - schematic, extracted comparator
    * - startup_crossed
      - integrator start-up from both outputs forced low and high at ss and ff, 1.08 V, 125 C
      - ≤ 5000 ns
-     - 979.5
-     - slow_cold temp=125 vdd=1.08
+     - 675.6
+     - fast_hot temp=125 vdd=1.08
      - schematic, extracted comparator
    * - shift_register_cosim
-     - reset word and twelve-stage shift seen at the buffered outputs, Icarus in d_cosim
+     - reset word, twelve-stage shift, synchronised reset release and assertion and the chop clock seen at the buffered outputs, Icarus in d_cosim
      - ≤ 0
      - 0
      - typ
      - schematic, extracted tap array and compensating DAC
+   * - noise_chop
+     - in-band input noise with chopping, an estimate: the white part of a white plus 1/f fit to the .noise density of the first integrator with its resistors, over 24 kHz
+     - ≤ 15 (stretch) uVrms
+     - 11.88
+     - fast_hot
+     - schematic
+   * - noise_chop_crossed
+     - chopped in-band noise estimate at ss and ff, 1.08 V, 125 C
+     - ≤ 15 (stretch) uVrms
+     - 12.95
+     - slow_cold temp=125 vdd=1.08
+     - schematic
    * - noise_resistors
      - the rppd resistors make their thermal noise in .noise, so the noise estimate counts them
      - ≥ 1
@@ -273,51 +403,75 @@ the block benches at the same corner.
      - typ
      - schematic
    * - decimator_bench
-     - self-checking testbench of the sinc-cubed decimator against a direct sum of the decisions, every word and strobe compared
+     - self-checking testbench of the decimator inside the whole digital block, decisions on d and rst_n released anywhere in the clock, every word and strobe compared with a direct sinc-cubed sum, the first flagged word after every reset among them
      - ≤ 0
      - 0
      - typ
      - RTL
+   * - chop_control
+     - chop output of the loop's logic against a reference divider on every event, chop_en toggled and rst_n released at random points of the clock
+     - ≤ 0
+     - 0
+     - typ
+     - RTL
+   * - decimator_words
+     - words of the whole digital block, fed the ideal loop's bitstream on d from its synchronised release, that differ from an exact sinc-cubed sum of the same bits, over every record of the bench; words negated (decimator fed from qn[0]) fail every nonzero word
+     - ≤ 0
+     - 0
+     - typ
+     - ideal model and RTL
    * - decimator_sndr
      - bitstream SNDR less decimated SNDR, 0 to 24 kHz, on the same -3 dBFS record of the ideal loop; the decimated figure reads higher because the droop removes band-edge noise
      - ≤ 0.5 dB
-     - -0.691
+     - -0.734
+     - typ
+     - ideal model and RTL
+   * - decimator_aliasing
+     - SNDR, 0 to 24 kHz, of the bitstream through the sinc-cubed response at fs without decimation less that of the decimated words of the same span, the worst of four tone phases on 2^22-decision records of the ideal loop at -3 dBFS; only what decimation folds into the band is left
+     - ≤ 0.3 dB
+     - 0.174
+     - typ
+     - ideal model and RTL
+   * - decimator_aliasing_scatter
+     - largest less least of the aliasing figure over its four tone phases, which shows the record long enough for decimator_aliasing
+     - ≤ 0.1 dB
+     - 0.047
      - typ
      - ideal model and RTL
    * - mean_pos
      - |bitstream mean - input| at +0.5 FS from reset, triangular window over the last 128 of 160 clocks, transistors
      - ≤ 0.03 FS
-     - 0.001442
-     - typ vin=0.5
+     - 0.0009615
+     - slow_cold vin=0.5
      - schematic, extracted tap array, comparator and compensating DAC
    * - mean_neg
      - |bitstream mean - input| at -0.5 FS from reset, same window, transistors
      - ≤ 0.03 FS
-     - 0.001442
+     - 0.0004808
      - typ vin=-0.5
      - schematic, extracted tap array, comparator and compensating DAC
    * - power
      - vdd, vrefp and vrefn sources and the bias current, averaged over the last 128 clocks, transistors
      - ≤ 600 uW
-     - 334.2
+     - 333.4
      - typ vin=0.5
      - schematic, extracted tap array, comparator and compensating DAC
    * - ota1_gain
      - first-integrator OTA differential DC gain with its integrator load
      - ≥ 60 dB
-     - 76.25
+     - 69.78
      - fast_hot
      - schematic
    * - int1_pm_diff
      - first integrator, differential loop in its feedback network
      - ≥ 55 deg
-     - 62.97
+     - 70.92
      - fast_hot
      - schematic
    * - int1_pm_cm
      - first integrator, common-mode feedback loop
      - ≥ 45 deg
-     - 58.49
+     - 60.91
      - fast_hot
      - schematic
    * - int2_pm_diff
@@ -347,37 +501,37 @@ the block benches at the same corner.
    * - sndr
      - -3 dBFS tone nearest 997 Hz, on the model with parameters from block benches at the same corner
      - ≥ 80 dB
-     - 83.36
+     - 82.4
      - slow_cold
      - model
    * - sndr_jitter_1ns
      - -3 dBFS with 1 ns rms white clock jitter, on the model
      - ≥ 72 dB
-     - 76.22
+     - 76.04
      - slow_cold
      - model
    * - nrz_penalty
      - SNDR of the FIR loop minus that of a loop redesigned around a one-tap NRZ DAC, both at 1 ns rms jitter, on the model
      - ≥ 15 dB
-     - 19.99
+     - 19.84
      - slow_cold
      - model
    * - agreement
      - |model mean - transistor mean| at +0.5 FS, both from reset, over the same window
      - ≤ 0.02 FS
-     - 0.002404
-     - typ
+     - 0.001923
+     - slow_cold
      - transistors and model
    * - sndr_jitter_2ns
      - -3 dBFS with 2 ns rms white clock jitter, on the model
      - ≥ 68 (stretch) dB
-     - 71.16
+     - 71.18
      - slow_cold
      - model
    * - inband_noise
      - input-referred noise from 1 Hz to 24 kHz, an estimate from .noise of the first integrator with its resistors
      - ≤ 15 (stretch) uVrms
-     - 14.88
+     - 30.51
      - fast_hot
      - schematic
    * - logic_bench
@@ -395,13 +549,13 @@ the block benches at the same corner.
    * - flow_setup_slack
      - worst setup slack of slow and fast corners, routed
      - ≥ 0 ns
-     - 31.26
+     - 30.92
      - typ
      - routed layout
    * - flow_hold_slack
      - worst hold slack of slow and fast corners, routed
      - ≥ 0 ns
-     - 0.1448
+     - 0.1142
      - typ
      - routed layout
    * - flow_violations
@@ -413,7 +567,7 @@ the block benches at the same corner.
    * - timed_attenuation
      - least attenuation at k fs/12 from the extracted array's tap weights and delays, 20 fixed-seed mismatch samples at every corner
      - ≥ 55 dB
-     - 63.46
+     - 63.47
      - slow_cold sample 13
      - extracted
    * - fir_attenuation
@@ -465,7 +619,7 @@ SNDR against clock jitter
 .. image:: jitter.png
    :width: 600
 
-White rms clock jitter, one draw per clock edge shared by every DAC tap, -3 dBFS, eight seeds a point, from ``make jitter`` on the parameters of ``make model`` at typ. The NRZ loop is the same modulator redesigned around a one-tap NRZ DAC with the same NTF. At 1 ns the FIR loop leads by 20.2 dB.
+White rms clock jitter, one draw per clock edge shared by every DAC tap, -3 dBFS, eight seeds a point, from ``make jitter`` on the parameters of ``make model`` at typ. The NRZ loop is the same modulator redesigned around a one-tap NRZ DAC with the same NTF. At 1 ns the FIR loop leads by 20.5 dB.
 
 Integrator outputs
 ------------------
@@ -507,15 +661,162 @@ Compensating DAC layout
 
 The compensating FIR DAC as drawn by ``make gds``, rendered by layout/render.py up to Metal3, so Cd and its Metal4 straps do not show.
 
+Chopped mode
+------------
+
+With chop_en high, OTA1's first stage is chopped at fs/24 = 256 kHz. An input
+chopper sits between INT1's summing nodes and the input pair, and an output
+chopper between the first stage and the Miller second stage, so the offset
+and 1/f noise of the pair, cascodes and loads leave the band while OTA1's
+outputs and Miller capacitors never turn over. The chop clock is a
+divide-by-24 of clk in the digital block, and a chain of kit delay cells with
+break-before-make gates moves the switches after the comparator has decided
+and long before the taps move on the falling edge. Each chop edge samples
+the virtual ground at multiples of fs/12, which are the nulls of the main FIR
+DAC. With chop_en low both choppers stay straight and the modulator is the
+unchopped one of the tables above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Worst
+     - Where
+     - Source
+   * - agreement_chop
+     - |model mean - transistor mean| at +0.5 FS with OTA1 chopped at fs/24 on both, from reset, over the same window
+     - ≤ 0.02 FS
+     - 0.001442
+     - typ chop_en=1 vin=0.5
+     - transistors and model
+   * - agreement_first_clock_chop
+     - first clearly differing clock, as agreement_first_clock, with OTA1 chopped at fs/24 on both; the first chop edge comes at clock 15
+     - ≥ 14
+     - 50
+     - typ chop_en=1 vin=0.5
+     - transistors and model
+   * - agreement_y2_chop
+     - RMS difference of y2 at the decisions up to the first differing clock, as agreement_y2, with OTA1 chopped at fs/24 on both
+     - ≤ 0.05 V
+     - 0.006512
+     - typ chop_en=1 vin=0.5
+     - transistors and model
+   * - sndr_chop
+     - -3 dBFS tone nearest 997 Hz with OTA1 chopped at fs/24, its offset and 1/f noise turned over by the chop waveform and the extracted edge charge at every chop edge; the bench prints sndr_chop_fs20_db at fs/20 beside it
+     - ≥ 80 dB
+     - 83.39
+     - slow_cold
+     - model
+   * - mean_chop
+     - |bitstream mean - input| at +0.5 FS from the synchronised reset with OTA1 chopped at fs/24, same window as mean_pos
+     - ≤ 0.03 FS
+     - 0.0004808
+     - typ chop_en=1 vin=0.5
+     - schematic, extracted tap array, comparator and compensating DAC
+   * - chop_margin
+     - earliest chopper switch edge after the rising clock edge less the slowest comparator decision (d moving) of the run, so Cff carries no chop step into y2 while the comparator regenerates
+     - ≥ 0.5 ns
+     - 4.633
+     - typ chop_en=1 vin=0.5
+     - schematic, extracted tap array, comparator and compensating DAC
+   * - chop_edge_late
+     - latest chopper switch edge after the rising clock edge, half way to the falling edge at 81 ns where the taps move
+     - ≤ 40 ns
+     - 7.217
+     - typ chop_en=1 vin=0.5
+     - schematic, extracted tap array, comparator and compensating DAC
+   * - y1_peak_chop
+     - largest differential y1 in the mean window with OTA1 chopped, inside the 0.15 V band that y1_settle uses
+     - ≤ 0.15 V
+     - 0.05966
+     - typ chop_en=1 vin=0.5
+     - schematic, extracted tap array, comparator and compensating DAC
+   * - y2_peak_chop
+     - largest differential y2 in the mean window with OTA1 chopped, as y2_peak
+     - ≤ 0.36 V
+     - 0.2997
+     - typ chop_en=1 vin=0.5
+     - schematic, extracted tap array, comparator and compensating DAC
+   * - chopper_pm_cost
+     - differential phase margin of INT1 lost to OTA1's input and output choppers, held straight, against the same amplifier without them in the same loop bench
+     - ≤ 5 deg
+     - 6.068
+     - slow_cold
+     - schematic
+   * - chopper_pm_cost_crossed
+     - phase margin lost to OTA1's choppers at ss and ff, 1.08 V, 125 C
+     - ≤ 5 deg
+     - 3.324
+     - slow_cold temp=125 vdd=1.08
+     - schematic
+   * - int1_chop_offset
+     - residual input offset of the chopped first integrator under fixed-seed mismatch, y1 held by a DC feedback of two Rin and averaged over a whole chop period
+     - ≤ 50 uV
+     - 47.17
+     - fast_hot sample 20
+     - schematic
+   * - int1_chop_offset_nominal
+     - residual input offset of the chopped first integrator with nominal devices, as int1_chop_offset; the planted chopper fault aims here because a fault reruns its row at every corner, and the mismatch row's 60 runs would take CI's time
+     - ≤ 50 uV
+     - 5.857e-06
+     - fast_hot
+     - schematic
+   * - chop_switch_early
+     - earliest chopper switch gate edge after the rising clock edge that moves the chop state; the extracted comparator decides up to 2.85 ns after that edge
+     - ≥ 5 ns
+     - 5.501
+     - fast_hot
+     - schematic
+   * - chop_switch_late
+     - latest chopper switch gate edge after the rising clock edge, far ahead of the falling edge at 81 ns where the taps move
+     - ≤ 40 ns
+     - 8.85
+     - slow_cold
+     - schematic
+   * - chop_nonoverlap
+     - least time between the off-going phase's last gate edge and the on-going phase's first, at half the supply
+     - ≥ 0.1 ns
+     - 0.31
+     - fast_hot
+     - schematic
+   * - noise_chop
+     - in-band input noise with chopping, an estimate: the white part of a white plus 1/f fit to the .noise density of the first integrator with its resistors, over 24 kHz
+     - ≤ 15 (stretch) uVrms
+     - 11.88
+     - fast_hot
+     - schematic
+   * - noise_chop_crossed
+     - chopped in-band noise estimate at ss and ff, 1.08 V, 125 C
+     - ≤ 15 (stretch) uVrms
+     - 12.95
+     - slow_cold temp=125 vdd=1.08
+     - schematic
+   * - chop_control
+     - chop output of the loop's logic against a reference divider on every event, chop_en toggled and rst_n released at random points of the clock
+     - ≤ 0
+     - 0
+     - typ
+     - RTL
+
+.. image:: chop_spectrum.png
+   :width: 600
+
+Low-frequency bitstream spectrum of a -3 dBFS tone near 997 Hz on the model
+at typ without chopping, chopped at fs/24 and chopped at fs/20, from ``make
+chop`` on the parameters of ``make model``, with OTA1's input offset set to
+0.74 mV to make the chopping visible.
+
 Decimator
 ---------
 
-The digital block ``firdac_digital`` contains the tap shift register and a
-sinc-cubed (third-order CIC) decimator of the modulator bit dout = q[0]. The
-decimator takes each decision on the rising clock edge as +1 or -1, runs
-three integrators at 6.144 MHz and three combs at 192 kHz, and puts out a
-17-bit word every 32 clocks. The final low-pass filter is left to the
-microcontroller.
+The digital block ``firdac_digital`` contains the reset synchroniser, the tap
+shift register, the chop clock of OTA1 and a sinc-cubed (third-order CIC)
+decimator of the modulator bit dout = q[0]. The decimator takes each decision
+on the rising clock edge as +1 or -1, runs three integrators at 6.144 MHz and
+three combs at 192 kHz, and puts out a 17-bit word every 32 clocks. The final
+low-pass filter is left to the microcontroller.
 
 .. list-table::
    :header-rows: 1
@@ -527,11 +828,15 @@ microcontroller.
    * - clk
      - in
      - 1
-     - 6.144 MHz, shift register on the falling edge, decimator on the rising edge
+     - 6.144 MHz, shift register and reset synchroniser on the falling edge, chop clock and decimator on the rising edge
    * - rst_n
      - in
      - 1
-     - asynchronous, active low, loads 1010_1010_1010 into the register and clears the decimator
+     - active low, any timing, asserted at once and released through a two-flop synchroniser
+   * - chop_en
+     - in
+     - 1
+     - high chops OTA1 at fs/24 = 256 kHz, low holds both choppers straight, any timing
    * - d
      - in
      - 1
@@ -539,7 +844,15 @@ microcontroller.
    * - q, qn
      - out
      - 12 each
-     - tap drives, q[0] is dout
+     - tap drives, q[0] is dout, 1010_1010_1010 in reset
+   * - rst_sync_n
+     - out
+     - 1
+     - synchronised reset, releases the integrators' reset switches with the register
+   * - chop
+     - out
+     - 1
+     - chop state of OTA1 (low is straight), toggles every 12 rising edges while chopping
    * - word
      - out
      - 17
@@ -547,15 +860,15 @@ microcontroller.
    * - valid
      - out
      - 1
-     - high for one clock when a new word appears
+     - high for one clock when a new word appears, from the fourth word after reset
 
 The word is the sum of the last 94 decisions weighted by the sinc-cubed
 coefficients, which add up to 32^3 = 32768. A bitstream of all ones reads
 +32768 and all zeros -32768, so a DC input of x FS reads 32768 x (+0.5 FS
 gives +16384). The word changes on the rising edge that raises valid and
-holds for 32 clocks. It sums the decisions taken up to three rising edges
-earlier, and the first word after a reset release comes with the 32nd
-rising edge.
+holds for 32 clocks, and it sums the decisions taken up to three rising edges
+earlier. The word interface below gives the timing from a reset release to
+the first flagged word.
 
 .. list-table::
    :header-rows: 1
@@ -582,15 +895,33 @@ of the model at -3 dBFS and feeds its bitstream through the RTL.
      - Where
      - Source
    * - decimator_bench
-     - self-checking testbench of the sinc-cubed decimator against a direct sum of the decisions, every word and strobe compared
+     - self-checking testbench of the decimator inside the whole digital block, decisions on d and rst_n released anywhere in the clock, every word and strobe compared with a direct sinc-cubed sum, the first flagged word after every reset among them
      - ≤ 0
      - 0
      - typ
      - RTL
+   * - decimator_words
+     - words of the whole digital block, fed the ideal loop's bitstream on d from its synchronised release, that differ from an exact sinc-cubed sum of the same bits, over every record of the bench; words negated (decimator fed from qn[0]) fail every nonzero word
+     - ≤ 0
+     - 0
+     - typ
+     - ideal model and RTL
    * - decimator_sndr
      - bitstream SNDR less decimated SNDR, 0 to 24 kHz, on the same -3 dBFS record of the ideal loop; the decimated figure reads higher because the droop removes band-edge noise
      - ≤ 0.5 dB
-     - -0.691
+     - -0.734
+     - typ
+     - ideal model and RTL
+   * - decimator_aliasing
+     - SNDR, 0 to 24 kHz, of the bitstream through the sinc-cubed response at fs without decimation less that of the decimated words of the same span, the worst of four tone phases on 2^22-decision records of the ideal loop at -3 dBFS; only what decimation folds into the band is left
+     - ≤ 0.3 dB
+     - 0.174
+     - typ
+     - ideal model and RTL
+   * - decimator_aliasing_scatter
+     - largest less least of the aliasing figure over its four tone phases, which shows the record long enough for decimator_aliasing
+     - ≤ 0.1 dB
+     - 0.047
      - typ
      - ideal model and RTL
 
@@ -606,3 +937,71 @@ The dashed line is the band edge at 24 kHz.
 
 Sinc-cubed response, the droop over the band and the folding bands around
 multiples of 192 kHz, from ``make decimate``.
+
+Word interface
+--------------
+
+The digital block releases its reset through a synchroniser, so rst_n may come
+from any microcontroller pin or register. Assertion acts at once. The release
+takes effect on the second falling clock edge after it, when rst_sync_n rises
+and opens the integrators' reset switches together with the shift register. The
+loop's first decision is taken on the next rising edge. From there every event
+of the word interface falls on a fixed rising edge, counted below from that
+first decision (edge 0). All outputs change just after a rising edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Rising edge or duration
+     - Notes
+   * - first decision
+     - 0
+     - rst_sync_n rose half a clock earlier, 1 to 2 clocks after rst_n
+   * - decimator's first sample
+     - 1
+     - the first decision, taken from q[0]
+   * - new word
+     - 32 n (n = 1, 2, ...)
+     - word changes and valid rises on the same edge
+   * - first flagged word
+     - 128
+     - the first 3 words still count the cleared filter, so valid stays low for them
+   * - valid high
+     - one clock
+     - then low for the next 31 clocks
+   * - word held
+     - 32 clocks (5.21 µs)
+     - until the next new word
+
+The microcontroller may take the word on the rising edge where it sees valid
+high, or at any time in the 31 clocks after it. A new word every
+32 clocks gives 192 kS/s.
+
+The word is 17-bit two's complement. The sinc-cubed gain is 32^3 =
+32768, so full scale spans -32768 to +32768, and +32768
+does not fit a 16-bit signed integer, where it would read -32768. Bit 16
+is the sign, and the word must be sign-extended from bit 16 (for example into a
+32-bit integer) before use.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Word
+     - Bits 16 to 0
+   * - all ones (+1 FS)
+     - +32768
+     - 0 1000 0000 0000 0000
+   * - +0.5 FS
+     - +16384
+     - 0 0100 0000 0000 0000
+   * - 0
+     - 0
+     - 0 0000 0000 0000 0000
+   * - -0.5 FS
+     - -16384
+     - 1 1100 0000 0000 0000
+   * - all zeros (-1 FS)
+     - -32768
+     - 1 1000 0000 0000 0000

@@ -50,10 +50,11 @@ sits beside OTA1.
 
 Every figure below comes from `make signoff` as `.ci/run` calls it, which
 runs `signoff run` whole on the four configurations in `signoff/` side by
-side, on a clean clone of commit b6eb248 with the machine also running other
-jobs. Its rows all ran. The run was stopped during its planted faults, so
-the figures were read from the run folders' logs, and the datasheet still
-shows the run before the chopped integrator (`signoff/pending`). Each bench runs at the three corners typ (tt, 1.2 V, 27 C), slow_cold
+side, on a clean clone of commit 40c55f8 (`CI=true bash .ci/run`, 3,067 s).
+It read SIGNOFF PASS on tap_array, comparator and comp_dac and SIGNOFF OPEN
+on firdac, whose one failing row, chopper_pm_cost, stands in
+`signoff/pending`. `doc/datasheet.rst` is written from the same run. Each
+bench runs at the three corners typ (tt, 1.2 V, 27 C), slow_cold
 (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 125 C, passives
 bcs). The worst value over the corners and mismatch samples is given, with
 the corner where it occurred. The tap array, the comparator and the
@@ -71,7 +72,7 @@ measure at the same corner, and the digital rows run once, without corners.
 | INT1 phase margin, differential / common mode, choppers straight (deg) | ≥ 55 / ≥ 45 | 70.9 / 60.9 | fast_hot / fast_hot | schematic |
 | INT2 phase margin, differential / common mode (deg) | ≥ 55 / ≥ 45 | 77.8 / 69.5 | fast_hot / fast_hot | schematic |
 | FIR attenuation at k fs/12, 20 mismatch samples a corner (dB) | ≥ 40 | 68.3 | slow_cold sample 13 | extracted |
-| tap inverter on-resistance share (%) | ≤ 1 | 0.241 | typ sample 5 | extracted |
+| tap inverter on-resistance share (%) | ≤ 1 | 0.225 | typ | extracted |
 | in-band input noise, unchopped, estimate from .noise (µVrms) | ≤ 15 (stretch) | 30.5, missed | fast_hot | schematic |
 | SNDR at -3 dBFS, tone near 997 Hz (dB) | ≥ 80 | 82.4 | slow_cold | model |
 | SNDR with 1 ns rms clock jitter (dB) | ≥ 72 | 76.0 | slow_cold | model |
@@ -85,10 +86,11 @@ measure at the same corner, and the digital rows run once, without corners.
 
 The drawn blocks' own configurations show each block DRC clean in the kit's
 KLayout deck and matched by LVS (their sections below give areas and wiring
-capacitance). Five planted faults are caught: in the modulator's
-configuration `miller_cap_wrong_output` (int1_pm_diff), `comp_crosswired`
-(sndr), `logic_stage7` (logic_bench) and `decimator_width` (decimator_bench),
-and in the tap array's `short_string` (lvs). The compensating DAC's
+capacitance). Seven planted faults are caught: in the modulator's
+configuration `miller_cap_wrong_output` (int1_pm_diff), `chopper_straight`
+(int1_chop_offset_nominal), `comp_crosswired` (sndr), `logic_stage7`
+(logic_bench) and `decimator_width` (decimator_bench), and in the tap
+array's `short_string` (lvs). The compensating DAC's
 configuration also catches `comp_crosswired` by LVS.
 
 The project adds rows of its own, from the same runs. Those marked crossed
@@ -102,7 +104,7 @@ extracted block alone.
 | Figure | Limit | Worst | Where |
 |---|---|---|---|
 | OTA1 DC gain, crossed (dB) | ≥ 60 | 66.8 | ff, 1.08 V, 125 C |
-| INT1 phase margin, crossed, differential / common mode (deg) | ≥ 55 / ≥ 45 | 63.8 / 58.4 | ff, 1.08 V, 125 C / ff, 1.08 V, 125 C |
+| INT1 phase margin, crossed, differential / common mode (deg) | ≥ 55 / ≥ 45 | 72.2 / 61.6 | ff, 1.08 V, 125 C / ff, 1.08 V, 125 C |
 | INT2 DC gain, corners / crossed (dB) | ≥ 60 | 71.0 / 69.0 | fast_hot / ff, 1.08 V, 125 C |
 | INT2 phase margin, crossed, differential / common mode (deg) | ≥ 55 / ≥ 45 | 78.1 / 69.2 | ff, 1.08 V, 125 C / ff, 1.08 V, 125 C |
 | OTA1 output range, corners / crossed (V) | ≥ 0.45 | 0.670 / 0.580 | slow_cold / ss and ff, 1.08 V, 125 C |
@@ -127,9 +129,9 @@ extracted block alone.
 | SNDR at -3 dBFS on the model, unchopped, crossed (dB) | ≥ 80 | 80.9 | ss, 1.08 V, 125 C |
 | SNDR at -3 dBFS on the model, chopped at fs/24 (dB) | ≥ 80 | 83.4 | slow_cold |
 | chopped INT1 residual input offset, 20 mismatch samples a corner (µV) | ≤ 50 | 47.2 | fast_hot sample 20 |
-| chopped INT1 residual input offset, nominal devices (µV) | ≤ 50 | 0.000002 | fast_hot |
-| chopper switch edges after the rising edge, earliest / latest, `int1_chop` (ns) | ≥ 5 / ≤ 40 | 5.48 / 8.93 | fast_hot / slow_cold |
-| chopper phases' non-overlap (ns) | ≥ 0.1 | 0.30 | fast_hot |
+| chopped INT1 residual input offset, nominal devices (µV) | ≤ 50 | 0.000006 | fast_hot |
+| chopper switch edges after the rising edge, earliest / latest, `int1_chop` (ns) | ≥ 5 / ≤ 40 | 5.50 / 8.85 | fast_hot / slow_cold |
+| chopper phases' non-overlap (ns) | ≥ 0.1 | 0.31 | fast_hot |
 | phase margin that both choppers cost, corners / crossed (deg) | ≤ 5 | 6.07, missed / 3.32 | slow_cold / ss, 1.08 V, 125 C |
 | chopped modulator at +0.5 FS: mean error (FS), y1 / y2 peak (V) | ≤ 0.03, ≤ 0.15 / ≤ 0.36 | 0.00048, 0.060 / 0.300 | typ |
 | chopped modulator: earliest switch edge less slowest decision / latest switch edge (ns) | ≥ 0.5 / ≤ 40 | 4.63 / 7.22 | typ |
@@ -781,6 +783,11 @@ make signoff  # every configuration in signoff/, side by side, each whole
 make datasheet # doc/datasheet.rst and its plots, from the last make signoff, model and jitter
 ```
 
+`make typ` runs the modulator rows that sit at the typical corner: four
+160-clock transistor runs side by side, +0.5 FS and -0.5 FS, each with
+chopping off and on. On a fresh clone of the 8-core
+machine, with an empty `HOME`, it took 12 min 45 s.
+
 Every target that simulates a drawn block draws it first. `.ci/run` installs
 the Python packages of `requirements.txt` (and `patch` and `g++` from Debian
 where missing), builds the co-simulated shift register and the model, runs
@@ -822,14 +829,15 @@ extracted blocks' coupling capacitors on the floating rppd body nodes make
 the default sparse solver about 30 times slower.
 
 The last whole `.ci/run` measured here ran on a clean clone of commit
-e5472fd on the 8-core machine, with nothing else running but two short
-start-up runs during its planted faults. It took 3,502 s in all: 224 s of
-tests, then the four configurations side by side, firdac 3,153 s (its rows
-2,506 s, its five planted faults 646 s), tap_array 1,045 s, comparator 884 s
-and comp_dac 154 s. The modulator's configuration sets the wall time, and its
-160-clock transistor runs in the modulator and agreement benches take most
-of it: each unchopped one took 1,031 to 1,045 s of analysis time there, the
-chopped one 809 s, with the other runs of the configuration beside them. CI misses its 30-minute
+40c55f8 on the 8-core machine with nothing else running. It took 3,067 s
+in all: 240 s of tests, then the four configurations side by side, firdac
+2,723 s (its rows 2,158 s, its five planted faults 564 s), tap_array 959 s,
+comparator 861 s and comp_dac 164 s. The run before it, on commit e5472fd,
+took 3,502 s with two short start-up runs beside its planted faults. The
+modulator's configuration sets the wall time, and its 160-clock transistor
+runs in the modulator and agreement benches take most of it: each unchopped
+one took 950 to 963 s of analysis time there, the chopped one 661 s, with
+the other runs of the configuration beside them. CI misses its 30-minute
 aim (`signoff/pending`).
 
 ## Layout of the repository
