@@ -9,7 +9,7 @@ import numpy as np
 
 from firdac import loop as loop_design
 from firdac import measure, model
-from firdac.jitter import save_with_note
+from firdac import png
 from firdac.measure import MeasurementError
 
 # the unchopped OTA1's mismatch offset, so that chopping has an offset to remove
@@ -87,7 +87,7 @@ def plot(frequency, columns, sndr, path, note):
     axes.set_ylabel(f"power per {frequency[1]:.1f} Hz bin (dBFS)")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(loc="upper left", fontsize=7)
-    save_with_note(plt, figure, path, note)
+    png.save(plt, figure, path, note=note)
 
 
 def main(argv=None):

@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+from firdac import png
 from firdac.loop import FS_HZ, OSR
 from firdac.measure import MeasurementError, periodic_hann
 from firdac.waveform import read_wrdata
@@ -162,9 +163,7 @@ def figure_and_axes(height=3.0):
 
 
 def save(plt, figure, path):
-    figure.tight_layout()
-    figure.savefig(path, metadata={"Software": GENERATOR, "Description": f"written by {GENERATOR}"})
-    plt.close(figure)
+    png.save(plt, figure, path, metadata={"Software": GENERATOR, "Description": f"written by {GENERATOR}"})
 
 
 def spectrum_db(bits):

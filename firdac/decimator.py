@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from firdac import logic, measure, model
+from firdac import logic, measure, model, png
 from firdac.loop import FS_HZ, OSR
 from firdac.measure import MeasurementError
 
@@ -239,10 +239,8 @@ def figure_and_axes(columns=1):
 
 
 def save(plt, figure, path):
-    figure.tight_layout()
-    figure.savefig(path, metadata={"Software": f"{COMMAND} (firdac/decimator.py)",
-                                   "Description": f"written by {COMMAND}"})
-    plt.close(figure)
+    png.save(plt, figure, path, metadata={"Software": f"{COMMAND} (firdac/decimator.py)",
+                                          "Description": f"written by {COMMAND}"})
 
 
 def words_spectrum_db(words):

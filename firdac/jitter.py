@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from firdac import model
+from firdac import png
 from firdac.measure import MeasurementError
 
 JITTER_NS = (0.0, 0.5, 1.0, 1.5, 2.0, 3.0)
@@ -61,17 +62,7 @@ def plot(rows, path, source):
     axes.set_ylabel("SNDR at -3 dBFS (dB)")
     axes.grid(True, alpha=0.4)
     axes.legend(loc="lower left", fontsize=8)
-    save_with_note(plt, figure, path, f"make jitter (python3 -m firdac.jitter), {source}")
-
-
-def save_with_note(plt, figure, path, note):
-    """The figure written to path with the run that made it in small print at its foot."""
-    figure.text(0.01, 0.01, note, fontsize=6, color="0.4")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path)
-    plt.close(figure)
+    png.save(plt, figure, path, note=f"make jitter (python3 -m firdac.jitter), {source}")
 
 
 def main(argv=None):

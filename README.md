@@ -785,7 +785,7 @@ make datasheet # doc/datasheet.rst and its plots, from the last make signoff, mo
 
 `make typ` runs the modulator rows that sit at the typical corner: four
 160-clock transistor runs side by side, +0.5 FS and -0.5 FS, each with
-chopping off and on. On a fresh clone of the 8-core
+chopping off and on. On a fresh clone of commit c07d72f on the 8-core
 machine, with an empty `HOME`, it took 12 min 45 s.
 
 Every target that simulates a drawn block draws it first. `.ci/run` installs
@@ -834,11 +834,11 @@ in all: 240 s of tests, then the four configurations side by side, firdac
 2,723 s (its rows 2,158 s, its five planted faults 564 s), tap_array 959 s,
 comparator 861 s and comp_dac 164 s. The run before it, on commit e5472fd,
 took 3,502 s with two short start-up runs beside its planted faults. The
-modulator's configuration sets the wall time, and its 160-clock transistor
-runs in the modulator and agreement benches take most of it: each unchopped
-one took 950 to 963 s of analysis time there, the chopped one 661 s, with
-the other runs of the configuration beside them. CI misses its 30-minute
-aim (`signoff/pending`).
+modulator's configuration sets the wall time. In it, the modulator bench's
+four unchopped 160-clock transistor runs took 950 to 963 s of analysis time
+each and its chopped run 661 s, with the other runs of the configuration
+beside them, and the agreement bench makes five more 160-clock transistor
+runs. CI misses its 30-minute aim (`signoff/pending`).
 
 ## Layout of the repository
 
@@ -850,7 +850,7 @@ aim (`signoff/pending`).
 | `model/` | the real-number model, one module a block, and its Verilator harness |
 | `flow/` | Yosys script, OpenROAD flow settings, track and routing settings and constraints of the digital block |
 | `benches/` | one ngspice deck a bench, with post scripts, the digital block's testbenches, and the crossed corners for `make corners` |
-| `firdac/` | loop fit (`loop.py`), measurements (`measure.py`, `waveform.py`), corner runs (`corners.py`), model driver, parameter extraction and agreement (`model.py`, `extract.py`, `agreement.py`), jitter sweep, decimator bench, logic and flow benches, datasheet writer |
+| `firdac/` | loop fit (`loop.py`), measurements (`measure.py`, `waveform.py`), corner runs (`corners.py`), model driver, parameter extraction and agreement (`model.py`, `extract.py`, `agreement.py`), jitter sweep, decimator bench, logic and flow benches, datasheet writer, the plots' save helper (`png.py`) |
 | `tests/` | unit tests of the Python code, the bench measurements and the drawn placements, test cases, and the planted faults |
 | `signoff/` | the four sign-off configurations, the locked limits and the pending list |
 | `doc/` | the datasheet and its plots (written by `make datasheet`, `make jitter`, `make chop` and `make decimate`), the design review table, the design failures, the corner records and the layout pictures |
