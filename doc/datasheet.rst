@@ -53,7 +53,7 @@ Ports
    * - inp, inn
      - analog in
      - vcm ± 0.4 V
-     - full scale is 0.8 V differential peak
+     - Full scale is 0.8 V differential peak. A sine is taken up to -1 dBFS, and a 0 dBFS sine overloads the loop.
    * - clk
      - digital in
      - 0 / vdd, 6.144 MHz
@@ -91,7 +91,9 @@ crossing that its row runs, from ``make signoff`` at commit
 40c55f8. Schematic rows simulate every block from its schematic, and the
 tap array, the comparator and the compensating DAC from their extracted layouts wherever
 the bench contains them. Model rows run the real-number model with parameters taken from
-the block benches at the same corner.
+the block benches at the same corner. Their SNDR counts the noise from 281 Hz, the third bin
+of the 2^16-decision record, to 24 kHz, so INT1's unchopped 1/f noise below 281 Hz, which the
+in-band noise row integrates from 1 Hz, is not in it.
 
 .. list-table::
    :header-rows: 1
@@ -421,13 +423,13 @@ the block benches at the same corner.
      - typ
      - ideal model and RTL
    * - decimator_sndr
-     - bitstream SNDR less decimated SNDR, 0 to 24 kHz, on the same -3 dBFS record of the ideal loop; the decimated figure reads higher because the droop removes band-edge noise
+     - bitstream SNDR less decimated SNDR, 281 Hz to 24 kHz, on the same -3 dBFS record of the ideal loop; the decimated figure reads higher because the droop removes band-edge noise
      - ≤ 0.5 dB
      - -0.734
      - typ
      - ideal model and RTL
    * - decimator_aliasing
-     - SNDR, 0 to 24 kHz, of the bitstream through the sinc-cubed response at fs without decimation less that of the decimated words of the same span, the worst of four tone phases on 2^22-decision records of the ideal loop at -3 dBFS; only what decimation folds into the band is left
+     - SNDR, 4.4 Hz (the third bin) to 24 kHz, of the bitstream through the sinc-cubed response at fs without decimation less that of the decimated words of the same span, the worst of four tone phases on 2^22-decision records of the ideal loop at -3 dBFS; only what decimation folds into the band is left
      - ≤ 0.3 dB
      - 0.174
      - typ
@@ -907,13 +909,13 @@ of the model at -3 dBFS and feeds its bitstream through the RTL.
      - typ
      - ideal model and RTL
    * - decimator_sndr
-     - bitstream SNDR less decimated SNDR, 0 to 24 kHz, on the same -3 dBFS record of the ideal loop; the decimated figure reads higher because the droop removes band-edge noise
+     - bitstream SNDR less decimated SNDR, 281 Hz to 24 kHz, on the same -3 dBFS record of the ideal loop; the decimated figure reads higher because the droop removes band-edge noise
      - ≤ 0.5 dB
      - -0.734
      - typ
      - ideal model and RTL
    * - decimator_aliasing
-     - SNDR, 0 to 24 kHz, of the bitstream through the sinc-cubed response at fs without decimation less that of the decimated words of the same span, the worst of four tone phases on 2^22-decision records of the ideal loop at -3 dBFS; only what decimation folds into the band is left
+     - SNDR, 4.4 Hz (the third bin) to 24 kHz, of the bitstream through the sinc-cubed response at fs without decimation less that of the decimated words of the same span, the worst of four tone phases on 2^22-decision records of the ideal loop at -3 dBFS; only what decimation folds into the band is left
      - ≤ 0.3 dB
      - 0.174
      - typ

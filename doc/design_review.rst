@@ -490,3 +490,9 @@ open with them.
        worst of four tone phases on 2^22-decision records.
      - Own rows ``decimator_aliasing`` (at most 0.3 dB, 0.174 dB) and
        ``decimator_aliasing_scatter`` (at most 0.1 dB, 0.047 dB).
+   * - DR44
+     - A 0 dBFS sine overloads the loop, and SNDR counts noise from 281 Hz,
+       the noise row from 1 Hz. Neither was written down.
+     - misleads a user
+     - Stated in the README and the datasheet.
+     - Both Ports tables and both SNDR texts.

@@ -354,7 +354,7 @@ Ports
    * - inp, inn
      - analog in
      - vcm ± 0.4 V
-     - full scale is 0.8 V differential peak
+     - Full scale is 0.8 V differential peak. A sine is taken up to -1 dBFS, and a 0 dBFS sine overloads the loop.
    * - clk
      - digital in
      - 0 / vdd, 6.144 MHz
@@ -612,7 +612,9 @@ def write_datasheet(out, rows, values, plots, facts, sections=()):
         f"{facts['commit']}. Schematic rows simulate every block from its schematic, and the\n"
         "tap array, the comparator and the compensating DAC from their extracted layouts wherever\n"
         "the bench contains them. Model rows run the real-number model with parameters taken from\n"
-        "the block benches at the same corner.\n")
+        "the block benches at the same corner. Their SNDR counts the noise from 281 Hz, the third bin\n"
+        "of the 2^16-decision record, to 24 kHz, so INT1's unchopped 1/f noise below 281 Hz, which the\n"
+        "in-band noise row integrates from 1 Hz, is not in it.\n")
     text.append(row_table(rows, values))
     text.append("")
     for title, name, caption in plots:

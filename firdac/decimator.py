@@ -104,8 +104,8 @@ def aligned_records(bits, words, count):
 
 
 def aliasing_loss_db(filtered_record, words_record, cycles, ratio=RATIO):
-    """SNDR over 0 to 24 kHz of the filtered bitstream at fs less that of the same span decimated. Both
-    carry the same droop, so only what decimation folds into the band is left."""
+    """SNDR from the record's third bin to 24 kHz of the filtered bitstream at fs less that of the same
+    span decimated. Both carry the same droop, so only what decimation folds into the band is left."""
     filtered_record = np.asarray(filtered_record, float)
     words_record = np.asarray(words_record, float)
     if filtered_record.ndim != 1 or words_record.ndim != 1 or len(filtered_record) != ratio * len(words_record):
@@ -152,7 +152,8 @@ def decimated_record(words, count=WORDS):
 
 
 def decimated_sndr_db(words, cycles, ratio=RATIO):
-    """SNDR of the words over 0 to 24 kHz; the tone lies at the same bin as in the bitstream's record."""
+    """SNDR of the words from the record's third bin to 24 kHz, the tone at the same bin as in the
+    bitstream's record."""
     if OSR % ratio:
         raise MeasurementError(f"OSR {OSR} is not a multiple of the decimation {ratio}")
     return measure.sndr_db(words, cycles, OSR // ratio)

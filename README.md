@@ -193,7 +193,7 @@ passives and at fs, 1.32 V, 125 C. The largest tap on-resistance share,
 
 | Port | Direction | Level | Notes |
 |---|---|---|---|
-| inp, inn | analog in | vcm ± 0.4 V | full scale is 0.8 V differential peak |
+| inp, inn | analog in | vcm ± 0.4 V | Full scale is 0.8 V differential peak. A sine is taken up to -1 dBFS, and a 0 dBFS sine overloads the loop. |
 | clk | digital in | 0 / vdd, 6.144 MHz | comparator on the rising edge, shift register on the falling edge |
 | rst_n | digital in | active low, any timing | closes the integrator reset switches and loads 0101... into the shift register at once, released through a synchroniser |
 | chop_en | digital in | 0 / vdd, any timing | low holds both choppers of OTA1 straight, high chops OTA1 at fs/24 = 256 kHz, synchronised inside |
@@ -366,9 +366,11 @@ The model runs 155,000 to 190,000 decisions a second on one core (200,000
 decisions with noise, 1 ns jitter and a tone in 1.05 to 1.29 s of user time,
 `build/model/firdac_model` fed the settings that `firdac.model.run_settings`
 writes, on an 8-core machine at a load of 0.3 to 1.3). One SNDR figure is
-the power mean of eight seeds of 2^16 decisions after 4,096 settling clocks,
-and the `model` bench takes about 3 minutes at a corner, most of it in the
-block benches.
+the power mean of eight seeds of 2^16 decisions after 4,096 settling clocks.
+It counts the noise from 281 Hz, the third bin of the 2^16-decision record,
+to 24 kHz, so INT1's unchopped 1/f noise below 281 Hz, which the in-band
+noise row integrates from 1 Hz, is not in it. The `model` bench takes about
+3 minutes at a corner, most of it in the block benches.
 
 At +0.95 FS at typ (`signoff sim signoff/firdac.toml agreement --corner typ
 --at vin=0.95`), where y2 rails, the model's mean was within 0.0024 FS of the
@@ -578,17 +580,17 @@ the 2048-word record), 2^16 decisions after 4,096 settling clocks with seed
 release, and draws the two plots below. Every flagged word is compared with
 an exact sinc-cubed sum of the block's own input bits. The aliasing alone is
 measured on four more records of 2^22 decisions at 997.6 Hz, with the tone
-at phases 0, 90, 180 and 270 degrees. For each, the SNDR from 0 to 24 kHz of
-the bitstream through the same sinc-cubed response at fs without decimation
-is compared with that of the decimated words of the same span, so only what
-decimation folds into the band is left. The `decimator` bench does the same
-in sign-off.
+at phases 0, 90, 180 and 270 degrees. For each, the SNDR from 4.4 Hz (the
+third bin) to 24 kHz of the bitstream through the same sinc-cubed response at
+fs without decimation is compared with that of the decimated words of the
+same span, so only what decimation folds into the band is left. The
+`decimator` bench does the same in sign-off.
 
 | Figure (`make decimate`, ideal loop, no corners) | Limit | Value |
 |---|---|---|
 | words that differ from the exact sum (`decimator_words`) | 0 | 0 |
-| bitstream SNDR, 0 to 24 kHz | | 86.50 dB |
-| decimated SNDR, 0 to 24 kHz, 2048 words | | 87.23 dB |
+| bitstream SNDR, 281 Hz to 24 kHz | | 86.50 dB |
+| decimated SNDR, 281 Hz to 24 kHz, 2048 words | | 87.23 dB |
 | bitstream less decimated (`decimator_sndr`) | ≤ 0.5 dB | -0.73 dB |
 | filtered at fs less decimated, worst of four tone phases (`decimator_aliasing`) | ≤ 0.3 dB | 0.174 dB |
 | largest less least of those four (`decimator_aliasing_scatter`) | ≤ 0.1 dB | 0.047 dB |
